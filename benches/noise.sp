@@ -40,12 +40,22 @@ XADC    out  vdds 0 samp dump adc_load
 VSAMP   samp    0       0
 VDUMP   dump    0       0
 
+* ---------------------------------------------------------------- poly head reference
+* The kit's poly bodies are silent in .noise, so their thermal noise is
+* scaled from their heads by the post script. This unit outside the
+* channel gives the head resistance at the corner.
+.option savecurrents
+VRHEAD  rhead   0       0.1
+XRHEAD  rhead   0       0       sky130_fd_pr__res_xhigh_po_0p35  L=10  mult=1
+
 .include "$ROOT/benches/channel_hints.spice"
 
 .control
 set num_threads=1
 
 op
+set filetype = ascii
+write noise_op.raw
 let z_op   = v(xdut.z)
 let out_op = v(out)
 let supply_op = abs(i(vdda))
@@ -73,10 +83,9 @@ if in_noise <= 0
   quit 1
 end
 
-let in_noise_uvrms = in_noise / 1u
+* The post script adds the poly bodies and prints the judged total.
 let out_noise_uvrms = out_noise / 1u
-echo "in_noise_uvrms = $&in_noise_uvrms"
-echo "out_noise_uvrms = $&out_noise_uvrms"
+echo "out_noise_devices_uvrms = $&out_noise_uvrms"
 echo "z_op_v = $&op1.z_op"
 echo "out_op_v = $&op1.out_op"
 quit 0

@@ -10,7 +10,8 @@ import sys
 import numpy as np
 
 from .lowpass import pole_from_ac
-from .noise import contributions, noise_totals, read_raw, silent_poly
+from .noise import (contributions, noise_totals, poly_body_noise, poly_head_ohm,
+                    read_raw, silent_poly)
 from .selftest import code_error_pct, pole_from_code
 from .settle import max_excursion, settle_time
 from .step import step_gain
@@ -107,14 +108,34 @@ def noise(args):
     total, devices = noise_totals(read_raw(args.file), args.kind)
     largest = contributions(total, devices, args.top)
     side = "input" if args.kind == "inoise" else "output"
+    prefix = "in" if args.kind == "inoise" else "out"
     print(f"largest {side}-referred contributions of {total / 1e-6:.4g} uVrms")
     for rank, item in enumerate(largest, 1):
         print(f"  {rank}  {item.device:<48} {item.vrms / 1e-6:10.4g} uVrms"
               f"  {item.share_pct:5.1f} %")
     silent = silent_poly(devices)
-    for instance in silent:
-        print(f"warning: poly resistor {instance} makes no body noise")
-    _print("poly_silent", len(silent))
+    if args.op is None:
+        for instance in silent:
+            print(f"warning: poly resistor {instance} makes no body noise")
+        _print("poly_silent", len(silent))
+        return
+
+    # silent poly bodies, added from their heads
+    if args.head is None or args.head_node is None:
+        raise ValueError("--op needs --head and --head-node")
+    op = read_raw(args.op)
+    head_ohm = poly_head_ohm(op, args.head, args.head_node)
+    bodies = poly_body_noise(devices, op, head_ohm, skip=(f"r.{args.head}",))
+    poly = float(np.sqrt(sum(value ** 2 for value in bodies.values())))
+    whole = float(np.hypot(total, poly))
+    print(f"poly bodies, from their heads ({head_ohm:.4g} ohm each)")
+    for instance, value in sorted(bodies.items(), key=lambda item: -item[1]):
+        print(f"  {instance:<48} {value / 1e-6:10.4g} uVrms")
+    _print(f"{prefix}_noise_devices_uvrms", total / 1e-6)
+    _print(f"{prefix}_noise_poly_uvrms", poly / 1e-6)
+    _print("poly_share_pct", 100.0 * (poly / whole) ** 2)
+    _print("poly_counted", len(bodies))
+    _print(f"{prefix}_noise_uvrms", whole / 1e-6)
 
 
 def pick_worst(args):
@@ -190,6 +211,10 @@ def _parser():
     options.add_argument("--top", type=int, default=5)
     options.add_argument("--kind", choices=("inoise", "onoise"),
                          default="inoise")
+    options.add_argument("--op", help="ASCII raw file of the operating point, "
+                         "with currents, to add the silent poly bodies")
+    options.add_argument("--head", help="reference poly instance, as x1.x0")
+    options.add_argument("--head-node", help="node on the reference's first end")
 
     options = command("worst", pick_worst, "worst of a figure over logs")
     options.add_argument("logs", nargs="+", help="logs with 'name = value'")

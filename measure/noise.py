@@ -151,3 +151,48 @@ def silent_poly(devices):
                        if name.startswith("r.") and name.endswith(".rend1"))
     return [instance for instance in instances
             if f"{instance}.rbody" not in devices]
+
+
+def _op_value(op, name):
+    if name not in op:
+        raise ValueError(f"operating point lacks {name}")
+    value = float(np.real(op[name][0]))
+    if not math.isfinite(value):
+        raise ValueError(f"operating point value {name} is not finite")
+    return value
+
+
+def poly_head_ohm(op, instance, node):
+    """Head resistance of a poly resistor whose first end is a known node."""
+    current = _op_value(op, f"i(@r.{instance}.rend1[i])")
+    if abs(current) < 1e-12:
+        raise ValueError(f"reference poly {instance} carries no current")
+    return (_op_value(op, node) - _op_value(op, f"{instance}.t1")) / current
+
+
+def poly_body_noise(devices, op, head_ohm, skip=()):
+    """Integrated noise of each silent poly body, in Vrms, by instance.
+
+    The head and the body carry one current, so a noise voltage in series
+    with either reaches the output the same way. The body's noise power is
+    its head's scaled by the ratio of their resistances, taken from the
+    operating point.
+    """
+    if not head_ohm > 0:
+        raise ValueError("head resistance is not positive")
+    bodies = {}
+    for instance in silent_poly(devices):
+        if instance in skip:
+            continue
+        path = instance[len("r."):]
+        current = _op_value(op, f"i(@b.{path}.brbody[i])")
+        drop = _op_value(op, f"{path}.t1") - _op_value(op, f"{path}.t2")
+        if abs(current) < 1e-15:
+            raise ValueError(f"poly {instance} carries no current, so its "
+                             f"body resistance is unknown")
+        body_ohm = drop / current
+        if not body_ohm > 0:
+            raise ValueError(f"poly {instance} has a body of {body_ohm:g} ohm")
+        bodies[instance] = devices[f"{instance}.rend1"] * math.sqrt(
+            body_ohm / head_ohm)
+    return bodies

@@ -12,7 +12,7 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 OUTPUTS = {
     "bandpass.cir": ["bandpass_ac.txt", "bandpass_acdb.txt", "bandpass_tran.txt"],
-    "noise.cir": ["noise_totals.raw"],
+    "noise.cir": ["noise_totals.raw", "noise_op.raw", "noise_poly.raw"],
 }
 
 

@@ -13,6 +13,8 @@ import pytest
 
 from measure.cli import main, spice_number
 
+BOLTZMANN = 1.380649e-23
+
 ROOT = Path(__file__).parent.parent
 
 
@@ -160,7 +162,27 @@ def test_noise_contributions(simulated, capsys):
     assert lines[1].split()[-2] == "75.0"
     assert lines[2].split()[:2] == ["2", "r2"]
     assert "r.xp1" in output
-    assert figures_in(output) == {"poly_silent": 1.0}
+    assert figures_in(output) == {"poly_silent": 3.0}
+
+
+def test_noise_with_poly_bodies(simulated, capsys):
+    assert main(["noise", str(simulated / "noise_poly.raw"),
+                 "--op", str(simulated / "noise_op.raw"),
+                 "--head", "xh", "--head-node", "h"]) == 0
+    figures = figures_in(capsys.readouterr().out)
+    poly = figures["in_noise_poly_uvrms"]
+    devices = figures["in_noise_devices_uvrms"]
+    assert poly == pytest.approx(
+        1e6 * math.sqrt(4 * BOLTZMANN * 300.15 * 1.000125e6 * 1000), rel=2e-3)
+    assert figures["in_noise_uvrms"] == pytest.approx(math.hypot(poly, devices))
+    assert figures["poly_counted"] == 2.0
+    assert 0 < figures["poly_share_pct"] < 100
+
+
+def test_noise_bodies_need_the_reference(simulated, capsys):
+    assert main(["noise", str(simulated / "noise_poly.raw"),
+                 "--op", str(simulated / "noise_op.raw")]) == 1
+    assert "--head" in capsys.readouterr().err
 
 
 def test_noise_truncated_fails(simulated, tmp_path, capsys):

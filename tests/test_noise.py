@@ -8,7 +8,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.noise import contributions, noise_totals, read_raw, silent_poly
+from measure.noise import (contributions, noise_totals, poly_body_noise,
+                           poly_head_ohm, read_raw, silent_poly)
 
 BOLTZMANN = 1.380649e-23
 
@@ -59,7 +60,49 @@ def test_components_fold_into_devices(simulated):
 
 def test_poly_with_silent_body(simulated):
     _, devices = noise_totals(read_raw(simulated / "noise_totals.raw"))
-    assert silent_poly(devices) == ["r.xp1"]
+    assert silent_poly(devices) == ["r.xh", "r.xp1", "r.xp3"]
+
+
+# ---------------------------------------------------------------- silent poly bodies
+
+def test_reference_head(simulated):
+    op = read_raw(simulated / "noise_op.raw")
+    assert poly_head_ohm(op, "xh", "h") == pytest.approx(100.0, rel=1e-6)
+
+
+def test_body_from_its_head(simulated):
+    op = read_raw(simulated / "noise_op.raw")
+    _, devices = noise_totals(read_raw(simulated / "noise_poly.raw"))
+    bodies = poly_body_noise(devices, op, 100.0, skip=("r.xh",))
+    assert set(bodies) == {"r.xp1", "r.xp3"}
+    # the body sees 0.25 V, so its resistance is 1meg (1 + 2.5e-4)
+    body_ohm = 1e6 * (1 + 1e-3 * 0.25 * 1e6 / (1e6 + 1e6 + 200))
+    assert bodies["r.xp3"] == pytest.approx(
+        math.sqrt(4 * BOLTZMANN * 300.15 * body_ohm * 1000), rel=2e-3)
+    assert bodies["r.xp1"] < 1e-3 * bodies["r.xp3"]
+
+
+def test_body_without_current(simulated):
+    op = read_raw(simulated / "noise_op.raw")
+    _, devices = noise_totals(read_raw(simulated / "noise_poly.raw"))
+    op["i(@b.xp1.brbody[i])"] = np.zeros(1)
+    with pytest.raises(ValueError, match="r.xp1 carries no current"):
+        poly_body_noise(devices, op, 100.0, skip=("r.xh",))
+
+
+def test_body_needs_its_operating_point(simulated):
+    op = read_raw(simulated / "noise_op.raw")
+    _, devices = noise_totals(read_raw(simulated / "noise_poly.raw"))
+    del op["xp3.t2"]
+    with pytest.raises(ValueError, match="xp3.t2"):
+        poly_body_noise(devices, op, 100.0, skip=("r.xh",))
+
+
+def test_head_must_be_positive(simulated):
+    op = read_raw(simulated / "noise_op.raw")
+    _, devices = noise_totals(read_raw(simulated / "noise_poly.raw"))
+    with pytest.raises(ValueError, match="head"):
+        poly_body_noise(devices, op, 0.0)
 
 
 # ---------------------------------------------------------------- transistor names
