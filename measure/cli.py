@@ -4,16 +4,18 @@
 # ==========================================================================
 
 import argparse
+import math
 import re
 import sys
 
 import numpy as np
 
-from .lowpass import pole_from_ac
+from .lowpass import pole_from_ac, upper_pole
 from .noise import (contributions, noise_totals, poly_body_noise, poly_head_ohm,
                     read_raw, silent_poly)
 from .selftest import code_error_pct, pole_from_code
-from .settle import max_excursion, settle_time
+from .settle import (high_intervals, max_excursion, settle_outside_gaps,
+                     settle_time, window_mean)
 from .step import step_gain
 from .thd import thd_pct
 from .waves import read_wrdata
@@ -71,6 +73,40 @@ def excursion(args):
         raise ValueError(f"reference time {args.ref_at:g} lies outside the data")
     ref = _reference(args, t, v)
     _print(args.name, 1e3 * max_excursion(t, v, args.start, args.end, ref))
+
+
+def follow(args):
+    freq, response = _signal(args.ac_file, 0, True)
+    if (response == 0).any():
+        raise ValueError(f"{args.ac_file}: zero response")
+    _, pole = upper_pole(freq, 20 * np.log10(np.abs(response)),
+                         args.passband_hz)
+
+    waves = read_wrdata(args.file)
+    if len(waves.values) != 3:
+        raise ValueError(f"{args.file}: expected OUT, IN and the sample gate, "
+                         f"found {len(waves.values)} signals")
+    t = waves.scale
+    out, inp, gate = waves.values
+    before, after = args.before, args.after
+    step = window_mean(t, inp, *after) - window_mean(t, inp, *before)
+    target = window_mean(t, out, *before) + step
+    if not abs(step) > args.band:
+        raise ValueError(f"input moved {1e3 * step:.3g} mV, not past the band")
+
+    gaps = high_intervals(t, gate, args.gate_level, args.recovery)
+    follow_time = settle_outside_gaps(t, out, args.wake, target, args.band,
+                                      args.end, gaps)
+    ideal = math.log(abs(step) / args.band) / (2 * math.pi * pole)
+    _print("pole_hz", pole)
+    _print("in_step_mv", 1e3 * step)
+    _print("final_error_mv", 1e3 * (float(np.interp(args.end, t, out)) - target))
+    _print("wake_ideal_us", 1e6 * ideal)
+    if math.isinf(follow_time):
+        print("OUT is still outside the band at the end of the run")
+        follow_time = args.end - args.wake
+    _print("wake_follow_us", 1e6 * follow_time)
+    _print("wake_excess_us", 1e6 * (follow_time - ideal))
 
 
 def ac(args):
@@ -180,6 +216,32 @@ def _parser():
     options.add_argument("--start", type=spice_number, required=True)
     options.add_argument("--end", type=spice_number, required=True)
     options.add_argument("--name", default="excursion_mv")
+
+    def interval(text):
+        parts = text.split(":")
+        if len(parts) != 2:
+            raise argparse.ArgumentTypeError(f"not FROM:TO: {text!r}")
+        begin, end = (spice_number(part) for part in parts)
+        if not end > begin:
+            raise argparse.ArgumentTypeError(f"empty interval: {text!r}")
+        return begin, end
+
+    options = command("follow", follow,
+                      "excess over the first-order time to follow a new input")
+    options.add_argument("file", help="wrdata of OUT, IN and the sample gate")
+    options.add_argument("ac_file", help="wrdata of the complex OUT/IN sweep")
+    options.add_argument("--before", type=interval, required=True,
+                         help="window FROM:TO of the levels before the move")
+    options.add_argument("--after", type=interval, required=True,
+                         help="window FROM:TO of IN after the move")
+    options.add_argument("--wake", type=spice_number, required=True)
+    options.add_argument("--end", type=spice_number, required=True)
+    options.add_argument("--band", type=spice_number, required=True)
+    options.add_argument("--gate-level", type=spice_number, default=0.05,
+                         help="gate level from which a sample is under way")
+    options.add_argument("--recovery", type=spice_number, required=True,
+                         help="time after each sample that is not judged")
+    options.add_argument("--passband-hz", type=spice_number, default=20.0)
 
     options = command("ac", ac, "pole, corner and peaking of a sweep")
     wave_file(options)

@@ -54,3 +54,60 @@ def max_excursion(t, v, t0, t1, v_ref):
     _, values = _window(t, v, t0, t1)
     error = values - v_ref
     return float(error[np.argmax(np.abs(error))])
+
+
+def settle_outside_gaps(t, v, t_start, v_ref, band, t_end, gaps):
+    """settle_time with v not judged inside the (from, to) gaps.
+
+    A sampler's kick is judged on its own, so the band holds only where no
+    sample is being taken. When the last point outside the band lies just
+    before a gap, the crossing is unseen and the end of the gap is taken.
+    """
+    if not band > 0:
+        raise ValueError("band must be positive")
+    times, values = _window(t, v, t_start, t_end)
+    judged = np.ones(times.size, dtype=bool)
+    for begin, end in gaps:
+        if not end > begin:
+            raise ValueError(f"empty gap {begin:g} to {end:g}")
+        judged &= ~((times >= begin) & (times <= end))
+    error = values - v_ref
+    outside = judged & (np.abs(error) > band)
+    if not outside.any():
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    if last == len(times) - 1:
+        return math.inf
+    if not judged[last + 1]:
+        return times[last + 1 + int(np.argmax(judged[last + 1:]))] - t_start
+
+    edge = v_ref + math.copysign(band, error[last])
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    return crossing - t_start
+
+
+def high_intervals(t, gate, threshold, after=0.0):
+    """(from, to) intervals where gate exceeds threshold, each lengthened
+    by after. A gate still high at the end closes at the last point."""
+    t = np.asarray(t, dtype=float)
+    high = np.asarray(gate, dtype=float) > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    intervals = []
+    start = t[0] if high[0] else None
+    for index in edges:
+        if high[index + 1]:
+            start = t[index + 1]
+        else:
+            intervals.append((start, t[index] + after))
+            start = None
+    if start is not None:
+        intervals.append((start, t[-1] + after))
+    return intervals
+
+
+def window_mean(t, v, t0, t1):
+    """Time average of v over t0 to t1, trapezoidal."""
+    times, values = _window(t, v, t0, t1)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t1 - t0))

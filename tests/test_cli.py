@@ -152,6 +152,72 @@ def test_module_entry_point(tmp_path):
     assert "garbled" in run.stderr
 
 
+# ---------------------------------------------------------------- moved input
+
+def write_follow(tmp_path, pole_hz, step, delay=0.0):
+    """First-order follow of an input moved in sleep, with two kicks."""
+    tau = 1 / (2 * math.pi * pole_hz)
+    t = np.linspace(0, 12e-3, 120001)
+    inp = np.where(t > 2e-3, 0.3 + step, 0.3)
+    woken = np.clip(t - 5e-3 - delay, 0, None)
+    out = np.where(t > 5e-3 + delay, 0.3 + step * (1 - np.exp(-woken / tau)),
+                   0.3)
+    gate = np.zeros_like(t)
+    for start in (6.3e-3, 7.3e-3):
+        inside = (t >= start) & (t <= start + 50e-6)
+        out = np.where(inside, out - 0.07, out)
+        gate = np.where(inside, 1.8, gate)
+    tran = tmp_path / "tran.txt"
+    tran.write_text("".join(f" {a: .10e} {b: .10e} {a: .10e} {c: .10e} "
+                            f"{a: .10e} {d: .10e}\n"
+                            for a, b, c, d in zip(t, out, inp, gate)))
+    freq = np.logspace(0, 4, 401)
+    response = 1 / (1 + 1j * freq / pole_hz)
+    ac_file = tmp_path / "ac.txt"
+    ac_file.write_text("".join(f" {f: .10e} {r.real: .10e} {r.imag: .10e}\n"
+                               for f, r in zip(freq, response)))
+    return tran, ac_file
+
+
+FOLLOW = ["--before", "1m:1.9m", "--after", "4m:4.9m", "--wake", "5m",
+          "--end", "12m", "--band", "2m", "--recovery", "20u"]
+
+
+@pytest.mark.parametrize("step", [0.05, -0.05])
+def test_follow_of_an_ideal_filter(tmp_path, capsys, step):
+    tran, ac_file = write_follow(tmp_path, 250.0, step)
+    assert main(["follow", str(tran), str(ac_file)] + FOLLOW) == 0
+    result = figures(capsys)
+    # 3 dB under the gain at 20 Hz, as the pole is read
+    pole = 250.0 * math.sqrt(10 ** 0.3 * (1 + (20 / 250.0) ** 2) - 1)
+    follow = 1e6 * math.log(25) / (2 * math.pi * 250.0)
+    ideal = 1e6 * math.log(25) / (2 * math.pi * pole)
+    assert result["pole_hz"] == pytest.approx(pole, rel=1e-3)
+    assert result["in_step_mv"] == pytest.approx(1e3 * step, rel=1e-3)
+    assert result["wake_follow_us"] == pytest.approx(follow, rel=1e-3)
+    assert result["wake_ideal_us"] == pytest.approx(ideal, rel=1e-3)
+    assert result["wake_excess_us"] == pytest.approx(follow - ideal, abs=2)
+
+
+def test_follow_late_by_a_delay(tmp_path, capsys):
+    tran, ac_file = write_follow(tmp_path, 250.0, 0.05, delay=200e-6)
+    assert main(["follow", str(tran), str(ac_file)] + FOLLOW) == 0
+    assert figures(capsys)["wake_excess_us"] == pytest.approx(208.2, abs=2)
+
+
+def test_follow_needs_three_signals(tmp_path, capsys):
+    tran, ac_file = write_follow(tmp_path, 250.0, 0.05)
+    write_pairs(tran, [0, 1e-3, 12e-3], [0.3, 0.3, 0.3])
+    assert main(["follow", str(tran), str(ac_file)] + FOLLOW) == 1
+    assert "expected OUT, IN" in capsys.readouterr().err
+
+
+def test_follow_truncated_fails(tmp_path, capsys):
+    tran, ac_file = write_follow(tmp_path, 250.0, 0.05)
+    tran.write_text(tran.read_text()[:-30])
+    assert main(["follow", str(tran), str(ac_file)] + FOLLOW) == 1
+
+
 # ---------------------------------------------------------------- noise and worst
 
 def test_noise_contributions(simulated, capsys):
