@@ -17,7 +17,7 @@ CONFIG      := signoff/drowsefe.toml
 
 need = command -v $(1) >/dev/null || { echo "make: $(1) is not installed" >&2; exit 1; }
 
-.PHONY: all cells rtl test signoff proof clean
+.PHONY: all cells rtl test signoff proof mismatch crossings clean
 
 all: cells rtl
 
@@ -68,6 +68,34 @@ test:
 signoff: all
 	@$(call need,signoff)
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- records outside CI
+
+# 100 fixed-seed samples at tt. Every result, failures too, stays in the log.
+MISMATCH_BENCHES := thd wake selftest
+MISMATCH_SAMPLES := 100
+
+mismatch: all
+	@$(call need,signoff)
+	mkdir -p build
+	signoff sim $(CONFIG) $(MISMATCH_BENCHES) --corner tt \
+	    --samples $(MISMATCH_SAMPLES) --out build/mismatch 2>&1 | tee build/mismatch.log
+
+# Temperature against process and passives, at both ends of the supply.
+# Each entry is a locked corner and the temperature that crosses it.
+CROSSINGS         := slow:70 slow_lowrc:70 fast:0 fast_highrc:0 tt:0 tt:70
+CROSSING_BENCHES  := mita ddcc bias ac selftest
+
+crossings: all
+	@$(call need,signoff)
+	mkdir -p build
+	for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; temp=$${crossing#*:}; \
+	    signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner \
+	        --at temp=$$temp --at vdd=0.55,0.65 --samples 0 \
+	        --out build/crossings/$$corner-$${temp}C \
+	        || echo "crossings: $$corner at $$temp C did not finish"; \
+	done 2>&1 | tee build/crossings.log
 
 # ---------------------------------------------------------------- proof figures
 
