@@ -30,5 +30,5 @@ Cwire   OUT  VSS  1p
 .ends adc_load
 
 * sampler drive, continuous
-* Vsamp  samp  0  PULSE(0 1.8 600u 100n 100n 10u 1m)
+* Vsamp  samp  0  PULSE(0 1.8 600u 100n 100n 50u 1m)
 * Vdump  dump  0  PULSE(0 1.8 100u 100n 100n 10u 1m)

@@ -24,7 +24,7 @@ XLNA   sig ref in  electrode_lna
 
 * The sampler runs, because its charge is drawn from OUT.
 XADC   out vdds 0 samp dump  adc_load
-VSAMP  samp  0  PULSE(0 1.8 500u 100n 100n 10u 1m)
+VSAMP  samp  0  PULSE(0 1.8 500u 100n 100n 50u 1m)
 VDUMP  dump  0  PULSE(0 1.8 100u 100n 100n 10u 1m)
 
 * ---------------------------------------------------------------- mode pins

@@ -27,8 +27,9 @@ VZREF  zref  0  {vdd/2 - 0.03}
 
 * The TA's place at DC: s is steered until OUT sits at REF, through an
 * inductor that opens at AC, where C1 alone holds s.
-VSBASE sbase 0  {vdd/2 - 0.01}
-ESERVO sdc sbase ref out  20
+* The steering is clipped to the supply, because an unclipped one found
+* a false solution with s below VSS at slow_lowrc.
+BSERVO sdc 0  V = max(0.05, min({vdd} - 0.05, {vdd/2 - 0.01} + 20 * (v(ref) - v(out))))
 LSERVO sdc s  1e9
 XC1    s 0  sky130_fd_pr__cap_mim_m3_1  W=158 L=158 MF=1
 

@@ -28,7 +28,7 @@ XLNA   sig ref in  electrode_lna
 
 * The sampler runs at 1 kS/s, half a period away from the step.
 XADC   out vdds 0 samp dump  adc_load
-VSAMP  samp  0  PULSE(0 1.8 500u 100n 100n 10u 1m)
+VSAMP  samp  0  PULSE(0 1.8 500u 100n 100n 50u 1m)
 VDUMP  dump  0  PULSE(0 1.8 100u 100n 100n 10u 1m)
 
 * ---------------------------------------------------------------- mode pins

@@ -38,7 +38,7 @@ RTSTEP  ref     tstep   10k
 * ---------------------------------------------------------------- channel and load
 XDUT    vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt drowsefe
 XADC    out  vdds 0 samp dump adc_load
-VSAMP   samp    0       PULSE(0 1.8 600u 100n 100n 10u 1m)
+VSAMP   samp    0       PULSE(0 1.8 600u 100n 100n 50u 1m)
 VDUMP   dump    0       PULSE(0 1.8 100u 100n 100n 10u 1m)
 
 .include "$ROOT/benches/channel_hints.spice"

@@ -37,16 +37,16 @@ XLNA   sig ref in  electrode_lna
 * every 1 ms. Each dump comes 400 us before its sample.
 XADC   out vdds 0 samp dump  adc_load
 VSAMP  samp  0  PWL(
-+ 0.5m 0  0.5001m 1.8  0.5101m 1.8  0.5102m 0
-+ 1.5m 0  1.5001m 1.8  1.5101m 1.8  1.5102m 0
-+ 2.5m 0  2.5001m 1.8  2.5101m 1.8  2.5102m 0
-+ 3.5m 0  3.5001m 1.8  3.5101m 1.8  3.5102m 0
-+ 14.4m 0  14.4001m 1.8  14.4101m 1.8  14.4102m 0
-+ 15.4m 0  15.4001m 1.8  15.4101m 1.8  15.4102m 0
-+ 16.4m 0  16.4001m 1.8  16.4101m 1.8  16.4102m 0
-+ 17.4m 0  17.4001m 1.8  17.4101m 1.8  17.4102m 0
-+ 18.4m 0  18.4001m 1.8  18.4101m 1.8  18.4102m 0
-+ 19.4m 0  19.4001m 1.8  19.4101m 1.8  19.4102m 0 )
++ 0.5m 0  0.5001m 1.8  0.5501m 1.8  0.5502m 0
++ 1.5m 0  1.5001m 1.8  1.5501m 1.8  1.5502m 0
++ 2.5m 0  2.5001m 1.8  2.5501m 1.8  2.5502m 0
++ 3.5m 0  3.5001m 1.8  3.5501m 1.8  3.5502m 0
++ 14.4m 0  14.4001m 1.8  14.4501m 1.8  14.4502m 0
++ 15.4m 0  15.4001m 1.8  15.4501m 1.8  15.4502m 0
++ 16.4m 0  16.4001m 1.8  16.4501m 1.8  16.4502m 0
++ 17.4m 0  17.4001m 1.8  17.4501m 1.8  17.4502m 0
++ 18.4m 0  18.4001m 1.8  18.4501m 1.8  18.4502m 0
++ 19.4m 0  19.4001m 1.8  19.4501m 1.8  19.4502m 0 )
 VDUMP  dump  0  PWL(
 + 0.1m 0  0.1001m 1.8  0.1101m 1.8  0.1102m 0
 + 1.1m 0  1.1001m 1.8  1.1101m 1.8  1.1102m 0

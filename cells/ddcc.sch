@@ -72,7 +72,7 @@ C {lab_pin.sym} 220 70 0 0 {name=l23 lab=QS}
 C {lab_pin.sym} 220 100 0 0 {name=l24 lab=VDDA}
 T {replica, W/L 64: returns at
 1/1500 of its 5 nA} 160 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 100 0 0 {name=MQN W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 100 0 0 {name=MQN W=3.6 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 440 100 0 0 {name=l25 lab=DN}
 C {lab_pin.sym} 480 70 0 0 {name=l26 lab=Q}
 C {lab_pin.sym} 480 130 0 0 {name=l27 lab=FQ}
 C {lab_pin.sym} 480 100 0 0 {name=l28 lab=VSS}
-T {W/L 1 off DN: 5 nA} 420 150 0 0 0.2 0.2 {}
+T {W/L 0.9 off DN: 5 nA} 420 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MQP W=1 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -192,7 +192,7 @@ ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 700 0 0 {name=l74 lab=IB}
-C {lab_pin.sym} 1520 730 0 0 {name=l75 lab=X}
+C {lab_pin.sym} 1520 730 0 0 {name=l75 lab=DP}
 C {lab_pin.sym} 1520 670 0 0 {name=l76 lab=SDP}
 C {lab_pin.sym} 1520 700 0 0 {name=l77 lab=WP}
 T {matched to MDN} 1460 750 0 0 0.2 0.2 {}
@@ -210,7 +210,7 @@ drain clamps. lvt with L = 2 leaks little and drops
 about 60 mV at slow; a standard pfet dropped 140 mV
 there and starved IB under mismatch} 1720 750 0 0 0.2 0.2 {}
 T {mirror} 160 910 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MN5 W=80 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MN5 W=24 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -218,17 +218,17 @@ C {lab_pin.sym} 180 1000 0 0 {name=l78 lab=DN}
 C {lab_pin.sym} 220 970 0 0 {name=l79 lab=DN}
 C {lab_pin.sym} 220 1030 0 0 {name=l80 lab=F5}
 C {lab_pin.sym} 220 1000 0 0 {name=l81 lab=VSS}
-T {L = 4 for match,
-W for weak inversion} 160 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1000 0 0 {name=MN6 W=80 L=4 nf=1 mult=1
+T {diode load, L 2 keeps DN's pole
+far above the loop crossing} 160 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1000 0 0 {name=MN6 W=24 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1000 0 0 {name=l82 lab=DN}
-C {lab_pin.sym} 480 970 0 0 {name=l83 lab=X}
+C {lab_pin.sym} 440 1000 0 0 {name=l82 lab=DP}
+C {lab_pin.sym} 480 970 0 0 {name=l83 lab=DP}
 C {lab_pin.sym} 480 1030 0 0 {name=l84 lab=F6}
 C {lab_pin.sym} 480 1000 0 0 {name=l85 lab=VSS}
-T {matched to MN5} 420 1050 0 0 0.2 0.2 {}
+T {diode load, matched to MN5} 420 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=MF5 W=16 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1000 1030 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1000 1000 0 0 {name=l93 lab=VSS}
 T {as MF5} 940 1050 0 0 0.2 0.2 {}
 T {output stage} 160 1210 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MN9 W=20 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MN9 W=12 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -257,8 +257,7 @@ C {lab_pin.sym} 180 1300 0 0 {name=l94 lab=DN}
 C {lab_pin.sym} 220 1270 0 0 {name=l95 lab=VB9}
 C {lab_pin.sym} 220 1330 0 0 {name=l96 lab=F9}
 C {lab_pin.sym} 220 1300 0 0 {name=l97 lab=VSS}
-T {quarter copy of MN5
-biases the pull-up} 160 1350 0 0 0.2 0.2 {}
+T {half of MN5 biases the pull-up} 160 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1300 0 0 {name=MF9 W=8 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -295,10 +294,9 @@ C {lab_pin.sym} 1220 1300 0 0 {name=l110 lab=VB9}
 C {lab_pin.sym} 1260 1330 0 0 {name=l111 lab=OUT}
 C {lab_pin.sym} 1260 1270 0 0 {name=l112 lab=VDDA}
 C {lab_pin.sym} 1260 1300 0 0 {name=l113 lab=VDDA}
-T {4 x MB9, about 115 nA output
-current; kept narrow for its
-leakage in sleep} 1200 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=80 L=4 nf=1 mult=1
+T {6 x MB9, about 230 nA: recovers
+OUT from the ADC sample} 1200 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=48 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -306,8 +304,8 @@ C {lab_pin.sym} 1480 1300 0 0 {name=l114 lab=X}
 C {lab_pin.sym} 1520 1270 0 0 {name=l115 lab=OUT}
 C {lab_pin.sym} 1520 1330 0 0 {name=l116 lab=F10}
 C {lab_pin.sym} 1520 1300 0 0 {name=l117 lab=VSS}
-T {matched to MN6, so X sits
-at the DN level} 1460 1350 0 0 0.2 0.2 {}
+T {W/L 3 x MN8 at 3 x its current,
+so X sits at the DP level} 1460 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1300 0 0 {name=MF10 W=16 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -334,16 +332,16 @@ T {holds OUT on REF in sleep, against the
 leakage of M9 (lvt, W 4 um: at 0.3 V of gate
 drive it is below 1 Mohm)} 160 1650 0 0 0.2 0.2 {}
 T {well servo} 160 1810 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1900 0 0 {name=MO1 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1900 0 0 {name=MO1 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 1900 0 0 {name=l128 lab=FB}
+C {lab_pin.sym} 180 1900 0 0 {name=l128 lab=TF}
 C {lab_pin.sym} 220 1870 0 0 {name=l129 lab=VRP}
 C {lab_pin.sym} 220 1930 0 0 {name=l130 lab=T1}
 C {lab_pin.sym} 220 1900 0 0 {name=l131 lab=VSS}
-T {FB against REF} 160 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1900 0 0 {name=MO2 W=4 L=1 nf=1 mult=1
+T {quarter of FB against REF} 160 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1900 0 0 {name=MO2 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -352,7 +350,7 @@ C {lab_pin.sym} 480 1870 0 0 {name=l133 lab=VRN}
 C {lab_pin.sym} 480 1930 0 0 {name=l134 lab=T1}
 C {lab_pin.sym} 480 1900 0 0 {name=l135 lab=VSS}
 T {matched to MO1} 420 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1900 0 0 {name=MT1 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1900 0 0 {name=MT1 W=3.6 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -360,8 +358,8 @@ C {lab_pin.sym} 700 1900 0 0 {name=l136 lab=DN}
 C {lab_pin.sym} 740 1870 0 0 {name=l137 lab=T1}
 C {lab_pin.sym} 740 1930 0 0 {name=l138 lab=FT1}
 C {lab_pin.sym} 740 1900 0 0 {name=l139 lab=VSS}
-T {1.25 nA: gm RL near the
-one-unit ratio 0.18} 680 1950 0 0 0.2 0.2 {}
+T {5 nA, equal to MT2 so both
+pairs saturate at the same OUT} 680 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1900 0 0 {name=MFT1 W=2 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -371,7 +369,7 @@ C {lab_pin.sym} 1000 1870 0 0 {name=l141 lab=FT1}
 C {lab_pin.sym} 1000 1930 0 0 {name=l142 lab=VSS}
 C {lab_pin.sym} 1000 1900 0 0 {name=l143 lab=VSS}
 T {as MF5} 940 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1900 0 0 {name=MO3 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1900 0 0 {name=MO3 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -380,7 +378,7 @@ C {lab_pin.sym} 1260 1870 0 0 {name=l145 lab=VRN}
 C {lab_pin.sym} 1260 1930 0 0 {name=l146 lab=T2}
 C {lab_pin.sym} 1260 1900 0 0 {name=l147 lab=VSS}
 T {s against ZREF} 1200 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1900 0 0 {name=MO4 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1900 0 0 {name=MO4 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -389,7 +387,7 @@ C {lab_pin.sym} 1520 1870 0 0 {name=l149 lab=VRP}
 C {lab_pin.sym} 1520 1930 0 0 {name=l150 lab=T2}
 C {lab_pin.sym} 1520 1900 0 0 {name=l151 lab=VSS}
 T {matched to MO3} 1460 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1900 0 0 {name=MT2 W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1900 0 0 {name=MT2 W=3.6 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -397,8 +395,7 @@ C {lab_pin.sym} 1740 1900 0 0 {name=l152 lab=DN}
 C {lab_pin.sym} 1780 1870 0 0 {name=l153 lab=T2}
 C {lab_pin.sym} 1780 1930 0 0 {name=l154 lab=FT2}
 C {lab_pin.sym} 1780 1900 0 0 {name=l155 lab=VSS}
-T {5 nA: four times MT1, as
-the four units of s} 1720 1950 0 0 0.2 0.2 {}
+T {5 nA, gm RL near 0.72} 1720 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 1900 0 0 {name=MFT2 W=2 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -545,3 +542,103 @@ C {sky130_fd_pr/diode.sym} 1500 2600 0 0 {name=DGVRN model=diode_pw2nd_05v5 area
 C {lab_pin.sym} 1500 2630 0 0 {name=l220 lab=VSS}
 C {lab_pin.sym} 1500 2570 0 0 {name=l221 lab=VRN}
 T {as DGSDP} 1460 2650 0 0 0.2 0.2 {}
+T {cross-coupled pair} 160 2890 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2980 0 0 {name=MCN W=12 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 2980 0 0 {name=l301 lab=DP}
+C {lab_pin.sym} 220 2950 0 0 {name=l302 lab=DN}
+C {lab_pin.sym} 220 3010 0 0 {name=l303 lab=F5}
+C {lab_pin.sym} 220 2980 0 0 {name=l304 lab=VSS}
+T {alpha = 0.5 of the diode: the positive
+loop gain stays near 0.5} 160 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 2980 0 0 {name=MCP W=12 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2980 0 0 {name=l305 lab=DN}
+C {lab_pin.sym} 480 2950 0 0 {name=l306 lab=DP}
+C {lab_pin.sym} 480 3010 0 0 {name=l307 lab=F6}
+C {lab_pin.sym} 480 2980 0 0 {name=l308 lab=VSS}
+T {matched to MCN} 420 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2980 0 0 {name=MDPS W=1 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 2980 0 0 {name=l309 lab=ENB}
+C {lab_pin.sym} 740 2950 0 0 {name=l310 lab=DP}
+C {lab_pin.sym} 740 3010 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 740 2980 0 0 {name=l312 lab=VSS}
+T {as MDS on the DP side} 680 3030 0 0 0.2 0.2 {}
+T {single-ended conversion} 160 3190 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3280 0 0 {name=MN7 W=24 L=4 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 3280 0 0 {name=l313 lab=DP}
+C {lab_pin.sym} 220 3250 0 0 {name=l314 lab=Y}
+C {lab_pin.sym} 220 3310 0 0 {name=l315 lab=F7}
+C {lab_pin.sym} 220 3280 0 0 {name=l316 lab=VSS}
+T {copy of the DP diode} 160 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 3280 0 0 {name=MF7 W=4 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3280 0 0 {name=l317 lab=EN}
+C {lab_pin.sym} 480 3250 0 0 {name=l318 lab=F7}
+C {lab_pin.sym} 480 3310 0 0 {name=l319 lab=VSS}
+C {lab_pin.sym} 480 3280 0 0 {name=l320 lab=VSS}
+T {as MF5} 420 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3280 0 0 {name=MP7 W=64 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 3280 0 0 {name=l321 lab=Y}
+C {lab_pin.sym} 740 3250 0 0 {name=l322 lab=HD}
+C {lab_pin.sym} 740 3310 0 0 {name=l323 lab=Y}
+C {lab_pin.sym} 740 3280 0 0 {name=l324 lab=HD}
+T {pfet mirror diode on the headed supply} 680 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 3280 0 0 {name=MP8 W=64 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 3280 0 0 {name=l325 lab=Y}
+C {lab_pin.sym} 1000 3250 0 0 {name=l326 lab=HD}
+C {lab_pin.sym} 1000 3310 0 0 {name=l327 lab=X}
+C {lab_pin.sym} 1000 3280 0 0 {name=l328 lab=HD}
+T {matched to MP7} 940 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 3280 0 0 {name=MN8 W=24 L=4 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 3280 0 0 {name=l329 lab=DN}
+C {lab_pin.sym} 1260 3250 0 0 {name=l330 lab=X}
+C {lab_pin.sym} 1260 3310 0 0 {name=l331 lab=F8}
+C {lab_pin.sym} 1260 3280 0 0 {name=l332 lab=VSS}
+T {copy of the DN diode, matched to MN7} 1200 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3280 0 0 {name=MF8 W=4 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3280 0 0 {name=l333 lab=EN}
+C {lab_pin.sym} 1520 3250 0 0 {name=l334 lab=F8}
+C {lab_pin.sym} 1520 3310 0 0 {name=l335 lab=VSS}
+C {lab_pin.sym} 1520 3280 0 0 {name=l336 lab=VSS}
+T {as MF5} 1460 3330 0 0 0.2 0.2 {}
+T {servo tap of FB} 160 3490 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 3580 0 0 {name=RF1 L=2625 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 3550 0 0 {name=l337 lab=FB}
+C {lab_pin.sym} 200 3610 0 0 {name=l338 lab=TF}
+C {lab_pin.sym} 180 3580 0 0 {name=l339 lab=VSS}
+T {three units: TF takes a quarter
+of FB - REF} 160 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 3580 0 0 {name=RF2 L=875 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 3550 0 0 {name=l340 lab=TF}
+C {lab_pin.sym} 460 3610 0 0 {name=l341 lab=REF}
+C {lab_pin.sym} 440 3580 0 0 {name=l342 lab=VSS}
+T {one unit, 5 Mohm} 420 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 720 3580 0 0 {name=DGTF model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
+C {lab_pin.sym} 720 3610 0 0 {name=l343 lab=VSS}
+C {lab_pin.sym} 720 3550 0 0 {name=l344 lab=TF}
+T {as DGSDP} 680 3630 0 0 0.2 0.2 {}
