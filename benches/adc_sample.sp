@@ -66,33 +66,33 @@ let adc_sample_error_mv = 1000 * (held - out_before)
 
 * ---------------------------------------------------------------- recovery
 
-* The time constant is read between 30 % and 3 % of the kick, after the
-* slew, from the first passes of OUT back towards its level.
+* The time constant is the time from the kick until OUT is back within
+* 1/e of it, so the slew after the kick counts in full.
 let deviation = v(out) - out_before
 let kick = sentinel
-let tkick = sentinel
 meas tran kick min deviation from=$&tstart to=$&tend
 if kick >= sentinel
   echo "adc_sample: the kick of the sample was not found"
   quit 1
 end
 let near_kick = 0.95 * kick
+let tkick = sentinel
 meas tran tkick when deviation=$&near_kick fall=1 from=$&tstart to=$&tend
-if tkick >= sentinel
-  echo "adc_sample: the kick of the sample was not found"
-  quit 1
-end
-let level_a = 0.3 * kick
-let level_b = 0.03 * kick
-let ta = sentinel
-let tb = sentinel
-meas tran ta when deviation=$&level_a rise=1 from=$&tkick to=2.8m
-meas tran tb when deviation=$&level_b rise=1 from=$&tkick to=2.8m
-if ta >= sentinel or tb >= sentinel
+let level = kick / exp(1)
+let trecover = sentinel
+meas tran trecover when deviation=$&level rise=1 from=$&tstart to=2.8m
+if tkick >= sentinel or trecover >= sentinel
   echo "adc_sample: OUT did not recover from the kick"
   quit 1
 end
-let recovery_tau_us = (tb - ta) / ln(10) / 1u
+let recovery_tau_us = (trecover - tstart) / 1u
+let overshoot = sentinel
+meas tran overshoot max deviation from=$&tstart to=$&tend
+if overshoot >= sentinel
+  echo "adc_sample: OUT not read in the window"
+  quit 1
+end
+let overshoot_mv = 1000 * overshoot
 
 * Ringing left on OUT 150 us after the sample starts
 let late = sentinel
@@ -107,6 +107,7 @@ let kick_mv = 1000 * kick
 echo "adc_sample_error_mv = $&adc_sample_error_mv"
 echo "recovery_tau_us = $&recovery_tau_us"
 echo "kick_mv = $&kick_mv"
+echo "overshoot_mv = $&overshoot_mv"
 echo "out_ring_mv = $&out_ring_mv"
 quit 0
 .endc

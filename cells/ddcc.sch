@@ -249,7 +249,7 @@ C {lab_pin.sym} 1000 1030 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1000 1000 0 0 {name=l93 lab=VSS}
 T {as MF5} 940 1050 0 0 0.2 0.2 {}
 T {output stage} 160 1210 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MN9 W=12 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MN9 W=48 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1260 1270 0 0 {name=l112 lab=VDDA}
 C {lab_pin.sym} 1260 1300 0 0 {name=l113 lab=VDDA}
 T {6 x MB9, about 230 nA: recovers
 OUT from the ADC sample} 1200 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=48 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=96 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -350,11 +350,11 @@ C {lab_pin.sym} 480 1870 0 0 {name=l133 lab=VRN}
 C {lab_pin.sym} 480 1930 0 0 {name=l134 lab=T1}
 C {lab_pin.sym} 480 1900 0 0 {name=l135 lab=VSS}
 T {matched to MO1} 420 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1900 0 0 {name=MT1 W=3.6 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1900 0 0 {name=MT1 W=4 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 700 1900 0 0 {name=l136 lab=DN}
+C {lab_pin.sym} 700 1900 0 0 {name=l136 lab=TR}
 C {lab_pin.sym} 740 1870 0 0 {name=l137 lab=T1}
 C {lab_pin.sym} 740 1930 0 0 {name=l138 lab=FT1}
 C {lab_pin.sym} 740 1900 0 0 {name=l139 lab=VSS}
@@ -387,11 +387,11 @@ C {lab_pin.sym} 1520 1870 0 0 {name=l149 lab=VRP}
 C {lab_pin.sym} 1520 1930 0 0 {name=l150 lab=T2}
 C {lab_pin.sym} 1520 1900 0 0 {name=l151 lab=VSS}
 T {matched to MO3} 1460 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1900 0 0 {name=MT2 W=3.6 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1900 0 0 {name=MT2 W=4 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1740 1900 0 0 {name=l152 lab=DN}
+C {lab_pin.sym} 1740 1900 0 0 {name=l152 lab=TR}
 C {lab_pin.sym} 1780 1870 0 0 {name=l153 lab=T2}
 C {lab_pin.sym} 1780 1930 0 0 {name=l154 lab=FT2}
 C {lab_pin.sym} 1780 1900 0 0 {name=l155 lab=VSS}
@@ -626,19 +626,48 @@ C {lab_pin.sym} 1520 3250 0 0 {name=l334 lab=F8}
 C {lab_pin.sym} 1520 3310 0 0 {name=l335 lab=VSS}
 C {lab_pin.sym} 1520 3280 0 0 {name=l336 lab=VSS}
 T {as MF5} 1460 3330 0 0 0.2 0.2 {}
+T {servo tail reference} 160 3790 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3880 0 0 {name=MRC W=4 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 3880 0 0 {name=l337 lab=IB}
+C {lab_pin.sym} 220 3850 0 0 {name=l338 lab=SRC}
+C {lab_pin.sym} 220 3910 0 0 {name=l339 lab=TR}
+C {lab_pin.sym} 220 3880 0 0 {name=l340 lab=VDDA}
+T {quarter copy of MR, so the servo
+tails do not follow the wells} 160 3930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 3880 0 0 {name=RRC L=120 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 3850 0 0 {name=l341 lab=HD}
+C {lab_pin.sym} 460 3910 0 0 {name=l342 lab=SRC}
+C {lab_pin.sym} 440 3880 0 0 {name=l343 lab=VSS}
+T {four times RR} 420 3930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 3880 0 0 {name=MTD W=6 L=4 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 3880 0 0 {name=l344 lab=TR}
+C {lab_pin.sym} 740 3850 0 0 {name=l345 lab=TR}
+C {lab_pin.sym} 740 3910 0 0 {name=l346 lab=VSS}
+C {lab_pin.sym} 740 3880 0 0 {name=l347 lab=VSS}
+T {tail diode, about 12 nA} 680 3930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 980 3880 0 0 {name=DGSRC model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
+C {lab_pin.sym} 980 3910 0 0 {name=l348 lab=VSS}
+C {lab_pin.sym} 980 3850 0 0 {name=l349 lab=SRC}
+T {as DGSDP} 940 3930 0 0 0.2 0.2 {}
 T {servo tap of FB} 160 3490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 3580 0 0 {name=RF1 L=2625 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 3550 0 0 {name=l337 lab=FB}
-C {lab_pin.sym} 200 3610 0 0 {name=l338 lab=TF}
-C {lab_pin.sym} 180 3580 0 0 {name=l339 lab=VSS}
+C {lab_pin.sym} 200 3550 0 0 {name=l350 lab=FB}
+C {lab_pin.sym} 200 3610 0 0 {name=l351 lab=TF}
+C {lab_pin.sym} 180 3580 0 0 {name=l352 lab=VSS}
 T {three units: TF takes a quarter
 of FB - REF} 160 3630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 3580 0 0 {name=RF2 L=875 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 460 3550 0 0 {name=l340 lab=TF}
-C {lab_pin.sym} 460 3610 0 0 {name=l341 lab=REF}
-C {lab_pin.sym} 440 3580 0 0 {name=l342 lab=VSS}
+C {lab_pin.sym} 460 3550 0 0 {name=l353 lab=TF}
+C {lab_pin.sym} 460 3610 0 0 {name=l354 lab=REF}
+C {lab_pin.sym} 440 3580 0 0 {name=l355 lab=VSS}
 T {one unit, 5 Mohm} 420 3630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 720 3580 0 0 {name=DGTF model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
-C {lab_pin.sym} 720 3610 0 0 {name=l343 lab=VSS}
-C {lab_pin.sym} 720 3550 0 0 {name=l344 lab=TF}
+C {lab_pin.sym} 720 3610 0 0 {name=l356 lab=VSS}
+C {lab_pin.sym} 720 3550 0 0 {name=l357 lab=TF}
 T {as DGSDP} 680 3630 0 0 0.2 0.2 {}
