@@ -100,7 +100,7 @@ C {lab_pin.sym} 1000 70 0 0 {name=l34 lab=FQ}
 C {lab_pin.sym} 1000 130 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1000 100 0 0 {name=l36 lab=VSS}
 T {as MF5} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MPP1 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MPP1 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -109,9 +109,9 @@ C {lab_pin.sym} 1260 130 0 0 {name=l38 lab=WP}
 C {lab_pin.sym} 1260 70 0 0 {name=l39 lab=PP}
 C {lab_pin.sym} 1260 100 0 0 {name=l40 lab=WP}
 T {lvt pseudo-resistor, two in series,
-L = 5 for a quick POR reset,
+L = 10 for a linear return at fast,
 gate on the replica} 1200 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MPP2 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MPP2 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1520 130 0 0 {name=l42 lab=PP}
 C {lab_pin.sym} 1520 70 0 0 {name=l43 lab=VRP}
 C {lab_pin.sym} 1520 100 0 0 {name=l44 lab=WP}
 T {second half} 1460 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 100 0 0 {name=MPN1 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 100 0 0 {name=MPN1 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1780 130 0 0 {name=l46 lab=WN}
 C {lab_pin.sym} 1780 70 0 0 {name=l47 lab=PN}
 C {lab_pin.sym} 1780 100 0 0 {name=l48 lab=WN}
 T {matched to MPP1} 1720 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 100 0 0 {name=MPN2 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 100 0 0 {name=MPN2 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -209,7 +209,7 @@ the lvt pair still leaks nA at fast and hot into the
 drain clamps. lvt with L = 2 leaks little and drops
 about 60 mV at slow; a standard pfet dropped 140 mV
 there and starved IB under mismatch} 1720 750 0 0 0.2 0.2 {}
-T {mirror} 160 910 0 0 0.3 0.3 {}
+T {first-stage loads} 160 910 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MN5 W=24 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -257,7 +257,8 @@ C {lab_pin.sym} 180 1300 0 0 {name=l94 lab=DN}
 C {lab_pin.sym} 220 1270 0 0 {name=l95 lab=VB9}
 C {lab_pin.sym} 220 1330 0 0 {name=l96 lab=F9}
 C {lab_pin.sym} 220 1300 0 0 {name=l97 lab=VSS}
-T {half of MN5 biases the pull-up} 160 1350 0 0 0.2 0.2 {}
+T {twice MN5: with VB9 near VSS at slow
+M9 still gets about 60 nA} 160 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1300 0 0 {name=MF9 W=8 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -294,8 +295,8 @@ C {lab_pin.sym} 1220 1300 0 0 {name=l110 lab=VB9}
 C {lab_pin.sym} 1260 1330 0 0 {name=l111 lab=OUT}
 C {lab_pin.sym} 1260 1270 0 0 {name=l112 lab=VDDA}
 C {lab_pin.sym} 1260 1300 0 0 {name=l113 lab=VDDA}
-T {6 x MB9, about 230 nA: recovers
-OUT from the ADC sample} 1200 1350 0 0 0.2 0.2 {}
+T {4 x MB9, about 320 nA at tt; W/L 4
+because it leaks 0.9 nA in sleep at fast} 1200 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=96 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -304,8 +305,8 @@ C {lab_pin.sym} 1480 1300 0 0 {name=l114 lab=X}
 C {lab_pin.sym} 1520 1270 0 0 {name=l115 lab=OUT}
 C {lab_pin.sym} 1520 1330 0 0 {name=l116 lab=F10}
 C {lab_pin.sym} 1520 1300 0 0 {name=l117 lab=VSS}
-T {W/L 3 x MN8 at 3 x its current,
-so X sits at the DP level} 1460 1350 0 0 0.2 0.2 {}
+T {W/L 48 keeps X near 0.3 V
+at the pull-up current} 1460 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1300 0 0 {name=MF10 W=16 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -318,8 +319,8 @@ T {as MF5} 1720 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1270 0 0 {name=l122 lab=OUT}
 C {lab_pin.sym} 2020 1330 0 0 {name=l123 lab=X}
-T {Miller capacitor, 0.8 pF:
-16 kHz loop at 68 deg with 3 pF} 1980 1350 0 0 0.2 0.2 {}
+T {Miller capacitor, 0.8 pF: 10 to 38 kHz
+loop crossing at 67 deg or more with 3 pF} 1980 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MOCL W=4 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -340,7 +341,9 @@ C {lab_pin.sym} 180 1900 0 0 {name=l128 lab=TF}
 C {lab_pin.sym} 220 1870 0 0 {name=l129 lab=VRP}
 C {lab_pin.sym} 220 1930 0 0 {name=l130 lab=T1}
 C {lab_pin.sym} 220 1900 0 0 {name=l131 lab=VSS}
-T {quarter of FB against REF} 160 1950 0 0 0.2 0.2 {}
+T {quarter of FB against REF. W/L 80 keeps
+the tails out of triode at slow, where
+the inputs sit near 0.25 V} 160 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1900 0 0 {name=MO2 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -395,7 +398,7 @@ C {lab_pin.sym} 1740 1900 0 0 {name=l152 lab=TR}
 C {lab_pin.sym} 1780 1870 0 0 {name=l153 lab=T2}
 C {lab_pin.sym} 1780 1930 0 0 {name=l154 lab=FT2}
 C {lab_pin.sym} 1780 1900 0 0 {name=l155 lab=VSS}
-T {5 nA, gm RL near 0.72} 1720 1950 0 0 0.2 0.2 {}
+T {as MT1, gm RL near 0.72} 1720 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 1900 0 0 {name=MFT2 W=2 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -511,8 +514,9 @@ C {lab_pin.sym} 4760 1300 0 0 {name=l202 lab=ENB}
 C {lab_pin.sym} 4800 1270 0 0 {name=l203 lab=DN}
 C {lab_pin.sym} 4800 1330 0 0 {name=l204 lab=VSS}
 C {lab_pin.sym} 4800 1300 0 0 {name=l205 lab=VSS}
-T {matches MXS on the other drain, so both sides
-of the pair wake from the same level; holds MN9 off} 4740 1350 0 0 0.2 0.2 {}
+T {pulls DN low in sleep, as MDPS on DP:
+both sides of the pair wake from the same
+level, and MN9, MN8 and the tails stay off} 4740 1350 0 0 0.2 0.2 {}
 T {resistor node clamps} 160 2490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 200 2600 0 0 {name=DGSDP model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
 C {lab_pin.sym} 200 2630 0 0 {name=l210 lab=VSS}
@@ -580,7 +584,8 @@ C {lab_pin.sym} 180 3280 0 0 {name=l313 lab=DP}
 C {lab_pin.sym} 220 3250 0 0 {name=l314 lab=Y}
 C {lab_pin.sym} 220 3310 0 0 {name=l315 lab=F7}
 C {lab_pin.sym} 220 3280 0 0 {name=l316 lab=VSS}
-T {copy of the DP diode} 160 3330 0 0 0.2 0.2 {}
+T {half a DP diode, L 4
+for little DIBL against MN8} 160 3330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 3280 0 0 {name=MF7 W=4 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -598,7 +603,8 @@ C {lab_pin.sym} 700 3280 0 0 {name=l321 lab=Y}
 C {lab_pin.sym} 740 3250 0 0 {name=l322 lab=HD}
 C {lab_pin.sym} 740 3310 0 0 {name=l323 lab=Y}
 C {lab_pin.sym} 740 3280 0 0 {name=l324 lab=HD}
-T {pfet mirror diode on the headed supply} 680 3330 0 0 0.2 0.2 {}
+T {on HD with its own well: MHD cuts it
+in sleep, and it has no body bias at slow} 680 3330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 3280 0 0 {name=MP8 W=64 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -616,7 +622,7 @@ C {lab_pin.sym} 1220 3280 0 0 {name=l329 lab=DN}
 C {lab_pin.sym} 1260 3250 0 0 {name=l330 lab=X}
 C {lab_pin.sym} 1260 3310 0 0 {name=l331 lab=F8}
 C {lab_pin.sym} 1260 3280 0 0 {name=l332 lab=VSS}
-T {copy of the DN diode, matched to MN7} 1200 3330 0 0 0.2 0.2 {}
+T {half a DN diode, matched to MN7} 1200 3330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 3280 0 0 {name=MF8 W=4 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -650,7 +656,7 @@ C {lab_pin.sym} 700 3880 0 0 {name=l344 lab=TR}
 C {lab_pin.sym} 740 3850 0 0 {name=l345 lab=TR}
 C {lab_pin.sym} 740 3910 0 0 {name=l346 lab=VSS}
 C {lab_pin.sym} 740 3880 0 0 {name=l347 lab=VSS}
-T {tail diode, about 12 nA} 680 3930 0 0 0.2 0.2 {}
+T {tail diode, 7.5 nA at tt} 680 3930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 980 3880 0 0 {name=DGSRC model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
 C {lab_pin.sym} 980 3910 0 0 {name=l348 lab=VSS}
 C {lab_pin.sym} 980 3850 0 0 {name=l349 lab=SRC}
