@@ -109,7 +109,7 @@ C {lab_pin.sym} 1260 130 0 0 {name=l38 lab=WP}
 C {lab_pin.sym} 1260 70 0 0 {name=l39 lab=PP}
 C {lab_pin.sym} 1260 100 0 0 {name=l40 lab=WP}
 T {lvt pseudo-resistor, two in series,
-L = 10 for a linear return at fast,
+L = 10 halves the return current at fast,
 gate on the replica} 1200 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MPP2 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
@@ -162,7 +162,7 @@ C {lab_pin.sym} 480 730 0 0 {name=l61 lab=IB}
 C {lab_pin.sym} 480 670 0 0 {name=l62 lab=SR}
 C {lab_pin.sym} 480 700 0 0 {name=l63 lab=VDDA}
 T {quarter of the pair device:
-about 115 nA a side} 420 750 0 0 0.2 0.2 {}
+about 140 nA a side at tt} 420 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 700 0 0 {name=RDN L=7.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 670 0 0 {name=l64 lab=HD}
 C {lab_pin.sym} 720 730 0 0 {name=l65 lab=SDN}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1220 1300 0 0 {name=l110 lab=VB9}
 C {lab_pin.sym} 1260 1330 0 0 {name=l111 lab=OUT}
 C {lab_pin.sym} 1260 1270 0 0 {name=l112 lab=VDDA}
 C {lab_pin.sym} 1260 1300 0 0 {name=l113 lab=VDDA}
-T {4 x MB9, about 320 nA at tt; W/L 4
+T {4 x MB9, about 350 nA at tt; W/L 4
 because it leaks 0.9 nA in sleep at fast} 1200 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=96 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
@@ -319,8 +319,8 @@ T {as MF5} 1720 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1270 0 0 {name=l122 lab=OUT}
 C {lab_pin.sym} 2020 1330 0 0 {name=l123 lab=X}
-T {Miller capacitor, 0.8 pF: 10 to 38 kHz
-loop crossing at 67 deg or more with 3 pF} 1980 1350 0 0 0.2 0.2 {}
+T {Miller capacitor, 0.8 pF: 10 to 39 kHz
+loop crossing at 73 deg or more with 3 pF} 1980 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MOCL W=4 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -516,7 +516,7 @@ C {lab_pin.sym} 4800 1330 0 0 {name=l204 lab=VSS}
 C {lab_pin.sym} 4800 1300 0 0 {name=l205 lab=VSS}
 T {pulls DN low in sleep, as MDPS on DP:
 both sides of the pair wake from the same
-level, and MN9, MN8 and the tails stay off} 4740 1350 0 0 0.2 0.2 {}
+level, and MN8 and MN9 stay off} 4740 1350 0 0 0.2 0.2 {}
 T {resistor node clamps} 160 2490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 200 2600 0 0 {name=DGSDP model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
 C {lab_pin.sym} 200 2630 0 0 {name=l210 lab=VSS}

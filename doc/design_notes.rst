@@ -90,8 +90,11 @@ current at slow.
 With a 3.2 pF Miller capacitor the DDCC's own loop crossed 0 dB at
 440 Hz, so its closed-loop pole sat just above the filter's pole. The
 ac bench still read 243 Hz at -3 dB, but the true first-order pole was
-178 Hz and the step started late. The capacitor is now 0.2 pF (loop
-crossing 5 to 10 kHz, phase margin 52 to 60 deg).
+178 Hz and the step started late. The capacitor was cut to one MIM unit
+of 20 um by 20 um, about 0.8 pF, which is what the schematic draws (an
+earlier version of this note gave 0.2 pF). With the second stage of 9.2
+the loop crosses at 10.5 to 39.2 kHz with a phase margin of 73.3 to
+84.4 deg over the five corners (stability bench, schematic).
 
 3.2 Reference starved at the slow corner
 ----------------------------------------
@@ -106,8 +109,8 @@ the DDCC's wells swing only about 20 mV.
 
 A cross-coupled nfet across the mirror load latched the first stage,
 because the mirror output is a high-impedance node and the positive loop
-gain exceeded one. The DDCC is built without it for now, and the part
-stands on the pending list.
+gain exceeded one. The pair was removed, and the positive feedback now
+acts across two diode loads (9.1).
 
 3.4 Earlier servo forms
 -----------------------
@@ -774,3 +777,345 @@ state lasts the whole 120 ms run, and hints of 0.33 V on s, z and ZREF
 give the same solution. Whether a power-up through the reset reaches
 it was not checked, because the start-up bench was not run at
 slow_lowrc.
+
+9. DDCC positive feedback, servo and output stage
+=================================================
+
+9.1 Cross-coupled diode loads
+-----------------------------
+
+The first stage of the DDCC is a non-tailed, bulk-driven pfet pair whose
+drains DN and DP each load into a diode-connected nfet (MN5, MN6, W 24 um,
+L 2 um). A cross-coupled pair (MCN, MCP) of half the diode width sits
+across the two diodes, so alpha is 0.5. Each load node sees the diode's
+conductance less the cross device's transconductance, which raises the
+differential gain by 1/(1 - alpha), while the common-mode conductance
+rises by 1 + alpha. The diodes keep both nodes at low impedance, so the
+pair cannot latch as the earlier form did (3.3), provided the
+half-circuit loop gain gm(MCN)/g(DN) stays below one. The diode then
+carries about two thirds of each branch, and the devices mirrored from
+DN were re-ratioed for it (MQN W 3.6 um, MN9 W 48 um, L 2 um).
+
+The ddcc bench prints alpha as the ratio of the cross device's current
+to the diode's, the half-circuit loop gain from the operating point
+(the geometric mean of gm(MCN) gm(MCP) over g(DN) g(DP), where g is
+every conductance at the node but the cross device's gm), the
+first-stage gain (DP - DN over WP - WN at 1 kHz in closed loop), and the
+THD of the DDCC alone for 200 mVpp at 50 Hz on OUT. Ten mismatch samples
+at tt read a loop gain of 0.463 to 0.498 and alpha of 0.478 to 0.515
+(ddcc bench, schematic).
+The table below gives the nominal runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha
+     - Loop gain
+     - First-stage gain
+     - OUT - REF, s on ZREF (mV)
+     - Servo balance, s 51 mV low (mV)
+     - THD alone (%)
+   * - tt
+     - 0.496
+     - 0.480
+     - 0.522
+     - +2.1
+     - -197
+     - 0.009
+   * - fast
+     - 0.504
+     - 0.483
+     - 0.591
+     - -82.4
+     - -202
+     - 0.68
+   * - fast_highrc
+     - 0.502
+     - 0.482
+     - 0.562
+     - -71.1
+     - -201
+     - 0.42
+   * - slow
+     - 0.502
+     - 0.466
+     - 0.538
+     - +67.0
+     - -151
+     - 0.13
+   * - slow_lowrc
+     - 0.501
+     - 0.467
+     - 0.552
+     - +85.8
+     - -149
+     - 0.12
+
+9.2 Second stage and its offset
+-------------------------------
+
+The single-ended conversion is a second stage: MN7 copies DP into a pfet
+diode MP7, MP8 mirrors it into X, and MN8 copies DN out of X. X drives
+M10 with the Miller capacitor CC, as before. Three forms were tried
+before the one that is kept.
+
+- MP7 and MP8 on VDDA (W 8 um, L 1 um), with M9 at W 12 um. In sleep X
+  is held on VSS by MXS, so MP8 leaks with its gate at VDDA, and the sleep
+  bench read 7.69 nA at fast against the specification's 5 nA. A probe of single
+  lvt pfets at ff, 70 C and 0.65 V with the gate at VDDA gave 0.87 nA for
+  M9 (W 8 um, L 2 um) and 10.7 nA for W 32 um, L 1 um.
+- MP7 and MP8 on HD with the header MHD widened to W 32 um. MHD then
+  leaked 3.4 nA into the pair and MP8, and the sleep bench read 5.81 nA
+  at fast.
+- MP7 and MP8 on HD, W 32 um, L 1 um, with MHD back at W 16 um. The sleep
+  bench read 4.26 nA, but at slow the DDCC alone sat 120 mV above REF
+  with s on ZREF (ddcc bench), because Y fell to 0.10 V. MN7 then works
+  near triode and MP8 sees half the drain voltage of MP7, so X is pulled
+  low. The stability bench found no operating point with OUT on REF.
+
+The kept form has MP7 and MP8 of W 64 um, L 2 um on HD, each in its own
+well tied to HD, so that they lose the 70 mV of body bias that HD drops
+at slow. MN7 and MN8 are W 24 um, L 4 um, half the diode current. The
+DDCC alone then reads an offset of 2 mV at tt and 71 mV at slow with s on
+ZREF, which the transconductor takes out by moving s by about 18 mV. A
+cascode on MN8 with its gate on DN was tried to give MN8 the drain
+voltage of MN7. It moved the slow offset from +71 mV to -66 mV
+(W 48 um), +12 mV (W 120 um) and +41 mV (W 400 um), but with W 120 um it
+read -29 mV at tt and -99 mV at fast, so it was not kept. The sleep
+bench reads 4.48 nA at fast with the kept form and the output stage
+of 9.5.
+
+9.3 Well servo with equal tails
+-------------------------------
+
+The servo's two nfet pairs now have equal tails (MT1, MT2). The FB pair
+compares a quarter of FB - REF, taken from a tap of 15 Mohm and 5 Mohm
+(RF1, RF2) between FB and REF, against REF, so it has the same weight as
+the s pair against the four units of s and saturates at the same OUT.
+The tap loads OUT with 20 Mohm. The servo pairs are W 40 um, L 0.5 um,
+because with W 4 um, L 1 um the inputs near 0.25 V at slow left the
+tails at 4 to 14 mV of drain voltage, and the s pair carried a third of
+the current of the FB pair.
+
+The ddcc bench sweeps FB over REF +-250 mV in 5 mV steps on a second
+copy of the DDCC, once with s on ZREF and once with s 51 mV below it,
+the state of slow_lowrc sample 8 (7.3). The servo output VRP - VRN falls
+monotonically in both sweeps at every corner, and with s 51 mV low it
+balances at OUT - REF of -197 mV at tt, inside the sweep, so the FB pair
+can always outweigh the s pair. The table of 9.1 gives the balance point
+at each corner.
+
+9.4 Servo tails taken off the wells
+-----------------------------------
+
+With the tails mirrored from DN as before, the start-up bench read
+2000 us at fast and fast_highrc (nominal, schematic). During the reset
+the returns are on, so the wells follow VRP and VRN. A low well raises
+the pair current, which raised the tails, pulled VRP and VRN down and
+took the wells lower still. At fast the wells stood at 0.47 V against
+0.55 V in mission when the reset ended, and were 68 mV short at 1 ms.
+The tails are now mirrored from a diode (MTD) fed by a quarter copy of
+MR (MRC with four times RR), which does not depend on the wells. The
+start-up bench then reads 185 us at fast with the wells within 2.5 mV.
+The same loop is why the L 10 returns of 7.3 stopped the start-up at
+fast before.
+
+9.5 Output stage and the ADC sample
+-----------------------------------
+
+The sampler now discharges its 1 pF and then closes for 50 us in every
+1 ms period, in every bench that runs it. The first sample after wake is
+still 400 us after SLEEP falls. The adc_sample bench holds IN, and reads
+the value held at the end of the third window minus OUT 1 us before it,
+the time from the start of the window until OUT is back within 1/e of
+the kick, the overshoot and OUT 150 us after the window opened.
+
+With the first cut of the second stage the bench read 3.31 mV at slow.
+OUT slewed back at about 6 mV/us and overshot by 17 mV, because VB9 sat
+near 60 mV at slow, MN9 was in triode and M9 gave only 27 nA. M9 itself
+stays at W 8 um, L 2 um for its leakage in sleep, and MN9 was raised to
+twice the diode, so that VB9 can fall further and M9 gives about 60 nA at
+slow and 350 nA at tt. The table below gives the adc_sample bench
+(nominal, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - adc_sample_error_mv
+     - Recovery (us)
+     - Kick (mV)
+     - Overshoot (mV)
+     - OUT at 150 us (mV)
+   * - tt
+     - +0.008
+     - 0.77
+     - -89.8
+     - 7.9
+     - 0.006
+   * - fast
+     - +0.005
+     - 0.61
+     - -88.0
+     - 7.5
+     - 0.004
+   * - fast_highrc
+     - +0.008
+     - 0.72
+     - -84.4
+     - 6.1
+     - 0.007
+   * - slow
+     - +0.592
+     - 3.88
+     - -89.4
+     - 11.7
+     - 0.059
+   * - slow_lowrc
+     - +0.066
+     - 3.48
+     - -79.5
+     - 11.6
+     - 0.059
+
+The ringing of +18 mV at 150 us that the 10 us window left at slow is
+gone, and the power bench reads 0.702 uW at tt (0.296 uW before), with the
+sampler running.
+
+9.6 DDCC well returns
+---------------------
+
+The returns are two lvt devices of W 0.42 um, L 10 um in series, as
+tried in 7.3. With the servo tails of 9.4 the reset charges the wells at
+every corner. The start-up bench reads 248.6 us at tt, 185.4 us at fast,
+196.4 us at fast_highrc, 382.7 us at slow and 348.4 us at slow_lowrc,
+with OUT - REF at 1 ms of -4.6, -16.4, -33.7, +14.6 and +17.7 mV
+(nominal, schematic). The thd bench reads 1.36 % at fast and 1.26 % at
+fast_highrc (nominal, schematic), against 1.55 % and 1.39 % with L 5 and
+the same DDCC. Returns of L 20 read 1.26 % and 1.19 %, but the reset no
+longer charged the wells (start-up bench 2000 us at tt, wells 33 mV
+short at 1 ms, and 89 mV short at slow), so they were not kept.
+
+The returns are still pseudo-resistors with their gate on the replica,
+so they are not linear over the well swing, and their far ends are not
+switched in sleep. Two switch devices were probed with 20 mV across
+them at ss, 0 C and 0.55 V with full gate drive, and with 90 mV across
+them at ff, 70 C and 0.65 V with the gate at VDDA. The table below gives
+the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Current on at slow
+     - Leakage at fast
+   * - pfet_01v8, W 10 um, L 0.5 um
+     - 8.8 pA
+     - below 0.01 pA
+   * - pfet_01v8_lvt, W 0.42 um, L 2 um
+     - 3.1 nA
+     - 216 pA
+
+Neither meets the specification's switch, which must conduct at slow
+and leak under 1 pA at fast. The switches of the transconductor (8.2),
+two standard pfets of W 0.42 um and L 0.35 um in parallel at each far
+end with their gates on ENB, were then tried on the DDCC. In the wake
+bench at fast the DDCC's wells moved 30 and 36 mV in sleep instead of 88
+and 115 mV, and s moved 4.0 mV instead of 14.5 mV, but the row still read
+5500 us, because the transconductor of this branch, without its own
+switches, still moved its wells by 54 and 122 mV. The switches also
+slowed the charging of the wells during the reset. The start-up bench
+read 2000 us at tt with the wells 22 mV short at 1 ms, and the wells
+stood 72 mV short at slow, so the switches were not kept. The wake row
+therefore still misses at fast and fast_highrc (9.7).
+
+9.7 Figures at the five corners
+-------------------------------
+
+The table below gives the channel benches with the DDCC of this
+section (nominal devices, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+     - fast_highrc
+     - slow
+     - slow_lowrc
+   * - thd (%)
+     - 0.64
+     - 1.36
+     - 1.26
+     - 0.75
+     - 0.72
+   * - wake (us)
+     - 55.8
+     - 5500
+     - 2398
+     - 200.9
+     - 100.1
+   * - startup (us)
+     - 248.6
+     - 185.4
+     - 196.4
+     - 382.7
+     - 348.4
+   * - OUT - REF at 1 ms (mV)
+     - -4.6
+     - -16.4
+     - -33.7
+     - +14.6
+     - +17.7
+   * - Phase margin (deg)
+     - 82.3
+     - 81.3
+     - 84.4
+     - 76.7
+     - 73.3
+   * - Loop crossing (kHz)
+     - 31.4
+     - 39.2
+     - 28.1
+     - 10.5
+     - 12.9
+   * - Pole, 0.55 and 0.65 V (Hz)
+     - 229.2, 239.6
+     - 283.2, 290.2
+     - 206.1, 210.5
+     - 177.7, 197.3
+     - 242.9, 267.8
+   * - Gain at 20 Hz (dB)
+     - -0.012
+     - +0.041
+     - +0.149
+     - -0.150
+     - -0.120
+   * - adc_sample_error_mv
+     - +0.008
+     - +0.005
+     - +0.008
+     - +0.592
+     - +0.066
+
+At tt the noise bench reads 418.3 uVrms (397.9 uVrms before), the step
+bench 98.51 % and the selftest bench a code error of 5.31 %. Ten mismatch
+samples at tt read THD of 0.56 to 0.84 % (thd bench), wake of 54.4 to
+59.5 us (wake bench) and, with the own
+row startup_out_ref, OUT - REF at 1 ms of -36.6 to +29.3 mV (start-up
+bench). The same row over ten samples reads -47.4 to +11.9 mV at fast,
+-62.4 to +2.9 mV at fast_highrc (three samples outside 50 mV), -39.2 to
++66.0 mV at slow (one outside) and -30.7 to +63.5 mV at slow_lowrc (two
+outside). With the L 5 returns slow_lowrc read +1.5 to +88.5 mV with five
+samples outside. The remaining offset at the slow corners is that of 9.2,
+which the reset does not store (6.3).
+
+9.8 Steering source of the stability bench
+------------------------------------------
+
+At slow_lowrc the stability bench found an operating point with s at
+-0.24 V, where the s pair is cut and MZSP conducts. The steering source
+is now clipped to the supply, and the bench finds s at 0.217 V with OUT
+on REF.
