@@ -67,13 +67,11 @@ CWIRE2 out2 0  1p
 
 .control
 set num_threads=1
-let sentinel = 1e3
 set fsig_text = "$&fsig"
 
 * ---------------------------------------------------------------- positive feedback
 
 op
-let vdd_op = v(vdda)
 let ref_op = v(ref)
 let zref_op = v(zref)
 let out_offset_mv = 1000 * (v(out) - v(ref))
