@@ -9,7 +9,7 @@
 * near -1e12 V. The hints move only the solver's first guess.
 
 * ---------------------------------------------------------------- wells
-.nodeset v(xdut.xta.ba)={vdd - 0.01} v(xdut.xta.bb)={vdd - 0.01}
+.nodeset v(xdut.ba)={vdd - 0.01} v(xdut.bb)={vdd - 0.01}
 + v(xdut.xta.pa)={vdd - 0.01} v(xdut.xta.pb)={vdd - 0.01}
 + v(xdut.xdd.wp)={vdd - 0.01} v(xdut.xdd.wn)={vdd - 0.01}
 + v(xdut.xdd.pp)={vdd - 0.01} v(xdut.xdd.pn)={vdd - 0.01}

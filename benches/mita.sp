@@ -27,12 +27,14 @@ EZ     zsrc  0  zref 0  1
 VZ     zsrc  zac  0  AC 0
 VZM    zac  z  0
 
-XTA    vdda 0 in ref out ref z zref ibta en enb pre por  mi_ta
+XTA    vdda 0 in ref out ref z zref ibta en enb pre por ba bb  mi_ta
+XDA    0 ba  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
+XDB    0 bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
 
 .option gmin=1e-15
 
 * The wells sit a few mV below VDDA, as after power-up.
-.nodeset v(xta.ba)={vdd - 0.01} v(xta.bb)={vdd - 0.01}
+.nodeset v(ba)={vdd - 0.01} v(bb)={vdd - 0.01}
 + v(xta.pa)={vdd - 0.01} v(xta.pb)={vdd - 0.01}
 
 .control

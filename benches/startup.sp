@@ -55,8 +55,8 @@ set num_threads=1
 
 op
 let iop = -i(vdda)
-let ba_op = v(xdut.xta.ba)
-let bb_op = v(xdut.xta.bb)
+let ba_op = v(xdut.ba)
+let bb_op = v(xdut.bb)
 let wp_op = v(xdut.xdd.wp)
 let wn_op = v(xdut.xdd.wn)
 if iop <= 0
@@ -74,7 +74,7 @@ set wn_text = "$&wn_op"
 * The transient starts with every node at 0 V, as a power-up does; the
 * operating point above only gives the reference current.
 
-save i(vdda) v(vdda) v(out) v(ref) v(xdut.xta.ba) v(xdut.xta.bb) v(xdut.xdd.wp) v(xdut.xdd.wn)
+save i(vdda) v(vdda) v(out) v(ref) v(xdut.ba) v(xdut.bb) v(xdut.xdd.wp) v(xdut.xdd.wn)
 tran 1u 2m 0 1u uic
 
 let iop = $iop_text
@@ -113,8 +113,8 @@ let bb = sentinel
 let wp = sentinel
 let wn = sentinel
 let outref = sentinel
-meas tran ba find v(xdut.xta.ba) at=1m
-meas tran bb find v(xdut.xta.bb) at=1m
+meas tran ba find v(xdut.ba) at=1m
+meas tran bb find v(xdut.bb) at=1m
 meas tran wp find v(xdut.xdd.wp) at=1m
 meas tran wn find v(xdut.xdd.wn) at=1m
 let offset = v(out) - v(ref)

@@ -77,7 +77,7 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 .control
 set num_threads=1
 save v(out) v(xdut.s) v(xdut.hold) v(sleep)
-+ v(xdut.xta.ba) v(xdut.xta.bb) v(xdut.xdd.wp) v(xdut.xdd.wn)
++ v(xdut.ba) v(xdut.bb) v(xdut.xdd.wp) v(xdut.xdd.wn)
 
 * Steps above 1 us let the degeneration resistor model run away to a
 * spurious solution near the self-timed HOLD edge, which has no breakpoint.
@@ -100,8 +100,8 @@ let wp_pre = sentinel
 let wn_pre = sentinel
 meas tran out_pre avg v(out) from=3.7m to=3.99m
 meas tran s_pre avg v(xdut.s) from=3.7m to=3.99m
-meas tran ba_pre avg v(xdut.xta.ba) from=3.7m to=3.99m
-meas tran bb_pre avg v(xdut.xta.bb) from=3.7m to=3.99m
+meas tran ba_pre avg v(xdut.ba) from=3.7m to=3.99m
+meas tran bb_pre avg v(xdut.bb) from=3.7m to=3.99m
 meas tran wp_pre avg v(xdut.xdd.wp) from=3.7m to=3.99m
 meas tran wn_pre avg v(xdut.xdd.wn) from=3.7m to=3.99m
 if out_pre >= sentinel or s_pre >= sentinel or ba_pre >= sentinel or bb_pre >= sentinel or wp_pre >= sentinel or wn_pre >= sentinel
@@ -198,8 +198,8 @@ end
 * the first sample after wake.
 let dev_s = abs(v(xdut.s) - s_pre)
 let dev_out = abs(v(out) - out_pre)
-let dev_ba = abs(v(xdut.xta.ba) - ba_pre)
-let dev_bb = abs(v(xdut.xta.bb) - bb_pre)
+let dev_ba = abs(v(xdut.ba) - ba_pre)
+let dev_bb = abs(v(xdut.bb) - bb_pre)
 let dev_wp = abs(v(xdut.xdd.wp) - wp_pre)
 let dev_wn = abs(v(xdut.xdd.wn) - wn_pre)
 let s_exc = sentinel

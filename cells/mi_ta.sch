@@ -20,6 +20,8 @@ C {ipin.sym} -200 -200 0 0 {name=p10 lab=EN}
 C {ipin.sym} -200 -160 0 0 {name=p11 lab=ENB}
 C {ipin.sym} -200 -120 0 0 {name=p12 lab=PRE}
 C {ipin.sym} -200 -80 0 0 {name=p13 lab=POR}
+C {iopin.sym} -200 -40 0 0 {name=p14 lab=BA}
+C {iopin.sym} -200 0 0 0 {name=p15 lab=BB}
 T {input dividers} 160 -590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=22.1 L=22.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -530 0 0 {name=l1 lab=IN}
@@ -119,15 +121,6 @@ C {lab_pin.sym} 2040 -170 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 2040 -230 0 0 {name=l39 lab=VRB}
 C {lab_pin.sym} 2040 -200 0 0 {name=l40 lab=BB}
 T {matched to MPA2} 1980 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 200 100 0 0 {name=DA model=model__parasitic__diode_pd2nw area=420 perim=84 spiceprefix=X}
-C {lab_pin.sym} 200 130 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 200 70 0 0 {name=l42 lab=BA}
-T {well to substrate, estimated
-pair, return and switch wells} 160 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 460 100 0 0 {name=DB model=model__parasitic__diode_pd2nw area=420 perim=84 spiceprefix=X}
-C {lab_pin.sym} 460 130 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 460 70 0 0 {name=l44 lab=BB}
-T {as DA} 420 150 0 0 0.2 0.2 {}
 T {bulk-driven pair} 160 310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 400 0 0 {name=RR L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 370 0 0 {name=l45 lab=VDDA}

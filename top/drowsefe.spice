@@ -12,7 +12,14 @@ XBIAS  VDDA VSS ISET SLEEP TEST ibta ibdd ibcmp en enb por hold pre  bias
 * ---------------------------------------------------------------- filter
 
 XMUX   VDDA VDDT VSS REF TSTEP SELSTEP tsel  step_mux
-XTA    VDDA VSS IN tsel OUT REF z zref ibta en enb pre por  mi_ta
+XTA    VDDA VSS IN tsel OUT REF z zref ibta en enb pre por ba bb  mi_ta
+
+* TA well junctions
+* Estimates for the pair, return and switch wells. They sit here because
+* the drawn core has no device of its own for them, so LVS of mi_ta
+* could not match them.
+XDA    VSS ba  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
+XDB    VSS bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
 XDD    VDDA VSS s REF OUT OUT zref ibdd en enb por  ddcc
 
 * hold switch
