@@ -23,22 +23,72 @@ C {ipin.sym} -200 -80 0 0 {name=p13 lab=POR}
 C {iopin.sym} -200 -40 0 0 {name=p14 lab=BA}
 C {iopin.sym} -200 0 0 0 {name=p15 lab=BB}
 T {input dividers} 160 -590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=C1 model=cap_mim_m3_1 W=22.1 L=22.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -530 0 0 {name=l1 lab=IN}
-C {lab_pin.sym} 200 -470 0 0 {name=l2 lab=BA}
-T {1 pF unit, IN share of BA} 160 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -500 0 0 {name=C2 model=cap_mim_m3_1 W=22.1 L=22.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 460 -530 0 0 {name=l3 lab=TSEL}
-C {lab_pin.sym} 460 -470 0 0 {name=l4 lab=BA}
-T {1 pF unit, TSEL share of BA} 420 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=C3 model=cap_mim_m3_1 W=22.1 L=22.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 720 -530 0 0 {name=l5 lab=OUT}
-C {lab_pin.sym} 720 -470 0 0 {name=l6 lab=BB}
-T {1 pF unit, feedback share of BB} 680 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -500 0 0 {name=C4 model=cap_mim_m3_1 W=22.1 L=22.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 980 -530 0 0 {name=l7 lab=REF}
-C {lab_pin.sym} 980 -470 0 0 {name=l8 lab=BB}
-T {1 pF unit, REF share of BB} 940 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -500 0 0 {name=CI1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -530 0 0 {name=l301 lab=IN}
+C {lab_pin.sym} 200 -470 0 0 {name=l302 lab=BA}
+T {0.26 pF quarter unit, four of IN on BA} 160 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -500 0 0 {name=CI2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 460 -530 0 0 {name=l303 lab=IN}
+C {lab_pin.sym} 460 -470 0 0 {name=l304 lab=BA}
+T {as CI1} 420 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=CI3 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 -530 0 0 {name=l305 lab=IN}
+C {lab_pin.sym} 720 -470 0 0 {name=l306 lab=BA}
+T {as CI1} 680 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -500 0 0 {name=CI4 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 -530 0 0 {name=l307 lab=IN}
+C {lab_pin.sym} 980 -470 0 0 {name=l308 lab=BA}
+T {as CI1} 940 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -500 0 0 {name=CT1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 -530 0 0 {name=l309 lab=TSEL}
+C {lab_pin.sym} 1240 -470 0 0 {name=l310 lab=BA}
+T {one quarter of TSEL, so the test step
+moves OUT by a quarter of its size} 1200 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -500 0 0 {name=CR1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -530 0 0 {name=l311 lab=REF}
+C {lab_pin.sym} 1500 -470 0 0 {name=l312 lab=BA}
+T {three quarters of REF fill BA's
+sum to two units, as BB's} 1460 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -500 0 0 {name=CR2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 -530 0 0 {name=l313 lab=REF}
+C {lab_pin.sym} 1760 -470 0 0 {name=l314 lab=BA}
+T {as CR1} 1720 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -500 0 0 {name=CR3 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2020 -530 0 0 {name=l315 lab=REF}
+C {lab_pin.sym} 2020 -470 0 0 {name=l316 lab=BA}
+T {as CR1} 1980 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -500 0 0 {name=CO1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2280 -530 0 0 {name=l317 lab=OUT}
+C {lab_pin.sym} 2280 -470 0 0 {name=l318 lab=BB}
+T {four of OUT on BB} 2240 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 -500 0 0 {name=CO2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2540 -530 0 0 {name=l319 lab=OUT}
+C {lab_pin.sym} 2540 -470 0 0 {name=l320 lab=BB}
+T {as CO1} 2500 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -500 0 0 {name=CO3 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -530 0 0 {name=l321 lab=OUT}
+C {lab_pin.sym} 2800 -470 0 0 {name=l322 lab=BB}
+T {as CO1} 2760 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 -500 0 0 {name=CO4 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3060 -530 0 0 {name=l323 lab=OUT}
+C {lab_pin.sym} 3060 -470 0 0 {name=l324 lab=BB}
+T {as CO1} 3020 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3320 -500 0 0 {name=CS1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3320 -530 0 0 {name=l325 lab=REF}
+C {lab_pin.sym} 3320 -470 0 0 {name=l326 lab=BB}
+T {four of REF on BB} 3280 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 -500 0 0 {name=CS2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3580 -530 0 0 {name=l327 lab=REF}
+C {lab_pin.sym} 3580 -470 0 0 {name=l328 lab=BB}
+T {as CS1} 3540 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3840 -500 0 0 {name=CS3 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3840 -530 0 0 {name=l329 lab=REF}
+C {lab_pin.sym} 3840 -470 0 0 {name=l330 lab=BB}
+T {as CS1} 3800 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 -500 0 0 {name=CS4 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4100 -530 0 0 {name=l331 lab=REF}
+C {lab_pin.sym} 4100 -470 0 0 {name=l332 lab=BB}
+T {as CS1} 4060 -450 0 0 0.2 0.2 {}
 T {well returns} 160 -290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MQ W=32 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
@@ -100,7 +150,7 @@ as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 -200 0 0 {name=l29 lab=Q}
 C {lab_pin.sym} 1520 -170 0 0 {name=l30 lab=PA}
-C {lab_pin.sym} 1520 -230 0 0 {name=l31 lab=VRA}
+C {lab_pin.sym} 1520 -230 0 0 {name=l31 lab=XA}
 C {lab_pin.sym} 1520 -200 0 0 {name=l32 lab=BA}
 T {second half of the return} 1460 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -200 0 0 {name=MPB1 W=0.42 L=10 nf=1 mult=1
@@ -118,12 +168,12 @@ as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 -200 0 0 {name=l37 lab=Q}
 C {lab_pin.sym} 2040 -170 0 0 {name=l38 lab=PB}
-C {lab_pin.sym} 2040 -230 0 0 {name=l39 lab=VRB}
+C {lab_pin.sym} 2040 -230 0 0 {name=l39 lab=XB}
 C {lab_pin.sym} 2040 -200 0 0 {name=l40 lab=BB}
 T {matched to MPA2} 1980 -150 0 0 0.2 0.2 {}
 T {bulk-driven pair} 160 310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 400 0 0 {name=RR L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 370 0 0 {name=l45 lab=VDDA}
+C {lab_pin.sym} 200 370 0 0 {name=l45 lab=HA}
 C {lab_pin.sym} 200 430 0 0 {name=l46 lab=SR}
 C {lab_pin.sym} 180 400 0 0 {name=l47 lab=VSS}
 T {half of RA: the reference runs
@@ -138,13 +188,13 @@ C {lab_pin.sym} 480 370 0 0 {name=l50 lab=SR}
 C {lab_pin.sym} 480 400 0 0 {name=l51 lab=VDDA}
 T {2 x MA, pair current 0.5 x IB} 420 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 400 0 0 {name=RA L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 370 0 0 {name=l52 lab=VDDA}
+C {lab_pin.sym} 720 370 0 0 {name=l52 lab=HA}
 C {lab_pin.sym} 720 430 0 0 {name=l53 lab=SA}
 C {lab_pin.sym} 700 400 0 0 {name=l54 lab=VSS}
 T {about 2.6 Mohm, gm R near 3
 linearises the bulk pair} 680 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 400 0 0 {name=RB L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 980 370 0 0 {name=l55 lab=VDDA}
+C {lab_pin.sym} 980 370 0 0 {name=l55 lab=HA}
 C {lab_pin.sym} 980 430 0 0 {name=l56 lab=SB}
 C {lab_pin.sym} 960 400 0 0 {name=l57 lab=VSS}
 T {matched to RA} 940 450 0 0 0.2 0.2 {}
@@ -270,9 +320,10 @@ C {lab_pin.sym} 2000 1000 0 0 {name=l102 lab=ENB}
 C {lab_pin.sym} 2040 970 0 0 {name=l103 lab=Z}
 C {lab_pin.sym} 2040 1030 0 0 {name=l104 lab=REF}
 C {lab_pin.sym} 2040 1000 0 0 {name=l105 lab=VSS}
-T {holds z on REF in sleep: at 0.3 V from both gates
-the hold devices leak fA, not pA (lvt, W 4 um:
-the TA's sleep leakage moves z by under 1 mV)} 1980 1050 0 0 0.2 0.2 {}
+T {holds z on REF in sleep. Even behind MHA the lvt pair
+leaks about 1 nA into z at ff, 70 C, and z left
+floating rose to 0.46 V and dragged s through the
+hold gate} 1980 1050 0 0 0.2 0.2 {}
 T {cascode bias} 160 1210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1300 0 0 {name=RN L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1270 0 0 {name=l106 lab=VDDA}
@@ -348,7 +399,7 @@ C {lab_pin.sym} 1000 1570 0 0 {name=l134 lab=FT1}
 C {lab_pin.sym} 1000 1630 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1000 1600 0 0 {name=l136 lab=VSS}
 T {as MFA} 940 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1600 0 0 {name=MS3 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1600 0 0 {name=MS3 W=1 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -356,8 +407,8 @@ C {lab_pin.sym} 1220 1600 0 0 {name=l137 lab=REF}
 C {lab_pin.sym} 1260 1570 0 0 {name=l138 lab=VRA}
 C {lab_pin.sym} 1260 1630 0 0 {name=l139 lab=TS2}
 C {lab_pin.sym} 1260 1600 0 0 {name=l140 lab=VSS}
-T {REF side} 1200 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MS4 W=4 L=1 nf=1 mult=1
+T {REF side, a quarter of MS1} 1200 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MS4 W=1 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -365,7 +416,7 @@ C {lab_pin.sym} 1480 1600 0 0 {name=l141 lab=TSEL}
 C {lab_pin.sym} 1520 1570 0 0 {name=l142 lab=VRB}
 C {lab_pin.sym} 1520 1630 0 0 {name=l143 lab=TS2}
 C {lab_pin.sym} 1520 1600 0 0 {name=l144 lab=VSS}
-T {TSEL side} 1460 1650 0 0 0.2 0.2 {}
+T {TSEL side, a quarter of MS2} 1460 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1600 0 0 {name=MT2 W=1 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -453,3 +504,86 @@ C {sky130_fd_pr/diode.sym} 1500 2300 0 0 {name=DGVRB model=diode_pw2nd_05v5 area
 C {lab_pin.sym} 1500 2330 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} 1500 2270 0 0 {name=l182 lab=VRB}
 T {as DGSA} 1460 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 -200 0 0 {name=MSWA1 W=0.42 L=0.35 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 -200 0 0 {name=l333 lab=ENB}
+C {lab_pin.sym} 2680 -230 0 0 {name=l334 lab=XA}
+C {lab_pin.sym} 2680 -170 0 0 {name=l335 lab=VRA}
+C {lab_pin.sym} 2680 -200 0 0 {name=l336 lab=VDDA}
+T {standard Vt, minimum size: 0.2 pA off at
+ff, 70 C, and near 0.3 Gohm on at ss, 0 C,
+far below the return it feeds. The far end
+floats with the well in sleep} 2620 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -200 0 0 {name=MSWA2 W=0.42 L=0.35 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 -200 0 0 {name=l337 lab=ENB}
+C {lab_pin.sym} 2940 -230 0 0 {name=l338 lab=XA}
+C {lab_pin.sym} 2940 -170 0 0 {name=l339 lab=VRA}
+C {lab_pin.sym} 2940 -200 0 0 {name=l340 lab=VDDA}
+T {second finger: twice the
+charging current at power-up} 2880 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3180 -200 0 0 {name=MSWB1 W=0.42 L=0.35 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3160 -200 0 0 {name=l341 lab=ENB}
+C {lab_pin.sym} 3200 -230 0 0 {name=l342 lab=XB}
+C {lab_pin.sym} 3200 -170 0 0 {name=l343 lab=VRB}
+C {lab_pin.sym} 3200 -200 0 0 {name=l344 lab=VDDA}
+T {matched to MSWA1} 3140 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 -200 0 0 {name=MSWB2 W=0.42 L=0.35 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -200 0 0 {name=l345 lab=ENB}
+C {lab_pin.sym} 3460 -230 0 0 {name=l346 lab=XB}
+C {lab_pin.sym} 3460 -170 0 0 {name=l347 lab=VRB}
+C {lab_pin.sym} 3460 -200 0 0 {name=l348 lab=VDDA}
+T {matched to MSWA2} 3400 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 400 0 0 {name=MHA W=16 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2640 400 0 0 {name=l349 lab=ENB}
+C {lab_pin.sym} 2680 370 0 0 {name=l350 lab=VDDA}
+C {lab_pin.sym} 2680 430 0 0 {name=l351 lab=HA}
+C {lab_pin.sym} 2680 400 0 0 {name=l352 lab=VDDA}
+T {header over MR and the pair, lvt W/L 8 as MHD in
+the DDCC: 8 mV drop at ss, 0 C, 0.55 V. In sleep
+it lowers the sources only a few mV at ff, 70 C,
+where lvt at zero gate drive still conducts} 2620 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 1000 0 0 {name=MZRCL W=4 L=0.15 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2640 1000 0 0 {name=l353 lab=ENB}
+C {lab_pin.sym} 2680 970 0 0 {name=l354 lab=ZREF}
+C {lab_pin.sym} 2680 1030 0 0 {name=l355 lab=REF}
+C {lab_pin.sym} 2680 1000 0 0 {name=l356 lab=VSS}
+T {holds ZREF with z, so the drains of MDMA
+and MDMB keep equal levels in both wells
+through sleep} 2620 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1600 0 0 {name=MS5 W=3 L=1 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 1600 0 0 {name=l357 lab=REF}
+C {lab_pin.sym} 2300 1570 0 0 {name=l358 lab=VRA}
+C {lab_pin.sym} 2300 1630 0 0 {name=l359 lab=TS2}
+C {lab_pin.sym} 2300 1600 0 0 {name=l360 lab=VSS}
+T {takes three quarters of MT2 on REF
+to both sides, so TSEL weighs a
+quarter as on the divider} 2240 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 1600 0 0 {name=MS6 W=3 L=1 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2520 1600 0 0 {name=l361 lab=REF}
+C {lab_pin.sym} 2560 1570 0 0 {name=l362 lab=VRB}
+C {lab_pin.sym} 2560 1630 0 0 {name=l363 lab=TS2}
+C {lab_pin.sym} 2560 1600 0 0 {name=l364 lab=VSS}
+T {matched to MS5} 2500 1650 0 0 0.2 0.2 {}

@@ -24,34 +24,7 @@ C {lab_pin.sym} 100 30 0 0 {name=l4 lab=TSEL}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CA3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=TAP}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CA4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=TAP}
-C {lab_pin.sym} 300 30 0 0 {name=l8 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CA5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=TAP}
-C {lab_pin.sym} 400 30 0 0 {name=l10 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CA6 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l11 lab=TAP}
-C {lab_pin.sym} 500 30 0 0 {name=l12 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA7 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=TAP}
-C {lab_pin.sym} 600 30 0 0 {name=l14 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CA8 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l15 lab=TAP}
-C {lab_pin.sym} 700 30 0 0 {name=l16 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CA9 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=TAP}
-C {lab_pin.sym} 800 30 0 0 {name=l18 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CA10 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l19 lab=TAP}
-C {lab_pin.sym} 900 30 0 0 {name=l20 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CA11 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=TAP}
-C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=TSEL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CA12 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l23 lab=TAP}
-C {lab_pin.sym} 1100 30 0 0 {name=l24 lab=TSEL}
-T {Ca, 12 units of 14 x 14 um (0.4 pF each), top plate on TAP} -40 60 0 0 0.2 0.2 {}
+T {Ca, 3 units of 14 x 14 um (0.4 pF each), top plate on TAP} -40 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CB1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l25 lab=TAP}
 C {lab_pin.sym} 0 230 0 0 {name=l26 lab=VSS}
@@ -79,11 +52,31 @@ C {lab_pin.sym} 700 230 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CB9 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l41 lab=TAP}
 C {lab_pin.sym} 800 230 0 0 {name=l42 lab=VSS}
-T {Cb, 9 units} -40 260 0 0 0.2 0.2 {}
-T {TAP rises 0.570 of the TSEL step, below 1 - 1/e. The 200 mV step lifts both wells of the
-transconductor by about 80 mV and lowers its pair current by a sixth, so OUT crosses 54 to 63 %
-of the step 8 to 13 % later than the small-signal pole gives. 12:9 centres the code error
-of the five corners.} -40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CB10 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=l120 lab=TAP}
+C {lab_pin.sym} 900 230 0 0 {name=l121 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CB11 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 0 {name=l122 lab=TAP}
+C {lab_pin.sym} 1000 230 0 0 {name=l123 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=CB12 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 170 0 0 {name=l124 lab=TAP}
+C {lab_pin.sym} 1100 230 0 0 {name=l125 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CB13 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 170 0 0 {name=l126 lab=TAP}
+C {lab_pin.sym} 1200 230 0 0 {name=l127 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=CB14 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 170 0 0 {name=l128 lab=TAP}
+C {lab_pin.sym} 1300 230 0 0 {name=l129 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CB15 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l130 lab=TAP}
+C {lab_pin.sym} 1400 230 0 0 {name=l131 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CB16 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 0 {name=l132 lab=TAP}
+C {lab_pin.sym} 1500 230 0 0 {name=l133 lab=VSS}
+T {Cb, 16 units} -40 260 0 0 0.2 0.2 {}
+T {TAP rises 3/19 of the TSEL step, a quarter of 1 - 1/e less 0.3 % for the comparator
+input. TSEL weighs a quarter on the transconductor, so OUT steps a quarter of TSEL and
+the comparator fires at 1 - 1/e of OUT's own step.} -40 300 0 0 0.2 0.2 {}
 T {reset} -40 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M1 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
