@@ -18,9 +18,24 @@ XLDD   ibdd ibdd vdda vdda  sky130_fd_pr__pfet_01v8_lvt  W=16 L=4 nf=1
 
 * ---------------------------------------------------------------- transconductor
 
-VREF   ref  0  {vdd/2}
-VIN    in   0  {vdd/2}  AC 1
-VOUT   out  0  {vdd/2}
+* IN carries 200 mVpp at 50 Hz in the transient, and OUT the response of
+* an ideal 250 Hz pole to it, so the pair works as it does in the channel.
+* OUT's lag is a delay rather than a phase, which would offset the
+* operating point.
+.param fsig  = 50
+.param vpeak = 0.1
+.param fpole = 250
+.param ratio = {fsig / fpole}
+.param hmag  = {1 / sqrt(1 + ratio * ratio)}
+.param tlag  = {atan(ratio) / (6.28318531 * fsig)}
+.csparam fsig  = {fsig}
+.csparam vpeak = {vpeak}
+
+VREF   ref   0     {vdd/2}
+VIN    inb   0     {vdd/2}  AC 1
+VSIN   in    inb   SIN(0 {vpeak} {fsig} 0 0 0)
+VOUT   outb  0     {vdd/2}
+VOSIN  out   outb  SIN(0 {vpeak * hmag} {fsig} {tlag} 0)
 
 * z is held at its replica level, and its current is the output.
 EZ     zsrc  0  zref 0  1
@@ -62,6 +77,54 @@ echo "rout_gohm = $&rout_gohm"
 * G = 4, the DDCC weight of s against OUT
 let loop_gain = 4 * $gm_value * 1e-9 * rout
 echo "loop_gain = $&loop_gain"
+
+* ---------------------------------------------------------------- distortion
+
+* Four periods settle the wells, and the last two are analysed at half
+* the signal frequency, so harmonic k lands in bin 2k.
+alter vz ac = 0
+save i(vzm)
+let tstop = 6 / fsig
+tran 20u $&tstop 0 20u
+let tstop = 6 / fsig
+let tlast = time[length(time) - 1]
+if tlast < tstop - 1u
+  echo "error: transient stopped at $&tlast s"
+  quit 1
+end
+
+set nfreqs = 19
+set fourgridsize = 16384
+let fbase = fsig / 2
+fourier $&fbase i(vzm)
+let bins = fourier11[1]
+if length(bins) < 19
+  echo "error: fourier analysis missing"
+  quit 1
+end
+let fundamental = bins[2]
+if fundamental <= 0
+  echo "error: no 50 Hz current at z"
+  quit 1
+end
+let harmonic_power = 0
+let k = 4
+while k <= 18
+  let harmonic_power = harmonic_power + bins[k] ^ 2
+  let k = k + 2
+end
+let thd = 100 * sqrt(harmonic_power) / fundamental
+let second = 100 * bins[4] / fundamental
+let third = 100 * bins[6] / fundamental
+let iz_pk_na = 1e9 * fundamental
+let share = 100 * sqrt(harmonic_power) / ($gm_value * 1e-9 * vpeak)
+
+echo "thd_pct = $&thd"
+echo "second_pct = $&second"
+echo "third_pct = $&third"
+echo "iz_pk_na = $&iz_pk_na"
+echo "in_share_pct = $&share"
+quit 0
 .endc
 
 .end
