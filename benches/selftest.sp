@@ -147,6 +147,15 @@ if tap_at_cross_v < 0
   let missing = missing + 1
 end
 
+* OUT against TAP at the same edge: the comparator's offset and delay as
+* seen by the code, about 5 % of code per mV with the 50 mV step
+let out_at_cross_v = -1
+meas tran out_at_cross_v find v(out) when v(cmpt)=vhalf rise=1 from=t_blank
+if out_at_cross_v < 0
+  echo "error: OUT not read at the comparator edge"
+  let missing = missing + 1
+end
+
 if missing > 0
   quit 1
 end
@@ -162,6 +171,8 @@ echo "code = $&code"
 echo "pole_code_hz = $&pole_code_hz"
 echo "code_error_pct = $&code_error_pct"
 echo "tap_at_cross_v = $&tap_at_cross_v"
+let cross_margin_mv = 1000 * (out_at_cross_v - tap_at_cross_v)
+echo "cross_margin_mv = $&cross_margin_mv"
 quit 0
 .endc
 .end

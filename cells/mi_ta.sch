@@ -172,28 +172,31 @@ C {lab_pin.sym} 2040 -230 0 0 {name=l39 lab=XB}
 C {lab_pin.sym} 2040 -200 0 0 {name=l40 lab=BB}
 T {matched to MPA2} 1980 -150 0 0 0.2 0.2 {}
 T {bulk-driven pair} 160 310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 400 0 0 {name=RR L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 400 0 0 {name=RR L=87.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 370 0 0 {name=l45 lab=HA}
 C {lab_pin.sym} 200 430 0 0 {name=l46 lab=SR}
 C {lab_pin.sym} 180 400 0 0 {name=l47 lab=VSS}
 T {half of RA: the reference runs
 at twice the pair current} 160 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=MR W=64 L=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=MRA W=32 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 400 0 0 {name=l48 lab=IB}
 C {lab_pin.sym} 480 430 0 0 {name=l49 lab=IB}
 C {lab_pin.sym} 480 370 0 0 {name=l50 lab=SR}
-C {lab_pin.sym} 480 400 0 0 {name=l51 lab=VDDA}
-T {2 x MA, pair current 0.5 x IB} 420 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 400 0 0 {name=RA L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 480 400 0 0 {name=l51 lab=BA}
+T {half of the reference, in BA's well. IB then
+follows the wells' common mode, so the non-tailed
+pair keeps its current while both wells swing} 420 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 400 0 0 {name=RA L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 370 0 0 {name=l52 lab=HA}
 C {lab_pin.sym} 720 430 0 0 {name=l53 lab=SA}
 C {lab_pin.sym} 700 400 0 0 {name=l54 lab=VSS}
-T {about 2.6 Mohm, gm R near 3
-linearises the bulk pair} 680 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 400 0 0 {name=RB L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {about 1.3 Mohm: with the common mode taken
+out by the reference in the wells, light
+degeneration keeps Gm at 16.7 nS} 680 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 400 0 0 {name=RB L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 980 370 0 0 {name=l55 lab=HA}
 C {lab_pin.sym} 980 430 0 0 {name=l56 lab=SB}
 C {lab_pin.sym} 960 400 0 0 {name=l57 lab=VSS}
@@ -329,17 +332,17 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1300 0 0 {name=RN L=350 model=res_xhi
 C {lab_pin.sym} 200 1270 0 0 {name=l106 lab=VDDA}
 C {lab_pin.sym} 200 1330 0 0 {name=l107 lab=SN}
 C {lab_pin.sym} 180 1300 0 0 {name=l108 lab=VSS}
-T {same degeneration as RA} 160 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1300 0 0 {name=MSN W=8 L=8 nf=1 mult=1
+T {2.6 Mohm, kept when RA was halved} 160 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1300 0 0 {name=MSNA W=4 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1300 0 0 {name=l109 lab=IB}
 C {lab_pin.sym} 480 1330 0 0 {name=l110 lab=NB}
 C {lab_pin.sym} 480 1270 0 0 {name=l111 lab=SN}
-C {lab_pin.sym} 480 1300 0 0 {name=l112 lab=VDDA}
-T {quarter width: cascode bias
-at about 2.5 nA} 420 1350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 1300 0 0 {name=l112 lab=BA}
+T {quarter width in BA's well, as MRA, so NB
+keeps about 2.5 nA as IB follows the wells} 420 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1300 0 0 {name=MND W=1 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -587,3 +590,21 @@ C {lab_pin.sym} 2560 1570 0 0 {name=l362 lab=VRB}
 C {lab_pin.sym} 2560 1630 0 0 {name=l363 lab=TS2}
 C {lab_pin.sym} 2560 1600 0 0 {name=l364 lab=VSS}
 T {matched to MS5} 2500 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 400 0 0 {name=MRB W=32 L=8 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2900 400 0 0 {name=l365 lab=IB}
+C {lab_pin.sym} 2940 370 0 0 {name=l366 lab=SR}
+C {lab_pin.sym} 2940 430 0 0 {name=l367 lab=IB}
+C {lab_pin.sym} 2940 400 0 0 {name=l368 lab=BB}
+T {other half of the reference, in BB's well} 2880 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 1300 0 0 {name=MSNB W=4 L=8 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2640 1300 0 0 {name=l369 lab=IB}
+C {lab_pin.sym} 2680 1270 0 0 {name=l370 lab=SN}
+C {lab_pin.sym} 2680 1330 0 0 {name=l371 lab=NB}
+C {lab_pin.sym} 2680 1300 0 0 {name=l372 lab=BB}
+T {other half of MSN's width, in BB's well} 2620 1350 0 0 0.2 0.2 {}
