@@ -774,3 +774,237 @@ state lasts the whole 120 ms run, and hints of 0.33 V on s, z and ZREF
 give the same solution. Whether a power-up through the reset reaches
 it was not checked, because the start-up bench was not run at
 slow_lowrc.
+
+8. Transconductor returns, header and self-test step
+====================================================
+
+8.1 Well junctions at the top level
+-----------------------------------
+
+The pd2nw estimates of the two transconductor wells (area 420, perimeter
+84) were instances inside mi_ta, where the drawn core has no device to
+match them in LVS. They are now XDA and XDB in ``top/drowsefe.spice``,
+and mi_ta brings its wells out as ports BA and BB after POR. The mita
+bench places the same two diodes beside its own instance. The ac bench
+at tt read a pole of 241.42 Hz and a gain of -0.0053 dB before and after
+the move (schematic).
+
+8.2 Far ends of the returns in sleep
+------------------------------------
+
+In sleep the servo tails are cut and VRA and VRB rise to VDDA, while the
+wells sit 50 to 90 mV lower. Each return now reaches its servo node
+through a switch, so its far end (XA, XB) floats with the well. The
+switch must conduct at ss, 0 C and 0.55 V and leak under 1 pA at ff and
+70 C with the well's drop across it. Single pfets were probed with 60 mV
+across them, gate at VDDA for the leakage and at VSS for the on-current,
+as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (W 0.42 um)
+     - Leakage at ff, 70 C (pA)
+     - On-current at ss, 0 C (nA)
+   * - lvt pfet, L 0.5 um
+     - 2670
+     - 49
+   * - lvt pfet, L 2 um
+     - 194
+     - 6.0
+   * - standard pfet, L 0.25 um
+     - 5.1
+     - 0.51
+   * - standard pfet, L 0.35 um
+     - 0.22
+     - 0.19
+   * - standard pfet, L 0.5 um
+     - 0.05
+     - 0.064
+
+An lvt switch leaks about as much as the return it isolates, so each
+switch is two standard pfets of W 0.42 um and L 0.35 um in parallel
+(MSWA1, MSWA2 and MSWB1, MSWB2, gates on ENB). They leak about 0.44 pA
+and are near 0.15 Gohm on at ss, well below the return. Wider standard
+pfets carry less at ss because of the narrow-width effect. The switches
+limit the charging of the wells through the returns at power-up, but
+the pair's source junctions and the coupling of the ramp bring the wells
+up, and the start-up row is met at every corner (8.6). At slow the wells
+stand 63 to 71 mV above their operating point at 1 ms.
+
+8.3 Returns under large signals
+-------------------------------
+
+The thd bench's nominal deck at fast read 1.53 % with the returns as
+drawn (schematic). Diagnostic copies of that deck replaced or changed
+the transconductor's returns only, as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Returns in the copy
+     - THD at fast (%)
+   * - lvt stacks with gates on Q (as drawn)
+     - 1.53
+   * - linear 10 Gohm resistors
+     - 1.11
+   * - linear 100 Gohm resistors
+     - 1.05
+   * - gates on a node held to Q by 1 Tohm and coupled to PA by 0.5 pF
+     - 1.24
+   * - the same node coupled to both ends by 0.25 pF each
+     - 1.16
+   * - the same node held by six lvt pfets of L 20 um in series
+     - 1.12
+   * - replica of W 80 um, L 10 um at 0.63 nA in place of MQ
+     - 1.71
+
+Four attempts were made at returns that stay within their small-signal
+range:
+
+1. Gates driven to track the well. A gate node per well (GA, GB), held
+   at Q through a high resistance and coupled to the midpoint of the
+   stack, keeps the gate-source voltage while the well swings. With six
+   lvt pfets of W 0.42 um and L 20 um in series as that resistance, THD
+   at fast fell to 1.12 %. At slow the stack, whose channel sits at Q
+   (273 mV) under a well at 530 mV, is far weaker than the simulator's
+   rshunt of 1e-14 S, so the gate node settled at 47 mV, the returns
+   turned fully on and the ac bench read a pole of 160.1 Hz at slow.
+   This form was not kept.
+2. A long replica. MQ at W 80 um and L 10 um, with MQN cut to 0.63 nA,
+   keeps the ratio to the L 10 um returns in short-channel terms. Q sat
+   12 mV lower at fast, the returns ran stronger and THD rose to 1.71 %.
+   This form was not kept.
+3. A reference in the wells (8.4), which takes the common mode out of
+   the pair rather than out of the returns. THD at fast fell to 1.07 %,
+   and this form is kept.
+4. The gate nodes of attempt 1, each held at Q by an lvt nfet (MGA,
+   MGB, W 2.8 um, L 4 um) whose gate is on VDDA, and coupled to the
+   stack's midpoint by two quarter units (CGA1, CGA2 and CGB1, CGB2).
+   Q lies 10 mV under VDDA at ff and 70 C and 0.28 V under it at ss and
+   0 C. An lvt nfet of W 0.42 um and L 4 um probed at Q read 6.6e11 ohm
+   at fast and 3.8e9 ohm at slow, and MGA is 6.7 times as wide. The gate follows the well at fast, where the returns are
+   strongest, and stays on Q at slow, where THD is low anyway. During
+   the reset Q falls to VSS and the nfet takes GA with it. The junction
+   leakage of the nfet holds GA 27 mV under Q at fast. THD at fast fell
+   from 1.07 % to 0.99 % and at fast_highrc from 0.99 % to 0.87 %
+   (copies of the thd deck), and this form is kept.
+
+Less signal on the wells, by a larger well capacitance and a higher
+pair current, was not simulated. It lowers the loop gain, which is
+already under 100 at slow, and raises the noise referred to IN.
+
+The linear-resistor copies show that the returns accounted for about
+0.45 % of the 1.53 %. The larger share was the pair itself (8.4).
+
+8.4 Common mode of the wells in the pair
+----------------------------------------
+
+The mita bench now drives IN with 200 mVpp at 50 Hz and OUT with the
+response of an ideal 250 Hz pole, holds z at ZREF, and prints the THD of
+the current at z (thd_pct) with its share referred to IN (in_share_pct).
+It read 3.23 % at tt, nearly all second harmonic, and a copy with
+linear 100 Gohm returns read the same 3.16 % second harmonic. The cause
+is the non-tailed pair: both wells carry k times the signal in common
+mode (about 37 mV peak), and the pair's transconductance follows that
+common mode, which multiplies the small difference of the wells.
+
+MR and MSN are now split in halves, one half in each well (MRA, MRB,
+MSNA, MSNB). IB then moves with the wells' common mode, and the pair's
+total current and its Gm stay nearly constant while the wells swing, as
+in a tailed pair. The extra capacitance on the wells lowered k, and RA,
+RB and RR were halved to bring Gm back to 16.7 nS at tt. The table
+below compares the two forms (mita bench and thd bench, nominal,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mita thd_pct before, after (%)
+     - in_share_pct after (%)
+     - thd bench before, after (%)
+   * - tt
+     - 3.23, 0.68
+     - 0.13
+     - 0.65, 0.19
+   * - slow
+     - not run, 0.96
+     - 0.19
+     - 0.81, 0.23
+   * - fast
+     - 6.62, 3.11
+     - 0.40
+     - 1.52, 1.07
+   * - slow_lowrc
+     - not run, 0.90
+     - 0.18
+     - 0.73, 0.17
+   * - fast_highrc
+     - not run, 2.23
+     - 0.30
+     - 1.57, 0.99
+
+The pole moved to 205.6 Hz at slow and 275.1 Hz at fast (187.0 and
+304.0 Hz before), and every pole, gain, high-pass and peaking row of the
+ac bench is met at the five corners. The loop gain of the mita bench
+reads 95.8 at tt, 63.8 at slow and 57.1 at slow_lowrc, so the own
+stretch row ta_loop_gain still misses there. At fast the remaining
+transconductor distortion comes from the returns, which run near
+2 Gohm there.
+
+8.5 Header over the pair and z in sleep
+---------------------------------------
+
+MHA (lvt, W 16 um, L 2 um, gate on ENB) now feeds RR, RA and RB, as MHD
+does in the DDCC. Its drop at slow is 8.3 mV (HA at 541.7 mV with VDDA
+at 550 mV, ac bench operating point, schematic). The stretch row
+pole_0v5 at slow fell from 161.4 Hz to 149.0 Hz with the header and the
+switches of 8.2, and reads 162.7 Hz with the reference in the wells
+(8.4). gain_0v5 reads -0.33 dB at slow and slow_lowrc.
+
+The header was meant to let z float in sleep without MZCL. At fast it
+does not. In sleep HA stayed 7.5 mV below VDDA, because the header's
+own leakage at zero gate drive is of the same order as that of MRA, MRB
+and the pair, so the stack lowers the pair's sources only a little. MB
+kept leaking into z, z rose to 0.46 V, and the hold gate carried about
+0.7 nA into s, which moved 176.6 mV during the 10 ms sleep (wake bench,
+fast, nominal, schematic). A header small enough to lower the sources
+by 100 mV in sleep would drop about 300 mV at slow in mission, since the
+lvt pfet's on-current at ss, 0 C is only 30 to 100 times its leakage at
+ff, 70 C. MZCL was therefore kept, and MZRCL now holds ZREF on REF with
+z, so the drain dummies MDMA and MDMB see the same level in both wells
+through the sleep. The table below gives the wake bench at fast for the
+three forms (nominal, schematic, returns with their far-end switches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sleep clamps
+     - settle_us
+     - s_exc_mv
+     - BA - BB change over the sleep (mV)
+   * - none (header only)
+     - 5500
+     - 176.6
+     - not read
+   * - MZCL
+     - 2398
+     - 6.9
+     - 5.2
+   * - MZCL and MZRCL
+     - 1398
+     - 7.3
+     - 0.3
+
+With the reference in the wells (8.4) the same deck reads 5398 us, with
+s moving 7.3 mV and BA - BB 3.7 mV off 0.3 ms after wake. OUT is 1.8 mV
+from its level before sleep at 19.3 ms, against the 2 mV band, so the
+settling time jumps between checks. At fast_highrc it reads 5500 us with
+s moving 11.5 mV. The drift of s comes from the hold gate's lvt pfet
+(W 10 um, L 0.35 um) with z held on REF, about 100 mV from s at fast. A
+longer hold pfet (W 14 um, L 0.5 um leaks 3.1 pA at 43 mV, 5.7) in the
+top level's hold switch is the next step, and was not made here. The
+sleep current at fast is 4.44 nA with both clamps (sleep bench,
+schematic, limit 5 nA). The wake bench prints s_exc_mv and the sleep
+bench the current of each branch at every corner.
