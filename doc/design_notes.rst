@@ -1008,3 +1008,217 @@ top level's hold switch is the next step, and was not made here. The
 sleep current at fast is 4.44 nA with both clamps (sleep bench,
 schematic, limit 5 nA). The wake bench prints s_exc_mv and the sleep
 bench the current of each branch at every corner.
+
+8.6 Self-test step
+------------------
+
+TSEL now has one of the eight quarter units on BA, and three quarter
+units of REF fill the well's sum to two units, as on BB. The 200 mV step
+on TSEL therefore moves OUT by 50 mV and BA by about 20 mV. In the well
+servo the TSEL pair is split the same way. MS3 and MS4 (W 1 um) compare
+REF with TSEL, and MS5 and MS6 (W 3 um) carry the other three quarters
+of MT2 on REF to both sides, so TSEL weighs a quarter at DC as well. The
+tap divider is 3 units against 16 (3/19 of the TSEL step, 0.3 % under a
+quarter of 1 - 1/e for the comparator's input), so TAP rises 1 - 1/e of
+OUT's own step and the tester's first-order formula needs no fitted
+constant. The table below gives the selftest bench at the five corners
+(nominal, schematic, final design of this section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - AC pole (Hz)
+     - Code error (%)
+     - OUT - TAP at the comparator edge (mV)
+   * - tt
+     - 66
+     - 243.52
+     - 1.33
+     - -0.17
+   * - slow
+     - 77
+     - 201.89
+     - 4.41
+     - -1.29
+   * - fast
+     - 55
+     - 292.91
+     - 1.56
+     - 0.21
+   * - slow_lowrc
+     - 62
+     - 253.45
+     - 3.79
+     - -1.18
+   * - fast_highrc
+     - 70
+     - 222.58
+     - 4.39
+     - -0.13
+
+The own row selftest_shifter_cross (VDDT 1.98 V) reads the same codes.
+At slow and slow_lowrc the comparator fires about 1.2 mV early, which
+accounts for most of the error there.
+
+The step size was swept once at tt against the AC time constant
+(654 us for 243.5 Hz), outside CI, on a copy of the selftest deck with a
+plain SELSTEP edge at 1 ms. The table below gives, for each TSEL step,
+OUT's change after five time constants as a share of a quarter of the
+step, the rise of BA, and the time OUT takes to cross 1 - 1/e of a
+quarter of the step (the level TAP uses) and of its own change after
+five time constants, both against the AC time constant (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - TSEL step (mV)
+     - OUT after 5 tau (%)
+     - BA rise (mV)
+     - Crossing of the tap level (%)
+     - Crossing of OUT's own level (%)
+   * - 20
+     - 99.0
+     - 2.1
+     - 101.8
+     - 100.1
+   * - 50
+     - 100.3
+     - 5.3
+     - 101.5
+     - 102.0
+   * - 100
+     - 101.9
+     - 10.4
+     - 101.2
+     - 104.4
+   * - 200
+     - 100.6
+     - 20.6
+     - 101.9
+     - 103.0
+   * - 400
+     - 98.9
+     - 40.0
+     - 103.3
+     - 101.4
+
+With the reference in the wells the step stays within 2 % of the
+small-signal pole up to the 200 mV used, and within 3.3 % at twice that.
+OUT's change after five time constants lies within 2 % of a quarter of
+the step at every size. The first release read 106.5 % at 200 mV on OUT
+(7.1).
+
+The comparator's offset was checked with five mismatch samples of the
+selftest deck at tt (all devices drawn, seeds 1 to 5, outside CI), as
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - AC pole (Hz)
+     - Code
+     - Code error (%)
+     - OUT - TAP at the comparator edge (mV)
+   * - 1
+     - 251.65
+     - 39
+     - 68.7
+     - -9.71
+   * - 2
+     - 252.34
+     - 80
+     - 19.7
+     - 3.64
+   * - 3
+     - 238.58
+     - 85
+     - 20.1
+     - 4.12
+   * - 4
+     - 226.77
+     - 81
+     - 11.7
+     - 3.29
+   * - 5
+     - 243.93
+     - 53
+     - 26.7
+     - -4.40
+
+The comparator's offset under mismatch reaches -9.7 to +4.1 mV, and
+with the 50 mV step every one of the five samples is outside 10 %. Each
+mV moves the code by about 5 %, four times as much as with the 200 mV
+step on OUT of the first release. The selftest row judges nominal
+devices and is met at every corner, but the code of a real die follows
+the comparator's offset. The sweep above shows that the transconductor
+now allows a larger step (half a unit on TSEL gives 100 mV on OUT for
+about 3 % of systematic error), and the comparator needs an offset well
+under 1 mV, by area or by an auto-zero phase before TAP is released.
+Neither was changed here, and the model of the third release must
+carry the offset.
+
+8.7 Rows at the corners
+-----------------------
+
+The table below gives the rows that the transconductor bears on, for
+the design of this section before the DDCC branch was merged (nominal
+runs of single benches with signoff sim, schematic). The pole is given
+at 0.55 and 0.65 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole (Hz)
+     - Gain (dB)
+     - THD (%)
+     - Wake (us)
+     - Start-up (us)
+     - OUT - REF at 1 ms (mV)
+   * - tt
+     - 241.5, 249.0
+     - -0.060
+     - 0.131
+     - 75.2
+     - 258.1
+     - 4.0
+   * - slow
+     - 204.5, 216.3
+     - -0.173
+     - 0.379
+     - 123.2
+     - 378.1
+     - 7.4
+   * - fast
+     - 275.8, 288.8
+     - 0.034
+     - 0.989
+     - 1398
+     - 185.6
+     - 17.4
+   * - slow_lowrc
+     - 255.3, 268.5
+     - -0.153
+     - 0.354
+     - 114.7
+     - 347.1
+     - 21.4
+   * - fast_highrc
+     - 218.0, 226.8
+     - 0.090
+     - 0.868
+     - 5500
+     - 200.2
+     - 1.0
+
+At tt the ten mismatch samples read THD 0.105 to 0.271 %, wake 70.6 to
+83.1 us and OUT - REF at 1 ms -23.8 to +40.0 mV. Outside CI, ten samples
+of the start-up bench at slow read -44.7 to +51.0 mV, so sample 2 misses
+the 50 mV of the own row by 1 mV (-45.7 to +39.2 mV before the return
+gates followed the wells, -79 mV in the first release). The step row
+reads 99.18 % at tt, the noise row 389.2 uVrms at tt (397.9 before, the
+poly resistors still silent) and the sleep current 4.43 nA at fast.
+The wake row still misses at fast and fast_highrc (8.5).
