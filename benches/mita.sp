@@ -30,6 +30,7 @@ XLDD   ibdd ibdd vdda vdda  sky130_fd_pr__pfet_01v8_lvt  W=16 L=4 nf=1
 .param tlag  = {atan(ratio) / (6.28318531 * fsig)}
 .csparam fsig  = {fsig}
 .csparam vpeak = {vpeak}
+.csparam tstop = {6 / fsig}
 
 VREF   ref   0     {vdd/2}
 VIN    inb   0     {vdd/2}  AC 1
@@ -84,9 +85,7 @@ echo "loop_gain = $&loop_gain"
 * the signal frequency, so harmonic k lands in bin 2k.
 alter vz ac = 0
 save i(vzm)
-let tstop = 6 / fsig
 tran 20u $&tstop 0 20u
-let tstop = 6 / fsig
 let tlast = time[length(time) - 1]
 if tlast < tstop - 1u
   echo "error: transient stopped at $&tlast s"

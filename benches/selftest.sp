@@ -147,8 +147,8 @@ if tap_at_cross_v < 0
   let missing = missing + 1
 end
 
-* OUT against TAP at the same edge: the comparator's offset and delay as
-* seen by the code, about 5 % of code per mV with the 50 mV step
+* Each mV of comparator offset moves the code by about 5 % with the
+* 50 mV step on OUT, so OUT - TAP at the edge is printed.
 let out_at_cross_v = -1
 meas tran out_at_cross_v find v(out) when v(cmpt)=vhalf rise=1 from=t_blank
 if out_at_cross_v < 0

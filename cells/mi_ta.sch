@@ -194,7 +194,7 @@ C {lab_pin.sym} 720 430 0 0 {name=l53 lab=SA}
 C {lab_pin.sym} 700 400 0 0 {name=l54 lab=VSS}
 T {about 1.3 Mohm: with the common mode taken
 out by the reference in the wells, light
-degeneration keeps Gm at 16.7 nS} 680 450 0 0 0.2 0.2 {}
+degeneration keeps Gm near 16 nS at tt} 680 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 400 0 0 {name=RB L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 980 370 0 0 {name=l55 lab=HA}
 C {lab_pin.sym} 980 430 0 0 {name=l56 lab=SB}

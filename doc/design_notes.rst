@@ -888,7 +888,10 @@ range:
    the reset Q falls to VSS and the nfet takes GA with it. The junction
    leakage of the nfet holds GA 27 mV under Q at fast. THD at fast fell
    from 1.07 % to 0.99 % and at fast_highrc from 0.99 % to 0.87 %
-   (copies of the thd deck), and this form is kept.
+   (copies of the thd deck), and this form is kept. Where MGA holds GA
+   firmly, the coupling capacitors load the stack's midpoint instead.
+   THD at slow rose from 0.23 % to 0.38 %, and the mita bench's Gm at tt
+   fell from 16.6 to 15.4 nS with its loop gain from 95.8 to 88.8.
 
 Less signal on the wells, by a larger well capacitance and a higher
 pair current, was not simulated. It lowers the loop gain, which is
