@@ -1004,7 +1004,11 @@ With the reference in the wells (8.4) the same deck reads 5398 us, with
 s moving 7.3 mV and BA - BB 3.7 mV off 0.3 ms after wake. OUT is 1.8 mV
 from its level before sleep at 19.3 ms, against the 2 mV band, so the
 settling time jumps between checks. At fast_highrc it reads 5500 us with
-s moving 11.5 mV. The drift of s comes from the hold gate's lvt pfet
+s moving 11.5 mV. Holding the far-end switches open until HOLD closes, with a second
+standard pfet on PRE in series with each, left the wake bench at fast at
+1398 us and stopped the start-up at slow (2000 us, BA 173 mV from its
+level at 1 ms), and was not kept. The drift of s comes from the hold
+gate's lvt pfet
 (W 10 um, L 0.35 um) with z held on REF, about 100 mV from s at fast. A
 longer hold pfet (W 14 um, L 0.5 um leaks 3.1 pA at 43 mV, 5.7) in the
 top level's hold switch is the next step, and was not made here. The
@@ -1224,4 +1228,7 @@ the 50 mV of the own row by 1 mV (-45.7 to +39.2 mV before the return
 gates followed the wells, -79 mV in the first release). The step row
 reads 99.18 % at tt, the noise row 389.2 uVrms at tt (397.9 before, the
 poly resistors still silent) and the sleep current 4.43 nA at fast.
-The wake row still misses at fast and fast_highrc (8.5).
+The wake row still misses at fast and fast_highrc (8.5). Outside CI,
+four mismatch samples of the thd bench at fast read 0.83 to 2.18 %, so
+three of them miss 1 % (1.13 to 2.19 % over ten samples in the first
+release).
