@@ -320,9 +320,9 @@ as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 1000 0 0 {name=l102 lab=ENB}
 C {lab_pin.sym} 2040 970 0 0 {name=l103 lab=Z}
-C {lab_pin.sym} 2040 1030 0 0 {name=l104 lab=ZD}
+C {lab_pin.sym} 2040 1030 0 0 {name=l104 lab=REF}
 C {lab_pin.sym} 2040 1000 0 0 {name=l105 lab=VSS}
-T {holds z on ZD in sleep. Even behind MHA the lvt pair
+T {holds z on REF in sleep. Even behind MHA the lvt pair
 leaks about 1 nA into z at ff, 70 C, and z left
 floating rose to 0.46 V and dragged s through the
 hold gate} 1980 1050 0 0 0.2 0.2 {}
@@ -564,31 +564,19 @@ as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2640 1000 0 0 {name=l353 lab=ENB}
 C {lab_pin.sym} 2680 970 0 0 {name=l354 lab=ZREF}
-C {lab_pin.sym} 2680 1030 0 0 {name=l355 lab=ZD}
+C {lab_pin.sym} 2680 1030 0 0 {name=l355 lab=REF}
 C {lab_pin.sym} 2680 1000 0 0 {name=l356 lab=VSS}
 T {holds ZREF with z, so the drains of MDMA
 and MDMB keep equal levels in both wells
 through sleep} 2620 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 1000 0 0 {name=MZD W=0.42 L=4 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2900 1000 0 0 {name=l357 lab=ZD}
-C {lab_pin.sym} 2940 970 0 0 {name=l358 lab=ZD}
-C {lab_pin.sym} 2940 1030 0 0 {name=l359 lab=VSS}
-C {lab_pin.sym} 2940 1000 0 0 {name=l360 lab=VSS}
-T {diode for the pair's sleep leakage. At ff,
-70 C about 1 nA sets ZD near the level of s,
-so the open hold gate sees a few mV instead
-of the 100 mV to REF} 2880 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1600 0 0 {name=MS5 W=3 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2260 1600 0 0 {name=l361 lab=REF}
-C {lab_pin.sym} 2300 1570 0 0 {name=l362 lab=VRA}
-C {lab_pin.sym} 2300 1630 0 0 {name=l363 lab=TS2}
-C {lab_pin.sym} 2300 1600 0 0 {name=l364 lab=VSS}
+C {lab_pin.sym} 2260 1600 0 0 {name=l357 lab=REF}
+C {lab_pin.sym} 2300 1570 0 0 {name=l358 lab=VRA}
+C {lab_pin.sym} 2300 1630 0 0 {name=l359 lab=TS2}
+C {lab_pin.sym} 2300 1600 0 0 {name=l360 lab=VSS}
 T {takes three quarters of MT2 on REF
 to both sides, so TSEL weighs a
 quarter as on the divider} 2240 1650 0 0 0.2 0.2 {}
@@ -596,37 +584,37 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 1600 0 0 {name=MS6 W=3 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2520 1600 0 0 {name=l365 lab=REF}
-C {lab_pin.sym} 2560 1570 0 0 {name=l366 lab=VRB}
-C {lab_pin.sym} 2560 1630 0 0 {name=l367 lab=TS2}
-C {lab_pin.sym} 2560 1600 0 0 {name=l368 lab=VSS}
+C {lab_pin.sym} 2520 1600 0 0 {name=l361 lab=REF}
+C {lab_pin.sym} 2560 1570 0 0 {name=l362 lab=VRB}
+C {lab_pin.sym} 2560 1630 0 0 {name=l363 lab=TS2}
+C {lab_pin.sym} 2560 1600 0 0 {name=l364 lab=VSS}
 T {matched to MS5} 2500 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 400 0 0 {name=MRB W=32 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2900 400 0 0 {name=l369 lab=IB}
-C {lab_pin.sym} 2940 370 0 0 {name=l370 lab=SR}
-C {lab_pin.sym} 2940 430 0 0 {name=l371 lab=IB}
-C {lab_pin.sym} 2940 400 0 0 {name=l372 lab=BB}
+C {lab_pin.sym} 2900 400 0 0 {name=l365 lab=IB}
+C {lab_pin.sym} 2940 370 0 0 {name=l366 lab=SR}
+C {lab_pin.sym} 2940 430 0 0 {name=l367 lab=IB}
+C {lab_pin.sym} 2940 400 0 0 {name=l368 lab=BB}
 T {other half of the reference, in BB's well} 2880 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 1300 0 0 {name=MSNB W=4 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2640 1300 0 0 {name=l373 lab=IB}
-C {lab_pin.sym} 2680 1270 0 0 {name=l374 lab=SN}
-C {lab_pin.sym} 2680 1330 0 0 {name=l375 lab=NB}
-C {lab_pin.sym} 2680 1300 0 0 {name=l376 lab=BB}
+C {lab_pin.sym} 2640 1300 0 0 {name=l369 lab=IB}
+C {lab_pin.sym} 2680 1270 0 0 {name=l370 lab=SN}
+C {lab_pin.sym} 2680 1330 0 0 {name=l371 lab=NB}
+C {lab_pin.sym} 2680 1300 0 0 {name=l372 lab=BB}
 T {other half of MSN's width, in BB's well} 2620 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 400 0 0 {name=MGA W=2.8 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3160 400 0 0 {name=l377 lab=VDDA}
-C {lab_pin.sym} 3200 370 0 0 {name=l378 lab=GA}
-C {lab_pin.sym} 3200 430 0 0 {name=l379 lab=Q}
-C {lab_pin.sym} 3200 400 0 0 {name=l380 lab=VSS}
+C {lab_pin.sym} 3160 400 0 0 {name=l373 lab=VDDA}
+C {lab_pin.sym} 3200 370 0 0 {name=l374 lab=GA}
+C {lab_pin.sym} 3200 430 0 0 {name=l375 lab=Q}
+C {lab_pin.sym} 3200 400 0 0 {name=l376 lab=VSS}
 T {holds GA at Q. Its gate at VDDA makes it
 near 1e11 ohm at ff, 70 C, where Q is 10 mV
 under VDDA, so GA follows PA at 50 Hz, and
@@ -636,23 +624,23 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 3440 400 0 0 {name=MGB W=2.8 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3420 400 0 0 {name=l381 lab=VDDA}
-C {lab_pin.sym} 3460 370 0 0 {name=l382 lab=GB}
-C {lab_pin.sym} 3460 430 0 0 {name=l383 lab=Q}
-C {lab_pin.sym} 3460 400 0 0 {name=l384 lab=VSS}
+C {lab_pin.sym} 3420 400 0 0 {name=l377 lab=VDDA}
+C {lab_pin.sym} 3460 370 0 0 {name=l378 lab=GB}
+C {lab_pin.sym} 3460 430 0 0 {name=l379 lab=Q}
+C {lab_pin.sym} 3460 400 0 0 {name=l380 lab=VSS}
 T {matched to MGA} 3400 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 -500 0 0 {name=CGA1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4360 -530 0 0 {name=l385 lab=GA}
-C {lab_pin.sym} 4360 -470 0 0 {name=l386 lab=PA}
+C {lab_pin.sym} 4360 -530 0 0 {name=l381 lab=GA}
+C {lab_pin.sym} 4360 -470 0 0 {name=l382 lab=PA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4620 -500 0 0 {name=CGA2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4620 -530 0 0 {name=l387 lab=GA}
-C {lab_pin.sym} 4620 -470 0 0 {name=l388 lab=PA}
+C {lab_pin.sym} 4620 -530 0 0 {name=l383 lab=GA}
+C {lab_pin.sym} 4620 -470 0 0 {name=l384 lab=PA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4880 -500 0 0 {name=CGB1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4880 -530 0 0 {name=l389 lab=GB}
-C {lab_pin.sym} 4880 -470 0 0 {name=l390 lab=PB}
+C {lab_pin.sym} 4880 -530 0 0 {name=l385 lab=GB}
+C {lab_pin.sym} 4880 -470 0 0 {name=l386 lab=PB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5140 -500 0 0 {name=CGB2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5140 -530 0 0 {name=l391 lab=GB}
-C {lab_pin.sym} 5140 -470 0 0 {name=l392 lab=PB}
+C {lab_pin.sym} 5140 -530 0 0 {name=l387 lab=GB}
+C {lab_pin.sym} 5140 -470 0 0 {name=l388 lab=PB}
 T {two quarter units couple GA to
 the midpoint of the A stack} 4320 -450 0 0 0.2 0.2 {}
 T {as CGA1} 4580 -450 0 0 0.2 0.2 {}

@@ -999,44 +999,44 @@ three forms (nominal, schematic, returns with their far-end switches).
      - 1398
      - 7.3
      - 0.3
-   * - MZCL and MZRCL to ZD, with the reference in the wells
-     - 1398
-     - 3.9
-     - 0.3
 
-With the reference in the wells (8.4) the same deck reads 5398 us at
-fast, with s moving 7.3 mV, and 5500 us at fast_highrc, with s moving
-12.5 mV. With z held on REF the open hold gate sees REF - s, about
-100 mV at fast. MZCL and MZRCL now lead to ZD, a diode-connected lvt
-nfet (MZD, W 0.42 um, L 4 um) that carries the pair's sleep leakage to
-VSS. At ff and 70 C that leakage (about 1 nA) sets ZD at 263 mV in sleep
-against s at 223 mV, and s moves 3.9 mV at fast and 9.2 mV at
-fast_highrc. The sleep current at fast is unchanged (4.44 nA), since the
-leakage reached VDDA's return through REF before, and tt, slow and
-slow_lowrc are unchanged (75.2, 123.1 and 114.6 us).
+With the reference in the wells (8.4) and the return gates of 8.3 the
+same deck reads 1398 us at fast, with s moving 7.3 mV, and 5500 us at
+fast_highrc, with s moving 12.5 mV. With z held on REF the open hold gate sees REF - s, about
+100 mV at fast.
 
-The wake row still reads 1398 us at fast and 5398 us at fast_highrc.
+MZCL and MZRCL were then led to a diode-connected lvt nfet (W 0.42 um,
+L 4 um) that carried the pair's sleep leakage to VSS. At ff and 70 C
+that leakage (about 1 nA) held the diode at 263 mV in sleep against s
+at 223 mV, and s moved 3.9 mV at fast and 9.2 mV at fast_highrc. The
+wake bench still read 1398 us at fast and 5398 us at fast_highrc, and
+at tt, where the leakage is far smaller, z and ZREF sat low in sleep and
+stepped up at wake. Ten mismatch samples at tt then read 70.1 to
+274.5 us (70.6 to 83.1 us with the clamps on REF), so the diode was
+taken out again.
+
 A copy of the fast deck with the wells, the far ends, GA, GB, z, ZREF,
-IB and OUT saved shows what dominates. 10 to 40 us after SLEEP falls,
-OUT drops by 135 mV while the DDCC's output stage restarts, and the four
-OUT units on BB carry the dip into the well (BB 79 mV down, BA 40 mV
-down at 14.03 ms). The pair's source junction and the return on BB
-conduct during the dip, so BA - BB is left 4.8 mV high at 14.1 ms and
-OUT is 12.6 mV off at the first sample, returning within 2 mV by
-15.4 ms. At fast_highrc OUT then creeps 2.0 to 2.5 mV above its level
-before sleep from 17.4 ms, while s and the wells return over tens of
+IB and OUT saved shows what dominates at fast. 10 to 40 us after SLEEP
+falls, OUT drops by 135 mV while the DDCC's output stage restarts, and
+the four OUT units on BB carry the dip into the well (BB 79 mV down, BA
+40 mV down at 14.03 ms). The pair's source junction and the return on
+BB conduct during the dip, so BA - BB is left 4.8 mV high at 14.1 ms
+and OUT is 10.1 mV off at the first sample, returning within 2 mV by
+15.4 ms. At fast_highrc OUT creeps 2.0 to 2.5 mV above its level before
+sleep from 17.4 ms, while s and the wells return over tens of
 milliseconds. The restart of the DDCC's output stage is the first thing
 to cure for these corners.
 
 Holding the far-end switches open until HOLD closes, with a second
 standard pfet on PRE in series with each, left the wake bench at fast at
 1398 us and stopped the start-up at slow (2000 us, BA 173 mV from its
-level at 1 ms), and was not kept. The remaining drift of s comes from
-the hold gate's lvt pfet (W 10 um, L 0.35 um) with z 40 mV from s at
-fast. A longer hold pfet (W 14 um, L 0.5 um leaks 3.1 pA at 43 mV, 5.7)
-in the top level's hold switch would cut it further, and was not made
-here. The sleep current limit is 5 nA. The wake bench prints s_exc_mv
-and the sleep bench the current of each branch at every corner.
+level at 1 ms), and was not kept. The drift of s comes from the hold
+gate's lvt pfet (W 10 um, L 0.35 um) with z held on REF. A longer hold
+pfet (W 14 um, L 0.5 um leaks 3.1 pA at 43 mV, 5.7) in the top level's
+hold switch is the next step, and was not made here. The sleep current
+at fast is 4.43 nA with both clamps (sleep bench, schematic, limit
+5 nA). The wake bench prints s_exc_mv and the sleep bench the current of
+each branch at every corner.
 
 8.6 Self-test step
 ------------------
