@@ -1247,7 +1247,9 @@ At tt the ten mismatch samples read THD 0.105 to 0.271 %, wake 70.6 to
 83.1 us and OUT - REF at 1 ms -23.8 to +40.0 mV. Outside CI, ten samples
 of the start-up bench at slow read -44.7 to +51.0 mV, so sample 2 misses
 the 50 mV of the own row by 1 mV (-45.7 to +39.2 mV before the return
-gates followed the wells, -79 mV in the first release). The step row
+gates followed the wells, -79 mV in the first release). At slow_lowrc
+they read -29.5 to +62.3 mV with four samples outside (-67 and +51 mV
+in the first release). The step row
 reads 99.18 % at tt, the noise row 389.2 uVrms at tt (397.9 before, the
 poly resistors still silent) and the sleep current 4.43 nA at fast.
 The wake row still misses at fast and fast_highrc (8.5). Outside CI,
