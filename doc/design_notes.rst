@@ -829,7 +829,7 @@ and are near 0.15 Gohm on at ss, well below the return. Wider standard
 pfets carry less at ss because of the narrow-width effect. The switches
 limit the charging of the wells through the returns at power-up, but
 the pair's source junctions and the coupling of the ramp bring the wells
-up, and the start-up row is met at every corner (8.6). At slow the wells
+up, and the start-up row is met at every corner (8.7). At slow the wells
 stand 63 to 71 mV above their operating point at 1 ms.
 
 8.3 Returns under large signals
@@ -883,8 +883,9 @@ range:
    stack's midpoint by two quarter units (CGA1, CGA2 and CGB1, CGB2).
    Q lies 10 mV under VDDA at ff and 70 C and 0.28 V under it at ss and
    0 C. An lvt nfet of W 0.42 um and L 4 um probed at Q read 6.6e11 ohm
-   at fast and 3.8e9 ohm at slow, and MGA is 6.7 times as wide. The gate follows the well at fast, where the returns are
-   strongest, and stays on Q at slow, where THD is low anyway. During
+   at fast and 3.8e9 ohm at slow, and MGA is 6.7 times as wide. The
+   gate follows the well at fast, where the returns are strongest, and
+   stays on Q at slow, where THD is low anyway. During
    the reset Q falls to VSS and the nfet takes GA with it. The junction
    leakage of the nfet holds GA 27 mV under Q at fast. THD at fast fell
    from 1.07 % to 0.99 % and at fast_highrc from 0.99 % to 0.87 %
@@ -948,13 +949,17 @@ schematic).
      - 0.30
      - 1.57, 0.99
 
-The pole moved to 205.6 Hz at slow and 275.1 Hz at fast (187.0 and
-304.0 Hz before), and every pole, gain, high-pass and peaking row of the
-ac bench is met at the five corners. The loop gain of the mita bench
-reads 95.8 at tt, 63.8 at slow and 57.1 at slow_lowrc, so the own
-stretch row ta_loop_gain still misses there. At fast the remaining
-transconductor distortion comes from the returns, which run near
-2 Gohm there.
+With the return gates of attempt 4 (8.3) added, the mita bench reads
+0.47 % at tt, 1.36 % at slow, 0.88 % at fast, 1.50 % at slow_lowrc and
+1.49 % at fast_highrc, within the 2.5 % of the own stretch row ta_thd
+at every corner.
+
+With both changes the pole at 0.55 V reads 204.5 Hz at slow and
+275.8 Hz at fast (187.0 and 304.0 Hz before), and every pole, gain,
+high-pass and peaking row of the ac bench is met at the five corners.
+The loop gain of the mita bench reads 88.8 at tt, 59.1 at slow and 53.6
+at slow_lowrc, so the own stretch row ta_loop_gain still misses
+there.
 
 8.5 Header over the pair and z in sleep
 ---------------------------------------
