@@ -955,7 +955,7 @@ With the return gates of attempt 4 (8.3) added, the mita bench reads
 at every corner.
 
 With both changes the pole at 0.55 V reads 204.5 Hz at slow and
-275.8 Hz at fast (187.0 and 304.0 Hz before), and every pole, gain,
+275.8 Hz at fast (187.0 and 297.4 Hz before), and every pole, gain,
 high-pass and peaking row of the ac bench is met at the five corners.
 The loop gain of the mita bench reads 88.8 at tt, 59.1 at slow and 53.6
 at slow_lowrc, so the own stretch row ta_loop_gain still misses
