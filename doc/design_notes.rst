@@ -778,6 +778,493 @@ give the same solution. Whether a power-up through the reset reaches
 it was not checked, because the start-up bench was not run at
 slow_lowrc.
 
+8. Transconductor returns, header and self-test step
+====================================================
+
+8.1 Well junctions at the top level
+-----------------------------------
+
+The pd2nw estimates of the two transconductor wells (area 420, perimeter
+84) were instances inside mi_ta, where the drawn core has no device to
+match them in LVS. They are now XDA and XDB in ``top/drowsefe.spice``,
+and mi_ta brings its wells out as ports BA and BB after POR. The mita
+bench places the same two diodes beside its own instance. The ac bench
+at tt read a pole of 241.42 Hz and a gain of -0.0053 dB before and after
+the move (schematic).
+
+8.2 Far ends of the returns in sleep
+------------------------------------
+
+In sleep the servo tails are cut and VRA and VRB rise to VDDA, while the
+wells sit 50 to 90 mV lower. Each return now reaches its servo node
+through a switch, so its far end (XA, XB) floats with the well. The
+switch must conduct at ss, 0 C and 0.55 V and leak under 1 pA at ff and
+70 C with the well's drop across it. Single pfets were probed with 60 mV
+across them, gate at VDDA for the leakage and at VSS for the on-current,
+as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (W 0.42 um)
+     - Leakage at ff, 70 C (pA)
+     - On-current at ss, 0 C (nA)
+   * - lvt pfet, L 0.5 um
+     - 2670
+     - 49
+   * - lvt pfet, L 2 um
+     - 194
+     - 6.0
+   * - standard pfet, L 0.25 um
+     - 5.1
+     - 0.51
+   * - standard pfet, L 0.35 um
+     - 0.22
+     - 0.19
+   * - standard pfet, L 0.5 um
+     - 0.05
+     - 0.064
+
+An lvt switch leaks about as much as the return it isolates, so each
+switch is two standard pfets of W 0.42 um and L 0.35 um in parallel
+(MSWA1, MSWA2 and MSWB1, MSWB2, gates on ENB). They leak about 0.44 pA
+and are near 0.15 Gohm on at ss, well below the return. Wider standard
+pfets carry less at ss because of the narrow-width effect. The switches
+limit the charging of the wells through the returns at power-up, but
+the pair's source junctions and the coupling of the ramp bring the wells
+up, and the start-up row is met at every corner (8.7). At slow the wells
+stand 63 to 71 mV above their operating point at 1 ms.
+
+8.3 Returns under large signals
+-------------------------------
+
+The thd bench's nominal deck at fast read 1.53 % with the returns as
+drawn (schematic). Diagnostic copies of that deck replaced or changed
+the transconductor's returns only, as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Returns in the copy
+     - THD at fast (%)
+   * - lvt stacks with gates on Q (as drawn)
+     - 1.53
+   * - linear 10 Gohm resistors
+     - 1.11
+   * - linear 100 Gohm resistors
+     - 1.05
+   * - gates on a node held to Q by 1 Tohm and coupled to PA by 0.5 pF
+     - 1.24
+   * - the same node coupled to both ends by 0.25 pF each
+     - 1.16
+   * - the same node held by six lvt pfets of L 20 um in series
+     - 1.12
+   * - replica of W 80 um, L 10 um at 0.63 nA in place of MQ
+     - 1.71
+
+Four attempts were made at returns that stay within their small-signal
+range:
+
+1. Gates driven to track the well. A gate node per well (GA, GB), held
+   at Q through a high resistance and coupled to the midpoint of the
+   stack, keeps the gate-source voltage while the well swings. With six
+   lvt pfets of W 0.42 um and L 20 um in series as that resistance, THD
+   at fast fell to 1.12 %. At slow the stack, whose channel sits at Q
+   (273 mV) under a well at 530 mV, is far weaker than the simulator's
+   rshunt of 1e-14 S, so the gate node settled at 47 mV, the returns
+   turned fully on and the ac bench read a pole of 160.1 Hz at slow.
+   This form was not kept.
+2. A long replica. MQ at W 80 um and L 10 um, with MQN cut to 0.63 nA,
+   keeps the ratio to the L 10 um returns in short-channel terms. Q sat
+   12 mV lower at fast, the returns ran stronger and THD rose to 1.71 %.
+   This form was not kept.
+3. A reference in the wells (8.4), which takes the common mode out of
+   the pair rather than out of the returns. THD at fast fell to 1.07 %,
+   and this form is kept.
+4. The gate nodes of attempt 1, each held at Q by an lvt nfet (MGA,
+   MGB, W 2.8 um, L 4 um) whose gate is on VDDA, and coupled to the
+   stack's midpoint by two quarter units (CGA1, CGA2 and CGB1, CGB2).
+   Q lies 10 mV under VDDA at ff and 70 C and 0.28 V under it at ss and
+   0 C. An lvt nfet of W 0.42 um and L 4 um probed at Q read 6.6e11 ohm
+   at fast and 3.8e9 ohm at slow, and MGA is 6.7 times as wide. The
+   gate follows the well at fast, where the returns are strongest, and
+   stays on Q at slow, where THD is low anyway. During
+   the reset Q falls to VSS and the nfet takes GA with it. The junction
+   leakage of the nfet holds GA 27 mV under Q at fast. THD at fast fell
+   from 1.07 % to 0.99 % and at fast_highrc from 0.99 % to 0.87 %
+   (copies of the thd deck), and this form is kept. Where MGA holds GA
+   firmly, the coupling capacitors load the stack's midpoint instead.
+   THD at slow rose from 0.23 % to 0.38 %, and the mita bench's Gm at tt
+   fell from 16.6 to 15.4 nS with its loop gain from 95.8 to 88.8.
+
+Less signal on the wells, by a larger well capacitance and a higher
+pair current, was not simulated. It lowers the loop gain, which is
+already under 100 at slow, and raises the noise referred to IN.
+
+The linear-resistor copies show that the returns accounted for about
+0.45 % of the 1.53 %. The larger share was the pair itself (8.4).
+
+8.4 Common mode of the wells in the pair
+----------------------------------------
+
+The mita bench now drives IN with 200 mVpp at 50 Hz and OUT with the
+response of an ideal 250 Hz pole, holds z at ZREF, and prints the THD of
+the current at z (thd_pct) with its share referred to IN (in_share_pct).
+It read 3.23 % at tt, nearly all second harmonic, and a copy with
+linear 100 Gohm returns read the same 3.16 % second harmonic. The cause
+is the non-tailed pair: both wells carry k times the signal in common
+mode (about 37 mV peak), and the pair's transconductance follows that
+common mode, which multiplies the small difference of the wells.
+
+MR and MSN are now split in halves, one half in each well (MRA, MRB,
+MSNA, MSNB). IB then moves with the wells' common mode, and the pair's
+total current and its Gm stay nearly constant while the wells swing, as
+in a tailed pair. The extra capacitance on the wells lowered k, and RA,
+RB and RR were halved to bring Gm back to 16.7 nS at tt. The table
+below compares the two forms (mita bench and thd bench, nominal,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mita thd_pct before, after (%)
+     - in_share_pct after (%)
+     - thd bench before, after (%)
+   * - tt
+     - 3.23, 0.68
+     - 0.13
+     - 0.65, 0.19
+   * - slow
+     - not run, 0.96
+     - 0.19
+     - 0.81, 0.23
+   * - fast
+     - 6.62, 3.11
+     - 0.40
+     - 1.52, 1.07
+   * - slow_lowrc
+     - not run, 0.90
+     - 0.18
+     - 0.73, 0.17
+   * - fast_highrc
+     - not run, 2.23
+     - 0.30
+     - 1.57, 0.99
+
+With the return gates of attempt 4 (8.3) added, the mita bench reads
+0.47 % at tt, 1.36 % at slow, 0.88 % at fast, 1.50 % at slow_lowrc and
+1.49 % at fast_highrc, within the 2.5 % of the own stretch row ta_thd
+at every corner.
+
+With both changes the pole at 0.55 V reads 204.5 Hz at slow and
+275.8 Hz at fast (187.0 and 297.4 Hz before), and every pole, gain,
+high-pass and peaking row of the ac bench is met at the five corners.
+The loop gain of the mita bench reads 88.8 at tt, 59.1 at slow and 53.6
+at slow_lowrc, so the own stretch row ta_loop_gain still misses
+there.
+
+8.5 Header over the pair and z in sleep
+---------------------------------------
+
+MHA (lvt, W 16 um, L 2 um, gate on ENB) now feeds RR, RA and RB, as MHD
+does in the DDCC. Its drop at slow is 8.3 mV (HA at 541.7 mV with VDDA
+at 550 mV, ac bench operating point, schematic). The stretch row
+pole_0v5 at slow fell from 161.4 Hz to 149.0 Hz with the header and the
+switches of 8.2, and reads 162.7 Hz with the reference in the wells
+(8.4). gain_0v5 reads -0.33 dB at slow and slow_lowrc.
+
+The header was meant to let z float in sleep without MZCL. At fast it
+does not. In sleep HA stayed 7.5 mV below VDDA, because the header's
+own leakage at zero gate drive is of the same order as that of MRA, MRB
+and the pair, so the stack lowers the pair's sources only a little. MB
+kept leaking into z, z rose to 0.46 V, and the hold gate carried about
+0.7 nA into s, which moved 176.6 mV during the 10 ms sleep (wake bench,
+fast, nominal, schematic). A header small enough to lower the sources
+by 100 mV in sleep would drop about 300 mV at slow in mission, since the
+lvt pfet's on-current at ss, 0 C is only 30 to 100 times its leakage at
+ff, 70 C. MZCL was therefore kept, and MZRCL now holds ZREF on REF with
+z, so the drain dummies MDMA and MDMB see the same level in both wells
+through the sleep. The table below gives the wake bench at fast for the
+three forms (nominal, schematic, returns with their far-end switches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sleep clamps
+     - settle_us
+     - s_exc_mv
+     - BA - BB change over the sleep (mV)
+   * - none (header only)
+     - 5500
+     - 176.6
+     - not read
+   * - MZCL
+     - 2398
+     - 6.9
+     - 5.2
+   * - MZCL and MZRCL
+     - 1398
+     - 7.3
+     - 0.3
+
+With the reference in the wells (8.4) and the return gates of 8.3 the
+same deck reads 1398 us at fast, with s moving 7.3 mV, and 5500 us at
+fast_highrc, with s moving 12.5 mV. With z held on REF the open hold gate sees REF - s, about
+100 mV at fast.
+
+MZCL and MZRCL were then led to a diode-connected lvt nfet (W 0.42 um,
+L 4 um) that carried the pair's sleep leakage to VSS. At ff and 70 C
+that leakage (about 1 nA) held the diode at 263 mV in sleep against s
+at 223 mV, and s moved 3.9 mV at fast and 9.2 mV at fast_highrc. The
+wake bench still read 1398 us at fast and 5398 us at fast_highrc, and
+at tt, where the leakage is far smaller, z and ZREF sat low in sleep and
+stepped up at wake. Ten mismatch samples at tt then read 70.1 to
+274.5 us (70.6 to 83.1 us with the clamps on REF), so the diode was
+taken out again.
+
+A copy of the fast deck with the wells, the far ends, GA, GB, z, ZREF,
+IB and OUT saved shows what dominates at fast. 10 to 40 us after SLEEP
+falls, OUT drops by 135 mV while the DDCC's output stage restarts, and
+the four OUT units on BB carry the dip into the well (BB 79 mV down, BA
+40 mV down at 14.03 ms). The pair's source junction and the return on
+BB conduct during the dip, so BA - BB is left 4.8 mV high at 14.1 ms
+and OUT is 10.1 mV off at the first sample, returning within 2 mV by
+15.4 ms. At fast_highrc OUT creeps 2.0 to 2.5 mV above its level before
+sleep from 17.4 ms, while s and the wells return over tens of
+milliseconds. The restart of the DDCC's output stage is the first thing
+to cure for these corners.
+
+Holding the far-end switches open until HOLD closes, with a second
+standard pfet on PRE in series with each, left the wake bench at fast at
+1398 us and stopped the start-up at slow (2000 us, BA 173 mV from its
+level at 1 ms), and was not kept. The drift of s comes from the hold
+gate's lvt pfet (W 10 um, L 0.35 um) with z held on REF. A longer hold
+pfet (W 14 um, L 0.5 um leaks 3.1 pA at 43 mV, 5.7) in the top level's
+hold switch is the next step, and was not made here. The sleep current
+at fast is 4.43 nA with both clamps (sleep bench, schematic, limit
+5 nA). The wake bench prints s_exc_mv and the sleep bench the current of
+each branch at every corner.
+
+8.6 Self-test step
+------------------
+
+TSEL now has one of the eight quarter units on BA, and three quarter
+units of REF fill the well's sum to two units, as on BB. The 200 mV step
+on TSEL therefore moves OUT by 50 mV and BA by about 20 mV. In the well
+servo the TSEL pair is split the same way. MS3 and MS4 (W 1 um) compare
+REF with TSEL, and MS5 and MS6 (W 3 um) carry the other three quarters
+of MT2 on REF to both sides, so TSEL weighs a quarter at DC as well. The
+tap divider is 3 units against 16 (3/19 of the TSEL step, 0.3 % under a
+quarter of 1 - 1/e for the comparator's input), so TAP rises 1 - 1/e of
+OUT's own step and the tester's first-order formula needs no fitted
+constant. The table below gives the selftest bench at the five corners
+(nominal, schematic, final design of this section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - AC pole (Hz)
+     - Code error (%)
+     - OUT - TAP at the comparator edge (mV)
+   * - tt
+     - 66
+     - 243.52
+     - 1.33
+     - -0.17
+   * - slow
+     - 77
+     - 201.89
+     - 4.41
+     - -1.29
+   * - fast
+     - 55
+     - 292.91
+     - 1.56
+     - 0.21
+   * - slow_lowrc
+     - 62
+     - 253.45
+     - 3.79
+     - -1.18
+   * - fast_highrc
+     - 70
+     - 222.58
+     - 4.39
+     - -0.13
+
+The own row selftest_shifter_cross (VDDT 1.98 V) reads the same codes.
+At slow and slow_lowrc the comparator fires about 1.2 mV early, which
+accounts for most of the error there.
+
+The step size was swept once at tt against the AC time constant
+(654 us for 243.5 Hz), outside CI, on a copy of the selftest deck with a
+plain SELSTEP edge at 1 ms. The table below gives, for each TSEL step,
+OUT's change after five time constants as a share of a quarter of the
+step, the rise of BA, and the time OUT takes to cross 1 - 1/e of a
+quarter of the step (the level TAP uses) and of its own change after
+five time constants, both against the AC time constant (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - TSEL step (mV)
+     - OUT after 5 tau (%)
+     - BA rise (mV)
+     - Crossing of the tap level (%)
+     - Crossing of OUT's own level (%)
+   * - 20
+     - 99.0
+     - 2.1
+     - 101.8
+     - 100.1
+   * - 50
+     - 100.3
+     - 5.3
+     - 101.5
+     - 102.0
+   * - 100
+     - 101.9
+     - 10.4
+     - 101.2
+     - 104.4
+   * - 200
+     - 100.6
+     - 20.6
+     - 101.9
+     - 103.0
+   * - 400
+     - 98.9
+     - 40.0
+     - 103.3
+     - 101.4
+
+With the reference in the wells the step stays within 2 % of the
+small-signal pole up to the 200 mV used, and within 3.3 % at twice that.
+OUT's change after five time constants lies within 2 % of a quarter of
+the step at every size. The first release read 106.5 % at 200 mV on OUT
+(7.1).
+
+The comparator's offset was checked with five mismatch samples of the
+selftest deck at tt (all devices drawn, seeds 1 to 5, outside CI), as
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - AC pole (Hz)
+     - Code
+     - Code error (%)
+     - OUT - TAP at the comparator edge (mV)
+   * - 1
+     - 251.65
+     - 39
+     - 68.7
+     - -9.71
+   * - 2
+     - 252.34
+     - 80
+     - 19.7
+     - 3.64
+   * - 3
+     - 238.58
+     - 85
+     - 20.1
+     - 4.12
+   * - 4
+     - 226.77
+     - 81
+     - 11.7
+     - 3.29
+   * - 5
+     - 243.93
+     - 53
+     - 26.7
+     - -4.40
+
+The comparator's offset under mismatch reaches -9.7 to +4.1 mV, and
+with the 50 mV step every one of the five samples is outside 10 %. Each
+mV moves the code by about 5 %, four times as much as with the 200 mV
+step on OUT of the first release. The selftest row judges nominal
+devices and is met at every corner, but the code of a real die follows
+the comparator's offset. The sweep above shows that the transconductor
+now allows a larger step (half a unit on TSEL gives 100 mV on OUT for
+about 3 % of systematic error), and the comparator needs an offset well
+under 1 mV, by area or by an auto-zero phase before TAP is released.
+Neither was changed here, and the model of the third release must
+carry the offset.
+
+8.7 Rows at the corners
+-----------------------
+
+The table below gives the rows that the transconductor bears on, for
+the design of this section before the DDCC branch was merged (nominal
+runs of single benches with signoff sim, schematic). The pole is given
+at 0.55 and 0.65 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole (Hz)
+     - Gain (dB)
+     - THD (%)
+     - Wake (us)
+     - Start-up (us)
+     - OUT - REF at 1 ms (mV)
+   * - tt
+     - 241.5, 249.0
+     - -0.060
+     - 0.131
+     - 75.2
+     - 258.1
+     - 4.0
+   * - slow
+     - 204.5, 216.3
+     - -0.173
+     - 0.379
+     - 123.2
+     - 378.1
+     - 7.4
+   * - fast
+     - 275.8, 288.8
+     - 0.034
+     - 0.989
+     - 1398
+     - 185.6
+     - 17.4
+   * - slow_lowrc
+     - 255.3, 268.5
+     - -0.153
+     - 0.354
+     - 114.7
+     - 347.1
+     - 21.4
+   * - fast_highrc
+     - 218.0, 226.8
+     - 0.090
+     - 0.868
+     - 5500
+     - 200.2
+     - 1.0
+
+At tt the ten mismatch samples read THD 0.105 to 0.271 %, wake 70.6 to
+83.1 us and OUT - REF at 1 ms -23.8 to +40.0 mV. Outside CI, ten samples
+of the start-up bench at slow read -44.7 to +51.0 mV, so sample 2 misses
+the 50 mV of the own row by 1 mV (-45.7 to +39.2 mV before the return
+gates followed the wells, -79 mV in the first release). At slow_lowrc
+they read -29.5 to +62.3 mV with four samples outside (-67 and +51 mV
+in the first release). The step row
+reads 99.18 % at tt, the noise row 389.2 uVrms at tt (397.9 before, the
+poly resistors still silent) and the sleep current 4.43 nA at fast.
+The wake row still misses at fast and fast_highrc (8.5). Outside CI,
+four mismatch samples of the thd bench at fast read 0.83 to 2.18 %, so
+three of them miss 1 % (1.13 to 2.19 % over ten samples in the first
+release).
+
 9. DDCC positive feedback, servo and output stage
 =================================================
 
