@@ -1606,3 +1606,85 @@ At slow_lowrc the stability bench found an operating point with s at
 -0.24 V, where the s pair is cut and MZSP conducts. The steering source
 is now clipped to the supply, and the bench finds s at 0.217 V with OUT
 on REF.
+
+9.9 With the transconductor of section 8
+----------------------------------------
+
+Branch mita was merged once, and the channel benches were run again with
+both blocks (nominal devices, schematic). The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+     - fast_highrc
+     - slow
+     - slow_lowrc
+   * - thd (%)
+     - 0.140
+     - 0.219
+     - 0.261
+     - 0.279
+     - 0.271
+   * - wake (us)
+     - 55.8
+     - 2398
+     - 3398
+     - 199.7
+     - 100.3
+   * - startup (us)
+     - 248.8
+     - 186.1
+     - 196.6
+     - 384.0
+     - 350.0
+   * - OUT - REF at 1 ms (mV)
+     - +5.3
+     - -11.2
+     - -28.0
+     - +40.1
+     - +49.9
+   * - Phase margin (deg)
+     - 82.3
+     - 81.4
+     - 84.4
+     - 76.7
+     - 73.3
+   * - Pole, 0.55 and 0.65 V (Hz)
+     - 234.2, 243.0
+     - 271.9, 284.9
+     - 215.1, 224.4
+     - 191.7, 209.5
+     - 238.5, 259.8
+   * - Gain at 20 Hz (dB)
+     - -0.057
+     - +0.008
+     - +0.073
+     - -0.154
+     - -0.119
+   * - adc_sample_error_mv
+     - +0.013
+     - +0.009
+     - +0.010
+     - +0.622
+     - +0.081
+   * - selftest code error (%)
+     - 0.95
+     - 1.53
+     - 3.04
+     - 4.74
+     - 4.37
+
+The thd row is now met at every corner, and so is the stretch row of
+0.3 %. The wake row still misses at fast and fast_highrc, where the
+DDCC's wells move 70 to 99 mV in sleep through their unswitched returns
+and the transconductor's wells 44 to 89 mV. The sleep bench reads
+4.82 nA at fast and the power bench 0.698 uW at tt. Over ten samples the
+own row startup_out_ref reads -20.5 to +50.8 mV at tt (one sample
+outside 50 mV), -35.3 to +21.5 mV at fast, -59.5 to +9.2 mV at fast_highrc (one outside),
+-7.7 to +90.7 mV at slow (five outside) and +3.8 to +99.1 mV at
+slow_lowrc (six outside), so the two offsets of the amplifiers at the
+slow corners now add. Ten samples of the thd bench at tt read 0.111 to
+0.228 %.
