@@ -1686,5 +1686,5 @@ own row startup_out_ref reads -20.5 to +50.8 mV at tt (one sample
 outside 50 mV), -35.3 to +21.5 mV at fast, -59.5 to +9.2 mV at fast_highrc (one outside),
 -7.7 to +90.7 mV at slow (five outside) and +3.8 to +99.1 mV at
 slow_lowrc (six outside), so the two offsets of the amplifiers at the
-slow corners now add. Ten samples of the thd bench at tt read 0.111 to
-0.228 %.
+slow corners now add. Ten samples at tt read THD of 0.111 to 0.228 %
+(thd bench) and wake of 52.8 to 62.7 us (wake bench).
