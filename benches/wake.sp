@@ -37,16 +37,16 @@ XLNA   sig ref in  electrode_lna
 * every 1 ms. Each dump comes 400 us before its sample.
 XADC   out vdds 0 samp dump  adc_load
 VSAMP  samp  0  PWL(
-+ 0.5m 0  0.5001m 1.8  0.5101m 1.8  0.5102m 0
-+ 1.5m 0  1.5001m 1.8  1.5101m 1.8  1.5102m 0
-+ 2.5m 0  2.5001m 1.8  2.5101m 1.8  2.5102m 0
-+ 3.5m 0  3.5001m 1.8  3.5101m 1.8  3.5102m 0
-+ 14.4m 0  14.4001m 1.8  14.4101m 1.8  14.4102m 0
-+ 15.4m 0  15.4001m 1.8  15.4101m 1.8  15.4102m 0
-+ 16.4m 0  16.4001m 1.8  16.4101m 1.8  16.4102m 0
-+ 17.4m 0  17.4001m 1.8  17.4101m 1.8  17.4102m 0
-+ 18.4m 0  18.4001m 1.8  18.4101m 1.8  18.4102m 0
-+ 19.4m 0  19.4001m 1.8  19.4101m 1.8  19.4102m 0 )
++ 0.5m 0  0.5001m 1.8  0.5501m 1.8  0.5502m 0
++ 1.5m 0  1.5001m 1.8  1.5501m 1.8  1.5502m 0
++ 2.5m 0  2.5001m 1.8  2.5501m 1.8  2.5502m 0
++ 3.5m 0  3.5001m 1.8  3.5501m 1.8  3.5502m 0
++ 14.4m 0  14.4001m 1.8  14.4501m 1.8  14.4502m 0
++ 15.4m 0  15.4001m 1.8  15.4501m 1.8  15.4502m 0
++ 16.4m 0  16.4001m 1.8  16.4501m 1.8  16.4502m 0
++ 17.4m 0  17.4001m 1.8  17.4501m 1.8  17.4502m 0
++ 18.4m 0  18.4001m 1.8  18.4501m 1.8  18.4502m 0
++ 19.4m 0  19.4001m 1.8  19.4501m 1.8  19.4502m 0 )
 VDUMP  dump  0  PWL(
 + 0.1m 0  0.1001m 1.8  0.1101m 1.8  0.1102m 0
 + 1.1m 0  1.1001m 1.8  1.1101m 1.8  1.1102m 0
@@ -77,7 +77,7 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 .control
 set num_threads=1
 save v(out) v(xdut.s) v(xdut.hold) v(sleep)
-+ v(xdut.xta.ba) v(xdut.xta.bb) v(xdut.xdd.wp) v(xdut.xdd.wn)
++ v(xdut.ba) v(xdut.bb) v(xdut.xdd.wp) v(xdut.xdd.wn)
 
 * Steps above 1 us let the degeneration resistor model run away to a
 * spurious solution near the self-timed HOLD edge, which has no breakpoint.
@@ -100,8 +100,8 @@ let wp_pre = sentinel
 let wn_pre = sentinel
 meas tran out_pre avg v(out) from=3.7m to=3.99m
 meas tran s_pre avg v(xdut.s) from=3.7m to=3.99m
-meas tran ba_pre avg v(xdut.xta.ba) from=3.7m to=3.99m
-meas tran bb_pre avg v(xdut.xta.bb) from=3.7m to=3.99m
+meas tran ba_pre avg v(xdut.ba) from=3.7m to=3.99m
+meas tran bb_pre avg v(xdut.bb) from=3.7m to=3.99m
 meas tran wp_pre avg v(xdut.xdd.wp) from=3.7m to=3.99m
 meas tran wn_pre avg v(xdut.xdd.wn) from=3.7m to=3.99m
 if out_pre >= sentinel or s_pre >= sentinel or ba_pre >= sentinel or bb_pre >= sentinel or wp_pre >= sentinel or wn_pre >= sentinel
@@ -198,8 +198,8 @@ end
 * the first sample after wake.
 let dev_s = abs(v(xdut.s) - s_pre)
 let dev_out = abs(v(out) - out_pre)
-let dev_ba = abs(v(xdut.xta.ba) - ba_pre)
-let dev_bb = abs(v(xdut.xta.bb) - bb_pre)
+let dev_ba = abs(v(xdut.ba) - ba_pre)
+let dev_bb = abs(v(xdut.bb) - bb_pre)
 let dev_wp = abs(v(xdut.xdd.wp) - wp_pre)
 let dev_wn = abs(v(xdut.xdd.wn) - wn_pre)
 let s_exc = sentinel

@@ -72,7 +72,7 @@ C {lab_pin.sym} 220 70 0 0 {name=l23 lab=QS}
 C {lab_pin.sym} 220 100 0 0 {name=l24 lab=VDDA}
 T {replica, W/L 64: returns at
 1/1500 of its 5 nA} 160 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 100 0 0 {name=MQN W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 100 0 0 {name=MQN W=3.6 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 440 100 0 0 {name=l25 lab=DN}
 C {lab_pin.sym} 480 70 0 0 {name=l26 lab=Q}
 C {lab_pin.sym} 480 130 0 0 {name=l27 lab=FQ}
 C {lab_pin.sym} 480 100 0 0 {name=l28 lab=VSS}
-T {W/L 1 off DN: 5 nA} 420 150 0 0 0.2 0.2 {}
+T {W/L 0.9 off DN: 5 nA} 420 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MQP W=1 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1000 70 0 0 {name=l34 lab=FQ}
 C {lab_pin.sym} 1000 130 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1000 100 0 0 {name=l36 lab=VSS}
 T {as MF5} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MPP1 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MPP1 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -109,9 +109,9 @@ C {lab_pin.sym} 1260 130 0 0 {name=l38 lab=WP}
 C {lab_pin.sym} 1260 70 0 0 {name=l39 lab=PP}
 C {lab_pin.sym} 1260 100 0 0 {name=l40 lab=WP}
 T {lvt pseudo-resistor, two in series,
-L = 5 for a quick POR reset,
+L = 10 halves the return current at fast,
 gate on the replica} 1200 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MPP2 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MPP2 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1520 130 0 0 {name=l42 lab=PP}
 C {lab_pin.sym} 1520 70 0 0 {name=l43 lab=VRP}
 C {lab_pin.sym} 1520 100 0 0 {name=l44 lab=WP}
 T {second half} 1460 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 100 0 0 {name=MPN1 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 100 0 0 {name=MPN1 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1780 130 0 0 {name=l46 lab=WN}
 C {lab_pin.sym} 1780 70 0 0 {name=l47 lab=PN}
 C {lab_pin.sym} 1780 100 0 0 {name=l48 lab=WN}
 T {matched to MPP1} 1720 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 100 0 0 {name=MPN2 W=0.42 L=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 100 0 0 {name=MPN2 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 480 730 0 0 {name=l61 lab=IB}
 C {lab_pin.sym} 480 670 0 0 {name=l62 lab=SR}
 C {lab_pin.sym} 480 700 0 0 {name=l63 lab=VDDA}
 T {quarter of the pair device:
-about 115 nA a side} 420 750 0 0 0.2 0.2 {}
+about 140 nA a side at tt} 420 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 700 0 0 {name=RDN L=7.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 670 0 0 {name=l64 lab=HD}
 C {lab_pin.sym} 720 730 0 0 {name=l65 lab=SDN}
@@ -192,7 +192,7 @@ ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 700 0 0 {name=l74 lab=IB}
-C {lab_pin.sym} 1520 730 0 0 {name=l75 lab=X}
+C {lab_pin.sym} 1520 730 0 0 {name=l75 lab=DP}
 C {lab_pin.sym} 1520 670 0 0 {name=l76 lab=SDP}
 C {lab_pin.sym} 1520 700 0 0 {name=l77 lab=WP}
 T {matched to MDN} 1460 750 0 0 0.2 0.2 {}
@@ -209,8 +209,8 @@ the lvt pair still leaks nA at fast and hot into the
 drain clamps. lvt with L = 2 leaks little and drops
 about 60 mV at slow; a standard pfet dropped 140 mV
 there and starved IB under mismatch} 1720 750 0 0 0.2 0.2 {}
-T {mirror} 160 910 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MN5 W=80 L=4 nf=1 mult=1
+T {first-stage loads} 160 910 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MN5 W=24 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -218,17 +218,17 @@ C {lab_pin.sym} 180 1000 0 0 {name=l78 lab=DN}
 C {lab_pin.sym} 220 970 0 0 {name=l79 lab=DN}
 C {lab_pin.sym} 220 1030 0 0 {name=l80 lab=F5}
 C {lab_pin.sym} 220 1000 0 0 {name=l81 lab=VSS}
-T {L = 4 for match,
-W for weak inversion} 160 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1000 0 0 {name=MN6 W=80 L=4 nf=1 mult=1
+T {diode load, L 2 keeps DN's pole
+far above the loop crossing} 160 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1000 0 0 {name=MN6 W=24 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1000 0 0 {name=l82 lab=DN}
-C {lab_pin.sym} 480 970 0 0 {name=l83 lab=X}
+C {lab_pin.sym} 440 1000 0 0 {name=l82 lab=DP}
+C {lab_pin.sym} 480 970 0 0 {name=l83 lab=DP}
 C {lab_pin.sym} 480 1030 0 0 {name=l84 lab=F6}
 C {lab_pin.sym} 480 1000 0 0 {name=l85 lab=VSS}
-T {matched to MN5} 420 1050 0 0 0.2 0.2 {}
+T {diode load, matched to MN5} 420 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=MF5 W=16 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1000 1030 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1000 1000 0 0 {name=l93 lab=VSS}
 T {as MF5} 940 1050 0 0 0.2 0.2 {}
 T {output stage} 160 1210 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MN9 W=20 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MN9 W=48 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -257,8 +257,8 @@ C {lab_pin.sym} 180 1300 0 0 {name=l94 lab=DN}
 C {lab_pin.sym} 220 1270 0 0 {name=l95 lab=VB9}
 C {lab_pin.sym} 220 1330 0 0 {name=l96 lab=F9}
 C {lab_pin.sym} 220 1300 0 0 {name=l97 lab=VSS}
-T {quarter copy of MN5
-biases the pull-up} 160 1350 0 0 0.2 0.2 {}
+T {twice MN5: with VB9 near VSS at slow
+M9 still gets about 60 nA} 160 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1300 0 0 {name=MF9 W=8 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -295,10 +295,9 @@ C {lab_pin.sym} 1220 1300 0 0 {name=l110 lab=VB9}
 C {lab_pin.sym} 1260 1330 0 0 {name=l111 lab=OUT}
 C {lab_pin.sym} 1260 1270 0 0 {name=l112 lab=VDDA}
 C {lab_pin.sym} 1260 1300 0 0 {name=l113 lab=VDDA}
-T {4 x MB9, about 115 nA output
-current; kept narrow for its
-leakage in sleep} 1200 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=80 L=4 nf=1 mult=1
+T {4 x MB9, about 350 nA at tt; W/L 4
+because it leaks 0.9 nA in sleep at fast} 1200 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=M10 W=96 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -306,8 +305,8 @@ C {lab_pin.sym} 1480 1300 0 0 {name=l114 lab=X}
 C {lab_pin.sym} 1520 1270 0 0 {name=l115 lab=OUT}
 C {lab_pin.sym} 1520 1330 0 0 {name=l116 lab=F10}
 C {lab_pin.sym} 1520 1300 0 0 {name=l117 lab=VSS}
-T {matched to MN6, so X sits
-at the DN level} 1460 1350 0 0 0.2 0.2 {}
+T {W/L 48 keeps X near 0.3 V
+at the pull-up current} 1460 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1300 0 0 {name=MF10 W=16 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -320,8 +319,8 @@ T {as MF5} 1720 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1300 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2020 1270 0 0 {name=l122 lab=OUT}
 C {lab_pin.sym} 2020 1330 0 0 {name=l123 lab=X}
-T {Miller capacitor, 0.8 pF:
-16 kHz loop at 68 deg with 3 pF} 1980 1350 0 0 0.2 0.2 {}
+T {Miller capacitor, 0.8 pF: 10 to 39 kHz
+loop crossing at 73 deg or more with 3 pF} 1980 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MOCL W=4 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -334,16 +333,18 @@ T {holds OUT on REF in sleep, against the
 leakage of M9 (lvt, W 4 um: at 0.3 V of gate
 drive it is below 1 Mohm)} 160 1650 0 0 0.2 0.2 {}
 T {well servo} 160 1810 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1900 0 0 {name=MO1 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1900 0 0 {name=MO1 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 1900 0 0 {name=l128 lab=FB}
+C {lab_pin.sym} 180 1900 0 0 {name=l128 lab=TF}
 C {lab_pin.sym} 220 1870 0 0 {name=l129 lab=VRP}
 C {lab_pin.sym} 220 1930 0 0 {name=l130 lab=T1}
 C {lab_pin.sym} 220 1900 0 0 {name=l131 lab=VSS}
-T {FB against REF} 160 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1900 0 0 {name=MO2 W=4 L=1 nf=1 mult=1
+T {quarter of FB against REF. W/L 80 keeps
+the tails out of triode at slow, where
+the inputs sit near 0.25 V} 160 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1900 0 0 {name=MO2 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -352,16 +353,16 @@ C {lab_pin.sym} 480 1870 0 0 {name=l133 lab=VRN}
 C {lab_pin.sym} 480 1930 0 0 {name=l134 lab=T1}
 C {lab_pin.sym} 480 1900 0 0 {name=l135 lab=VSS}
 T {matched to MO1} 420 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1900 0 0 {name=MT1 W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1900 0 0 {name=MT1 W=4 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 700 1900 0 0 {name=l136 lab=DN}
+C {lab_pin.sym} 700 1900 0 0 {name=l136 lab=TR}
 C {lab_pin.sym} 740 1870 0 0 {name=l137 lab=T1}
 C {lab_pin.sym} 740 1930 0 0 {name=l138 lab=FT1}
 C {lab_pin.sym} 740 1900 0 0 {name=l139 lab=VSS}
-T {1.25 nA: gm RL near the
-one-unit ratio 0.18} 680 1950 0 0 0.2 0.2 {}
+T {5 nA, equal to MT2 so both
+pairs saturate at the same OUT} 680 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1900 0 0 {name=MFT1 W=2 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -371,7 +372,7 @@ C {lab_pin.sym} 1000 1870 0 0 {name=l141 lab=FT1}
 C {lab_pin.sym} 1000 1930 0 0 {name=l142 lab=VSS}
 C {lab_pin.sym} 1000 1900 0 0 {name=l143 lab=VSS}
 T {as MF5} 940 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1900 0 0 {name=MO3 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1900 0 0 {name=MO3 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -380,7 +381,7 @@ C {lab_pin.sym} 1260 1870 0 0 {name=l145 lab=VRN}
 C {lab_pin.sym} 1260 1930 0 0 {name=l146 lab=T2}
 C {lab_pin.sym} 1260 1900 0 0 {name=l147 lab=VSS}
 T {s against ZREF} 1200 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1900 0 0 {name=MO4 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1900 0 0 {name=MO4 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -393,12 +394,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1900 0 0 {name=MT2 W=4 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1740 1900 0 0 {name=l152 lab=DN}
+C {lab_pin.sym} 1740 1900 0 0 {name=l152 lab=TR}
 C {lab_pin.sym} 1780 1870 0 0 {name=l153 lab=T2}
 C {lab_pin.sym} 1780 1930 0 0 {name=l154 lab=FT2}
 C {lab_pin.sym} 1780 1900 0 0 {name=l155 lab=VSS}
-T {5 nA: four times MT1, as
-the four units of s} 1720 1950 0 0 0.2 0.2 {}
+T {as MT1, gm RL near 0.72} 1720 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 1900 0 0 {name=MFT2 W=2 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -514,8 +514,9 @@ C {lab_pin.sym} 4760 1300 0 0 {name=l202 lab=ENB}
 C {lab_pin.sym} 4800 1270 0 0 {name=l203 lab=DN}
 C {lab_pin.sym} 4800 1330 0 0 {name=l204 lab=VSS}
 C {lab_pin.sym} 4800 1300 0 0 {name=l205 lab=VSS}
-T {matches MXS on the other drain, so both sides
-of the pair wake from the same level; holds MN9 off} 4740 1350 0 0 0.2 0.2 {}
+T {pulls DN low in sleep, as MDPS on DP:
+both sides of the pair wake from the same
+level, and MN8 and MN9 stay off} 4740 1350 0 0 0.2 0.2 {}
 T {resistor node clamps} 160 2490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 200 2600 0 0 {name=DGSDP model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
 C {lab_pin.sym} 200 2630 0 0 {name=l210 lab=VSS}
@@ -545,3 +546,134 @@ C {sky130_fd_pr/diode.sym} 1500 2600 0 0 {name=DGVRN model=diode_pw2nd_05v5 area
 C {lab_pin.sym} 1500 2630 0 0 {name=l220 lab=VSS}
 C {lab_pin.sym} 1500 2570 0 0 {name=l221 lab=VRN}
 T {as DGSDP} 1460 2650 0 0 0.2 0.2 {}
+T {cross-coupled pair} 160 2890 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2980 0 0 {name=MCN W=12 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 2980 0 0 {name=l301 lab=DP}
+C {lab_pin.sym} 220 2950 0 0 {name=l302 lab=DN}
+C {lab_pin.sym} 220 3010 0 0 {name=l303 lab=F5}
+C {lab_pin.sym} 220 2980 0 0 {name=l304 lab=VSS}
+T {alpha = 0.5 of the diode: the positive
+loop gain stays near 0.5} 160 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 2980 0 0 {name=MCP W=12 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2980 0 0 {name=l305 lab=DN}
+C {lab_pin.sym} 480 2950 0 0 {name=l306 lab=DP}
+C {lab_pin.sym} 480 3010 0 0 {name=l307 lab=F6}
+C {lab_pin.sym} 480 2980 0 0 {name=l308 lab=VSS}
+T {matched to MCN} 420 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2980 0 0 {name=MDPS W=1 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 2980 0 0 {name=l309 lab=ENB}
+C {lab_pin.sym} 740 2950 0 0 {name=l310 lab=DP}
+C {lab_pin.sym} 740 3010 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 740 2980 0 0 {name=l312 lab=VSS}
+T {as MDS on the DP side} 680 3030 0 0 0.2 0.2 {}
+T {single-ended conversion} 160 3190 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3280 0 0 {name=MN7 W=24 L=4 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 3280 0 0 {name=l313 lab=DP}
+C {lab_pin.sym} 220 3250 0 0 {name=l314 lab=Y}
+C {lab_pin.sym} 220 3310 0 0 {name=l315 lab=F7}
+C {lab_pin.sym} 220 3280 0 0 {name=l316 lab=VSS}
+T {half a DP diode, L 4
+for little DIBL against MN8} 160 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 3280 0 0 {name=MF7 W=4 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3280 0 0 {name=l317 lab=EN}
+C {lab_pin.sym} 480 3250 0 0 {name=l318 lab=F7}
+C {lab_pin.sym} 480 3310 0 0 {name=l319 lab=VSS}
+C {lab_pin.sym} 480 3280 0 0 {name=l320 lab=VSS}
+T {as MF5} 420 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3280 0 0 {name=MP7 W=64 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 3280 0 0 {name=l321 lab=Y}
+C {lab_pin.sym} 740 3250 0 0 {name=l322 lab=HD}
+C {lab_pin.sym} 740 3310 0 0 {name=l323 lab=Y}
+C {lab_pin.sym} 740 3280 0 0 {name=l324 lab=HD}
+T {on HD with its own well: MHD cuts it
+in sleep, and it has no body bias at slow} 680 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 3280 0 0 {name=MP8 W=64 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 3280 0 0 {name=l325 lab=Y}
+C {lab_pin.sym} 1000 3250 0 0 {name=l326 lab=HD}
+C {lab_pin.sym} 1000 3310 0 0 {name=l327 lab=X}
+C {lab_pin.sym} 1000 3280 0 0 {name=l328 lab=HD}
+T {matched to MP7} 940 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 3280 0 0 {name=MN8 W=24 L=4 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 3280 0 0 {name=l329 lab=DN}
+C {lab_pin.sym} 1260 3250 0 0 {name=l330 lab=X}
+C {lab_pin.sym} 1260 3310 0 0 {name=l331 lab=F8}
+C {lab_pin.sym} 1260 3280 0 0 {name=l332 lab=VSS}
+T {half a DN diode, matched to MN7} 1200 3330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3280 0 0 {name=MF8 W=4 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3280 0 0 {name=l333 lab=EN}
+C {lab_pin.sym} 1520 3250 0 0 {name=l334 lab=F8}
+C {lab_pin.sym} 1520 3310 0 0 {name=l335 lab=VSS}
+C {lab_pin.sym} 1520 3280 0 0 {name=l336 lab=VSS}
+T {as MF5} 1460 3330 0 0 0.2 0.2 {}
+T {servo tail reference} 160 3790 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3880 0 0 {name=MRC W=4 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 3880 0 0 {name=l337 lab=IB}
+C {lab_pin.sym} 220 3850 0 0 {name=l338 lab=SRC}
+C {lab_pin.sym} 220 3910 0 0 {name=l339 lab=TR}
+C {lab_pin.sym} 220 3880 0 0 {name=l340 lab=VDDA}
+T {quarter copy of MR, so the servo
+tails do not follow the wells} 160 3930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 3880 0 0 {name=RRC L=120 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 3850 0 0 {name=l341 lab=HD}
+C {lab_pin.sym} 460 3910 0 0 {name=l342 lab=SRC}
+C {lab_pin.sym} 440 3880 0 0 {name=l343 lab=VSS}
+T {four times RR} 420 3930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 3880 0 0 {name=MTD W=6 L=4 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 3880 0 0 {name=l344 lab=TR}
+C {lab_pin.sym} 740 3850 0 0 {name=l345 lab=TR}
+C {lab_pin.sym} 740 3910 0 0 {name=l346 lab=VSS}
+C {lab_pin.sym} 740 3880 0 0 {name=l347 lab=VSS}
+T {tail diode, 7.5 nA at tt} 680 3930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 980 3880 0 0 {name=DGSRC model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
+C {lab_pin.sym} 980 3910 0 0 {name=l348 lab=VSS}
+C {lab_pin.sym} 980 3850 0 0 {name=l349 lab=SRC}
+T {as DGSDP} 940 3930 0 0 0.2 0.2 {}
+T {servo tap of FB} 160 3490 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 3580 0 0 {name=RF1 L=2625 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 3550 0 0 {name=l350 lab=FB}
+C {lab_pin.sym} 200 3610 0 0 {name=l351 lab=TF}
+C {lab_pin.sym} 180 3580 0 0 {name=l352 lab=VSS}
+T {three units: TF takes a quarter
+of FB - REF} 160 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 3580 0 0 {name=RF2 L=875 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 3550 0 0 {name=l353 lab=TF}
+C {lab_pin.sym} 460 3610 0 0 {name=l354 lab=REF}
+C {lab_pin.sym} 440 3580 0 0 {name=l355 lab=VSS}
+T {one unit, 5 Mohm} 420 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 720 3580 0 0 {name=DGTF model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
+C {lab_pin.sym} 720 3610 0 0 {name=l356 lab=VSS}
+C {lab_pin.sym} 720 3550 0 0 {name=l357 lab=TF}
+T {as DGSDP} 680 3630 0 0 0.2 0.2 {}

@@ -90,8 +90,11 @@ current at slow.
 With a 3.2 pF Miller capacitor the DDCC's own loop crossed 0 dB at
 440 Hz, so its closed-loop pole sat just above the filter's pole. The
 ac bench still read 243 Hz at -3 dB, but the true first-order pole was
-178 Hz and the step started late. The capacitor is now 0.2 pF (loop
-crossing 5 to 10 kHz, phase margin 52 to 60 deg).
+178 Hz and the step started late. The capacitor was cut to one MIM unit
+of 20 um by 20 um, about 0.8 pF, which is what the schematic draws (an
+earlier version of this note gave 0.2 pF). With the second stage of 9.2
+the loop crosses at 10.5 to 39.2 kHz with a phase margin of 73.3 to
+84.4 deg over the five corners (stability bench, schematic).
 
 3.2 Reference starved at the slow corner
 ----------------------------------------
@@ -106,8 +109,8 @@ the DDCC's wells swing only about 20 mV.
 
 A cross-coupled nfet across the mirror load latched the first stage,
 because the mirror output is a high-impedance node and the positive loop
-gain exceeded one. The DDCC is built without it for now, and the part
-stands on the pending list.
+gain exceeded one. The pair was removed, and the positive feedback now
+acts across two diode loads (9.1).
 
 3.4 Earlier servo forms
 -----------------------
@@ -774,3 +777,914 @@ state lasts the whole 120 ms run, and hints of 0.33 V on s, z and ZREF
 give the same solution. Whether a power-up through the reset reaches
 it was not checked, because the start-up bench was not run at
 slow_lowrc.
+
+8. Transconductor returns, header and self-test step
+====================================================
+
+8.1 Well junctions at the top level
+-----------------------------------
+
+The pd2nw estimates of the two transconductor wells (area 420, perimeter
+84) were instances inside mi_ta, where the drawn core has no device to
+match them in LVS. They are now XDA and XDB in ``top/drowsefe.spice``,
+and mi_ta brings its wells out as ports BA and BB after POR. The mita
+bench places the same two diodes beside its own instance. The ac bench
+at tt read a pole of 241.42 Hz and a gain of -0.0053 dB before and after
+the move (schematic).
+
+8.2 Far ends of the returns in sleep
+------------------------------------
+
+In sleep the servo tails are cut and VRA and VRB rise to VDDA, while the
+wells sit 50 to 90 mV lower. Each return now reaches its servo node
+through a switch, so its far end (XA, XB) floats with the well. The
+switch must conduct at ss, 0 C and 0.55 V and leak under 1 pA at ff and
+70 C with the well's drop across it. Single pfets were probed with 60 mV
+across them, gate at VDDA for the leakage and at VSS for the on-current,
+as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (W 0.42 um)
+     - Leakage at ff, 70 C (pA)
+     - On-current at ss, 0 C (nA)
+   * - lvt pfet, L 0.5 um
+     - 2670
+     - 49
+   * - lvt pfet, L 2 um
+     - 194
+     - 6.0
+   * - standard pfet, L 0.25 um
+     - 5.1
+     - 0.51
+   * - standard pfet, L 0.35 um
+     - 0.22
+     - 0.19
+   * - standard pfet, L 0.5 um
+     - 0.05
+     - 0.064
+
+An lvt switch leaks about as much as the return it isolates, so each
+switch is two standard pfets of W 0.42 um and L 0.35 um in parallel
+(MSWA1, MSWA2 and MSWB1, MSWB2, gates on ENB). They leak about 0.44 pA
+and are near 0.15 Gohm on at ss, well below the return. Wider standard
+pfets carry less at ss because of the narrow-width effect. The switches
+limit the charging of the wells through the returns at power-up, but
+the pair's source junctions and the coupling of the ramp bring the wells
+up, and the start-up row is met at every corner (8.7). At slow the wells
+stand 63 to 71 mV above their operating point at 1 ms.
+
+8.3 Returns under large signals
+-------------------------------
+
+The thd bench's nominal deck at fast read 1.53 % with the returns as
+drawn (schematic). Diagnostic copies of that deck replaced or changed
+the transconductor's returns only, as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Returns in the copy
+     - THD at fast (%)
+   * - lvt stacks with gates on Q (as drawn)
+     - 1.53
+   * - linear 10 Gohm resistors
+     - 1.11
+   * - linear 100 Gohm resistors
+     - 1.05
+   * - gates on a node held to Q by 1 Tohm and coupled to PA by 0.5 pF
+     - 1.24
+   * - the same node coupled to both ends by 0.25 pF each
+     - 1.16
+   * - the same node held by six lvt pfets of L 20 um in series
+     - 1.12
+   * - replica of W 80 um, L 10 um at 0.63 nA in place of MQ
+     - 1.71
+
+Four attempts were made at returns that stay within their small-signal
+range:
+
+1. Gates driven to track the well. A gate node per well (GA, GB), held
+   at Q through a high resistance and coupled to the midpoint of the
+   stack, keeps the gate-source voltage while the well swings. With six
+   lvt pfets of W 0.42 um and L 20 um in series as that resistance, THD
+   at fast fell to 1.12 %. At slow the stack, whose channel sits at Q
+   (273 mV) under a well at 530 mV, is far weaker than the simulator's
+   rshunt of 1e-14 S, so the gate node settled at 47 mV, the returns
+   turned fully on and the ac bench read a pole of 160.1 Hz at slow.
+   This form was not kept.
+2. A long replica. MQ at W 80 um and L 10 um, with MQN cut to 0.63 nA,
+   keeps the ratio to the L 10 um returns in short-channel terms. Q sat
+   12 mV lower at fast, the returns ran stronger and THD rose to 1.71 %.
+   This form was not kept.
+3. A reference in the wells (8.4), which takes the common mode out of
+   the pair rather than out of the returns. THD at fast fell to 1.07 %,
+   and this form is kept.
+4. The gate nodes of attempt 1, each held at Q by an lvt nfet (MGA,
+   MGB, W 2.8 um, L 4 um) whose gate is on VDDA, and coupled to the
+   stack's midpoint by two quarter units (CGA1, CGA2 and CGB1, CGB2).
+   Q lies 10 mV under VDDA at ff and 70 C and 0.28 V under it at ss and
+   0 C. An lvt nfet of W 0.42 um and L 4 um probed at Q read 6.6e11 ohm
+   at fast and 3.8e9 ohm at slow, and MGA is 6.7 times as wide. The
+   gate follows the well at fast, where the returns are strongest, and
+   stays on Q at slow, where THD is low anyway. During
+   the reset Q falls to VSS and the nfet takes GA with it. The junction
+   leakage of the nfet holds GA 27 mV under Q at fast. THD at fast fell
+   from 1.07 % to 0.99 % and at fast_highrc from 0.99 % to 0.87 %
+   (copies of the thd deck), and this form is kept. Where MGA holds GA
+   firmly, the coupling capacitors load the stack's midpoint instead.
+   THD at slow rose from 0.23 % to 0.38 %, and the mita bench's Gm at tt
+   fell from 16.6 to 15.4 nS with its loop gain from 95.8 to 88.8.
+
+Less signal on the wells, by a larger well capacitance and a higher
+pair current, was not simulated. It lowers the loop gain, which is
+already under 100 at slow, and raises the noise referred to IN.
+
+The linear-resistor copies show that the returns accounted for about
+0.45 % of the 1.53 %. The larger share was the pair itself (8.4).
+
+8.4 Common mode of the wells in the pair
+----------------------------------------
+
+The mita bench now drives IN with 200 mVpp at 50 Hz and OUT with the
+response of an ideal 250 Hz pole, holds z at ZREF, and prints the THD of
+the current at z (thd_pct) with its share referred to IN (in_share_pct).
+It read 3.23 % at tt, nearly all second harmonic, and a copy with
+linear 100 Gohm returns read the same 3.16 % second harmonic. The cause
+is the non-tailed pair: both wells carry k times the signal in common
+mode (about 37 mV peak), and the pair's transconductance follows that
+common mode, which multiplies the small difference of the wells.
+
+MR and MSN are now split in halves, one half in each well (MRA, MRB,
+MSNA, MSNB). IB then moves with the wells' common mode, and the pair's
+total current and its Gm stay nearly constant while the wells swing, as
+in a tailed pair. The extra capacitance on the wells lowered k, and RA,
+RB and RR were halved to bring Gm back to 16.7 nS at tt. The table
+below compares the two forms (mita bench and thd bench, nominal,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mita thd_pct before, after (%)
+     - in_share_pct after (%)
+     - thd bench before, after (%)
+   * - tt
+     - 3.23, 0.68
+     - 0.13
+     - 0.65, 0.19
+   * - slow
+     - not run, 0.96
+     - 0.19
+     - 0.81, 0.23
+   * - fast
+     - 6.62, 3.11
+     - 0.40
+     - 1.52, 1.07
+   * - slow_lowrc
+     - not run, 0.90
+     - 0.18
+     - 0.73, 0.17
+   * - fast_highrc
+     - not run, 2.23
+     - 0.30
+     - 1.57, 0.99
+
+With the return gates of attempt 4 (8.3) added, the mita bench reads
+0.47 % at tt, 1.36 % at slow, 0.88 % at fast, 1.50 % at slow_lowrc and
+1.49 % at fast_highrc, within the 2.5 % of the own stretch row ta_thd
+at every corner.
+
+With both changes the pole at 0.55 V reads 204.5 Hz at slow and
+275.8 Hz at fast (187.0 and 297.4 Hz before), and every pole, gain,
+high-pass and peaking row of the ac bench is met at the five corners.
+The loop gain of the mita bench reads 88.8 at tt, 59.1 at slow and 53.6
+at slow_lowrc, so the own stretch row ta_loop_gain still misses
+there.
+
+8.5 Header over the pair and z in sleep
+---------------------------------------
+
+MHA (lvt, W 16 um, L 2 um, gate on ENB) now feeds RR, RA and RB, as MHD
+does in the DDCC. Its drop at slow is 8.3 mV (HA at 541.7 mV with VDDA
+at 550 mV, ac bench operating point, schematic). The stretch row
+pole_0v5 at slow fell from 161.4 Hz to 149.0 Hz with the header and the
+switches of 8.2, and reads 162.7 Hz with the reference in the wells
+(8.4). gain_0v5 reads -0.33 dB at slow and slow_lowrc.
+
+The header was meant to let z float in sleep without MZCL. At fast it
+does not. In sleep HA stayed 7.5 mV below VDDA, because the header's
+own leakage at zero gate drive is of the same order as that of MRA, MRB
+and the pair, so the stack lowers the pair's sources only a little. MB
+kept leaking into z, z rose to 0.46 V, and the hold gate carried about
+0.7 nA into s, which moved 176.6 mV during the 10 ms sleep (wake bench,
+fast, nominal, schematic). A header small enough to lower the sources
+by 100 mV in sleep would drop about 300 mV at slow in mission, since the
+lvt pfet's on-current at ss, 0 C is only 30 to 100 times its leakage at
+ff, 70 C. MZCL was therefore kept, and MZRCL now holds ZREF on REF with
+z, so the drain dummies MDMA and MDMB see the same level in both wells
+through the sleep. The table below gives the wake bench at fast for the
+three forms (nominal, schematic, returns with their far-end switches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sleep clamps
+     - settle_us
+     - s_exc_mv
+     - BA - BB change over the sleep (mV)
+   * - none (header only)
+     - 5500
+     - 176.6
+     - not read
+   * - MZCL
+     - 2398
+     - 6.9
+     - 5.2
+   * - MZCL and MZRCL
+     - 1398
+     - 7.3
+     - 0.3
+
+With the reference in the wells (8.4) and the return gates of 8.3 the
+same deck reads 1398 us at fast, with s moving 7.3 mV, and 5500 us at
+fast_highrc, with s moving 12.5 mV. With z held on REF the open hold gate sees REF - s, about
+100 mV at fast.
+
+MZCL and MZRCL were then led to a diode-connected lvt nfet (W 0.42 um,
+L 4 um) that carried the pair's sleep leakage to VSS. At ff and 70 C
+that leakage (about 1 nA) held the diode at 263 mV in sleep against s
+at 223 mV, and s moved 3.9 mV at fast and 9.2 mV at fast_highrc. The
+wake bench still read 1398 us at fast and 5398 us at fast_highrc, and
+at tt, where the leakage is far smaller, z and ZREF sat low in sleep and
+stepped up at wake. Ten mismatch samples at tt then read 70.1 to
+274.5 us (70.6 to 83.1 us with the clamps on REF), so the diode was
+taken out again.
+
+A copy of the fast deck with the wells, the far ends, GA, GB, z, ZREF,
+IB and OUT saved shows what dominates at fast. 10 to 40 us after SLEEP
+falls, OUT drops by 135 mV while the DDCC's output stage restarts, and
+the four OUT units on BB carry the dip into the well (BB 79 mV down, BA
+40 mV down at 14.03 ms). The pair's source junction and the return on
+BB conduct during the dip, so BA - BB is left 4.8 mV high at 14.1 ms
+and OUT is 10.1 mV off at the first sample, returning within 2 mV by
+15.4 ms. At fast_highrc OUT creeps 2.0 to 2.5 mV above its level before
+sleep from 17.4 ms, while s and the wells return over tens of
+milliseconds. The restart of the DDCC's output stage is the first thing
+to cure for these corners.
+
+Holding the far-end switches open until HOLD closes, with a second
+standard pfet on PRE in series with each, left the wake bench at fast at
+1398 us and stopped the start-up at slow (2000 us, BA 173 mV from its
+level at 1 ms), and was not kept. The drift of s comes from the hold
+gate's lvt pfet (W 10 um, L 0.35 um) with z held on REF. A longer hold
+pfet (W 14 um, L 0.5 um leaks 3.1 pA at 43 mV, 5.7) in the top level's
+hold switch is the next step, and was not made here. The sleep current
+at fast is 4.43 nA with both clamps (sleep bench, schematic, limit
+5 nA). The wake bench prints s_exc_mv and the sleep bench the current of
+each branch at every corner.
+
+8.6 Self-test step
+------------------
+
+TSEL now has one of the eight quarter units on BA, and three quarter
+units of REF fill the well's sum to two units, as on BB. The 200 mV step
+on TSEL therefore moves OUT by 50 mV and BA by about 20 mV. In the well
+servo the TSEL pair is split the same way. MS3 and MS4 (W 1 um) compare
+REF with TSEL, and MS5 and MS6 (W 3 um) carry the other three quarters
+of MT2 on REF to both sides, so TSEL weighs a quarter at DC as well. The
+tap divider is 3 units against 16 (3/19 of the TSEL step, 0.3 % under a
+quarter of 1 - 1/e for the comparator's input), so TAP rises 1 - 1/e of
+OUT's own step and the tester's first-order formula needs no fitted
+constant. The table below gives the selftest bench at the five corners
+(nominal, schematic, final design of this section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - AC pole (Hz)
+     - Code error (%)
+     - OUT - TAP at the comparator edge (mV)
+   * - tt
+     - 66
+     - 243.52
+     - 1.33
+     - -0.17
+   * - slow
+     - 77
+     - 201.89
+     - 4.41
+     - -1.29
+   * - fast
+     - 55
+     - 292.91
+     - 1.56
+     - 0.21
+   * - slow_lowrc
+     - 62
+     - 253.45
+     - 3.79
+     - -1.18
+   * - fast_highrc
+     - 70
+     - 222.58
+     - 4.39
+     - -0.13
+
+The own row selftest_shifter_cross (VDDT 1.98 V) reads the same codes.
+At slow and slow_lowrc the comparator fires about 1.2 mV early, which
+accounts for most of the error there.
+
+The step size was swept once at tt against the AC time constant
+(654 us for 243.5 Hz), outside CI, on a copy of the selftest deck with a
+plain SELSTEP edge at 1 ms. The table below gives, for each TSEL step,
+OUT's change after five time constants as a share of a quarter of the
+step, the rise of BA, and the time OUT takes to cross 1 - 1/e of a
+quarter of the step (the level TAP uses) and of its own change after
+five time constants, both against the AC time constant (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - TSEL step (mV)
+     - OUT after 5 tau (%)
+     - BA rise (mV)
+     - Crossing of the tap level (%)
+     - Crossing of OUT's own level (%)
+   * - 20
+     - 99.0
+     - 2.1
+     - 101.8
+     - 100.1
+   * - 50
+     - 100.3
+     - 5.3
+     - 101.5
+     - 102.0
+   * - 100
+     - 101.9
+     - 10.4
+     - 101.2
+     - 104.4
+   * - 200
+     - 100.6
+     - 20.6
+     - 101.9
+     - 103.0
+   * - 400
+     - 98.9
+     - 40.0
+     - 103.3
+     - 101.4
+
+With the reference in the wells the step stays within 2 % of the
+small-signal pole up to the 200 mV used, and within 3.3 % at twice that.
+OUT's change after five time constants lies within 2 % of a quarter of
+the step at every size. The first release read 106.5 % at 200 mV on OUT
+(7.1).
+
+The comparator's offset was checked with five mismatch samples of the
+selftest deck at tt (all devices drawn, seeds 1 to 5, outside CI), as
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - AC pole (Hz)
+     - Code
+     - Code error (%)
+     - OUT - TAP at the comparator edge (mV)
+   * - 1
+     - 251.65
+     - 39
+     - 68.7
+     - -9.71
+   * - 2
+     - 252.34
+     - 80
+     - 19.7
+     - 3.64
+   * - 3
+     - 238.58
+     - 85
+     - 20.1
+     - 4.12
+   * - 4
+     - 226.77
+     - 81
+     - 11.7
+     - 3.29
+   * - 5
+     - 243.93
+     - 53
+     - 26.7
+     - -4.40
+
+The comparator's offset under mismatch reaches -9.7 to +4.1 mV, and
+with the 50 mV step every one of the five samples is outside 10 %. Each
+mV moves the code by about 5 %, four times as much as with the 200 mV
+step on OUT of the first release. The selftest row judges nominal
+devices and is met at every corner, but the code of a real die follows
+the comparator's offset. The sweep above shows that the transconductor
+now allows a larger step (half a unit on TSEL gives 100 mV on OUT for
+about 3 % of systematic error), and the comparator needs an offset well
+under 1 mV, by area or by an auto-zero phase before TAP is released.
+Neither was changed here, and the model of the third release must
+carry the offset.
+
+8.7 Rows at the corners
+-----------------------
+
+The table below gives the rows that the transconductor bears on, for
+the design of this section before the DDCC branch was merged (nominal
+runs of single benches with signoff sim, schematic). The pole is given
+at 0.55 and 0.65 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole (Hz)
+     - Gain (dB)
+     - THD (%)
+     - Wake (us)
+     - Start-up (us)
+     - OUT - REF at 1 ms (mV)
+   * - tt
+     - 241.5, 249.0
+     - -0.060
+     - 0.131
+     - 75.2
+     - 258.1
+     - 4.0
+   * - slow
+     - 204.5, 216.3
+     - -0.173
+     - 0.379
+     - 123.2
+     - 378.1
+     - 7.4
+   * - fast
+     - 275.8, 288.8
+     - 0.034
+     - 0.989
+     - 1398
+     - 185.6
+     - 17.4
+   * - slow_lowrc
+     - 255.3, 268.5
+     - -0.153
+     - 0.354
+     - 114.7
+     - 347.1
+     - 21.4
+   * - fast_highrc
+     - 218.0, 226.8
+     - 0.090
+     - 0.868
+     - 5500
+     - 200.2
+     - 1.0
+
+At tt the ten mismatch samples read THD 0.105 to 0.271 %, wake 70.6 to
+83.1 us and OUT - REF at 1 ms -23.8 to +40.0 mV. Outside CI, ten samples
+of the start-up bench at slow read -44.7 to +51.0 mV, so sample 2 misses
+the 50 mV of the own row by 1 mV (-45.7 to +39.2 mV before the return
+gates followed the wells, -79 mV in the first release). At slow_lowrc
+they read -29.5 to +62.3 mV with four samples outside (-67 and +51 mV
+in the first release). The step row
+reads 99.18 % at tt, the noise row 389.2 uVrms at tt (397.9 before, the
+poly resistors still silent) and the sleep current 4.43 nA at fast.
+The wake row still misses at fast and fast_highrc (8.5). Outside CI,
+four mismatch samples of the thd bench at fast read 0.83 to 2.18 %, so
+three of them miss 1 % (1.13 to 2.19 % over ten samples in the first
+release).
+
+9. DDCC positive feedback, servo and output stage
+=================================================
+
+9.1 Cross-coupled diode loads
+-----------------------------
+
+The first stage of the DDCC is a non-tailed, bulk-driven pfet pair whose
+drains DN and DP each load into a diode-connected nfet (MN5, MN6, W 24 um,
+L 2 um). A cross-coupled pair (MCN, MCP) of half the diode width sits
+across the two diodes, so alpha is 0.5. Each load node sees the diode's
+conductance less the cross device's transconductance, which raises the
+differential gain by 1/(1 - alpha), while the common-mode conductance
+rises by 1 + alpha. The diodes keep both nodes at low impedance, so the
+pair cannot latch as the earlier form did (3.3), provided the
+half-circuit loop gain gm(MCN)/g(DN) stays below one. The diode then
+carries about two thirds of each branch, and the devices mirrored from
+DN were re-ratioed for it (MQN W 3.6 um, MN9 W 48 um, L 2 um).
+
+The ddcc bench prints alpha as the ratio of the cross device's current
+to the diode's, the half-circuit loop gain from the operating point
+(the geometric mean of gm(MCN) gm(MCP) over g(DN) g(DP), where g is
+every conductance at the node but the cross device's gm), the
+first-stage gain (DP - DN over WP - WN at 1 kHz in closed loop), and the
+THD of the DDCC alone for 200 mVpp at 50 Hz on OUT. Ten mismatch samples
+at tt read a loop gain of 0.463 to 0.498 and alpha of 0.478 to 0.515
+(ddcc bench, schematic).
+The table below gives the nominal runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha
+     - Loop gain
+     - First-stage gain
+     - OUT - REF, s on ZREF (mV)
+     - Servo balance, s 51 mV low (mV)
+     - THD alone (%)
+   * - tt
+     - 0.496
+     - 0.480
+     - 0.522
+     - +2.1
+     - -197
+     - 0.009
+   * - fast
+     - 0.504
+     - 0.483
+     - 0.591
+     - -82.4
+     - -202
+     - 0.68
+   * - fast_highrc
+     - 0.502
+     - 0.482
+     - 0.562
+     - -71.1
+     - -201
+     - 0.42
+   * - slow
+     - 0.502
+     - 0.466
+     - 0.538
+     - +67.0
+     - -151
+     - 0.13
+   * - slow_lowrc
+     - 0.501
+     - 0.467
+     - 0.552
+     - +85.8
+     - -149
+     - 0.12
+
+9.2 Second stage and its offset
+-------------------------------
+
+The single-ended conversion is a second stage: MN7 copies DP into a pfet
+diode MP7, MP8 mirrors it into X, and MN8 copies DN out of X. X drives
+M10 with the Miller capacitor CC, as before. Three forms were tried
+before the one that is kept.
+
+- MP7 and MP8 on VDDA (W 8 um, L 1 um), with M9 at W 12 um. In sleep X
+  is held on VSS by MXS, so MP8 leaks with its gate at VDDA, and the sleep
+  bench read 7.69 nA at fast against the specification's 5 nA. A probe of single
+  lvt pfets at ff, 70 C and 0.65 V with the gate at VDDA gave 0.87 nA for
+  M9 (W 8 um, L 2 um) and 10.7 nA for W 32 um, L 1 um.
+- MP7 and MP8 on HD with the header MHD widened to W 32 um. MHD then
+  leaked 3.4 nA into the pair and MP8, and the sleep bench read 5.81 nA
+  at fast.
+- MP7 and MP8 on HD, W 32 um, L 1 um, with MHD back at W 16 um. The sleep
+  bench read 4.26 nA, but at slow the DDCC alone sat 120 mV above REF
+  with s on ZREF (ddcc bench), because Y fell to 0.10 V. MN7 then works
+  near triode and MP8 sees half the drain voltage of MP7, so X is pulled
+  low. The stability bench found no operating point with OUT on REF.
+
+The kept form has MP7 and MP8 of W 64 um, L 2 um on HD, each in its own
+well tied to HD, so that they lose the 70 mV of body bias that HD drops
+at slow. MN7 and MN8 are W 24 um, L 4 um, half the diode current. The
+DDCC alone then reads an offset of 2 mV at tt and 71 mV at slow with s on
+ZREF, which the transconductor takes out by moving s by about 18 mV. A
+cascode on MN8 with its gate on DN was tried to give MN8 the drain
+voltage of MN7. It moved the slow offset from +71 mV to -66 mV
+(W 48 um), +12 mV (W 120 um) and +41 mV (W 400 um), but with W 120 um it
+read -29 mV at tt and -99 mV at fast, so it was not kept. The sleep
+bench reads 4.48 nA at fast with the kept form and the output stage
+of 9.5.
+
+9.3 Well servo with equal tails
+-------------------------------
+
+The servo's two nfet pairs now have equal tails (MT1, MT2). The FB pair
+compares a quarter of FB - REF, taken from a tap of 15 Mohm and 5 Mohm
+(RF1, RF2) between FB and REF, against REF, so it has the same weight as
+the s pair against the four units of s and saturates at the same OUT.
+The tap loads OUT with 20 Mohm. The servo pairs are W 40 um, L 0.5 um,
+because with W 4 um, L 1 um the inputs near 0.25 V at slow left the
+tails at 4 to 14 mV of drain voltage, and the s pair carried a third of
+the current of the FB pair.
+
+The ddcc bench sweeps FB over REF +-250 mV in 5 mV steps on a second
+copy of the DDCC, once with s on ZREF and once with s 51 mV below it,
+the state of slow_lowrc sample 8 (7.3). The servo output VRP - VRN falls
+monotonically in both sweeps at every corner, and with s 51 mV low it
+balances at OUT - REF of -197 mV at tt, inside the sweep, so the FB pair
+can always outweigh the s pair. The table of 9.1 gives the balance point
+at each corner.
+
+9.4 Servo tails taken off the wells
+-----------------------------------
+
+With the tails mirrored from DN as before, the start-up bench read
+2000 us at fast and fast_highrc (nominal, schematic). During the reset
+the returns are on, so the wells follow VRP and VRN. A low well raises
+the pair current, which raised the tails, pulled VRP and VRN down and
+took the wells lower still. At fast the wells stood at 0.47 V against
+0.55 V in mission when the reset ended, and were 68 mV short at 1 ms.
+The tails are now mirrored from a diode (MTD) fed by a quarter copy of
+MR (MRC with four times RR), which does not depend on the wells. The
+start-up bench then reads 185 us at fast with the wells within 2.5 mV.
+The same loop is why the L 10 returns of 7.3 stopped the start-up at
+fast before.
+
+9.5 Output stage and the ADC sample
+-----------------------------------
+
+The sampler now discharges its 1 pF and then closes for 50 us in every
+1 ms period, in every bench that runs it. The first sample after wake is
+still 400 us after SLEEP falls. The adc_sample bench holds IN, and reads
+the value held at the end of the third window minus OUT 1 us before it,
+the time from the start of the window until OUT is back within 1/e of
+the kick, the overshoot and OUT 150 us after the window opened.
+
+With the first cut of the second stage the bench read 3.31 mV at slow.
+OUT slewed back at about 6 mV/us and overshot by 17 mV, because VB9 sat
+near 60 mV at slow, MN9 was in triode and M9 gave only 27 nA. M9 itself
+stays at W 8 um, L 2 um for its leakage in sleep, and MN9 was raised to
+twice the diode, so that VB9 can fall further and M9 gives about 60 nA at
+slow and 350 nA at tt. The table below gives the adc_sample bench
+(nominal, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - adc_sample_error_mv
+     - Recovery (us)
+     - Kick (mV)
+     - Overshoot (mV)
+     - OUT at 150 us (mV)
+   * - tt
+     - +0.008
+     - 0.77
+     - -89.8
+     - 7.9
+     - 0.006
+   * - fast
+     - +0.005
+     - 0.61
+     - -88.0
+     - 7.5
+     - 0.004
+   * - fast_highrc
+     - +0.008
+     - 0.72
+     - -84.4
+     - 6.1
+     - 0.007
+   * - slow
+     - +0.592
+     - 3.88
+     - -89.4
+     - 11.7
+     - 0.059
+   * - slow_lowrc
+     - +0.066
+     - 3.48
+     - -79.5
+     - 11.6
+     - 0.059
+
+The ringing of +18 mV at 150 us that the 10 us window left at slow is
+gone, and the power bench reads 0.702 uW at tt (0.296 uW before), with the
+sampler running.
+
+9.6 DDCC well returns
+---------------------
+
+The returns are two lvt devices of W 0.42 um, L 10 um in series, as
+tried in 7.3. With the servo tails of 9.4 the reset charges the wells at
+every corner. The start-up bench reads 248.6 us at tt, 185.4 us at fast,
+196.4 us at fast_highrc, 382.7 us at slow and 348.4 us at slow_lowrc,
+with OUT - REF at 1 ms of -4.6, -16.4, -33.7, +14.6 and +17.7 mV
+(nominal, schematic). The thd bench reads 1.36 % at fast and 1.26 % at
+fast_highrc (nominal, schematic), against 1.55 % and 1.39 % with L 5 and
+the same DDCC. Returns of L 20 read 1.26 % and 1.19 %, but the reset no
+longer charged the wells (start-up bench 2000 us at tt, wells 33 mV
+short at 1 ms, and 89 mV short at slow), so they were not kept.
+
+The returns are still pseudo-resistors with their gate on the replica,
+so they are not linear over the well swing, and their far ends are not
+switched in sleep. Two switch devices were probed with 20 mV across
+them at ss, 0 C and 0.55 V with full gate drive, and with 90 mV across
+them at ff, 70 C and 0.65 V with the gate at VDDA. The table below gives
+the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Current on at slow
+     - Leakage at fast
+   * - pfet_01v8, W 10 um, L 0.5 um
+     - 8.8 pA
+     - below 0.01 pA
+   * - pfet_01v8_lvt, W 0.42 um, L 2 um
+     - 3.1 nA
+     - 216 pA
+
+Neither meets the specification's switch, which must conduct at slow
+and leak under 1 pA at fast. The switches of the transconductor (8.2),
+two standard pfets of W 0.42 um and L 0.35 um in parallel at each far
+end with their gates on ENB, were then tried on the DDCC. In the wake
+bench at fast the DDCC's wells moved 30 and 36 mV in sleep instead of 88
+and 115 mV, and s moved 4.0 mV instead of 14.5 mV, but the row still read
+5500 us, because the transconductor of this branch, without its own
+switches, still moved its wells by 54 and 122 mV. The switches also
+slowed the charging of the wells during the reset. The start-up bench
+read 2000 us at tt with the wells 22 mV short at 1 ms, and the wells
+stood 72 mV short at slow, so the switches were not kept. The wake row
+therefore still misses at fast and fast_highrc (9.7).
+
+9.7 Figures at the five corners
+-------------------------------
+
+The table below gives the channel benches with the DDCC of this
+section (nominal devices, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+     - fast_highrc
+     - slow
+     - slow_lowrc
+   * - thd (%)
+     - 0.64
+     - 1.36
+     - 1.26
+     - 0.75
+     - 0.72
+   * - wake (us)
+     - 55.8
+     - 5500
+     - 2398
+     - 200.9
+     - 100.1
+   * - startup (us)
+     - 248.6
+     - 185.4
+     - 196.4
+     - 382.7
+     - 348.4
+   * - OUT - REF at 1 ms (mV)
+     - -4.6
+     - -16.4
+     - -33.7
+     - +14.6
+     - +17.7
+   * - Phase margin (deg)
+     - 82.3
+     - 81.3
+     - 84.4
+     - 76.7
+     - 73.3
+   * - Loop crossing (kHz)
+     - 31.4
+     - 39.2
+     - 28.1
+     - 10.5
+     - 12.9
+   * - Pole, 0.55 and 0.65 V (Hz)
+     - 229.2, 239.6
+     - 283.2, 290.2
+     - 206.1, 210.5
+     - 177.7, 197.3
+     - 242.9, 267.8
+   * - Gain at 20 Hz (dB)
+     - -0.012
+     - +0.041
+     - +0.149
+     - -0.150
+     - -0.120
+   * - adc_sample_error_mv
+     - +0.008
+     - +0.005
+     - +0.008
+     - +0.592
+     - +0.066
+
+At tt the noise bench reads 418.3 uVrms (397.9 uVrms before), the step
+bench 98.51 % and the selftest bench a code error of 5.31 %. Ten mismatch
+samples at tt read THD of 0.56 to 0.84 % (thd bench), wake of 54.4 to
+59.5 us (wake bench) and, with the own
+row startup_out_ref, OUT - REF at 1 ms of -36.6 to +29.3 mV (start-up
+bench). The same row over ten samples reads -47.4 to +11.9 mV at fast,
+-62.4 to +2.9 mV at fast_highrc (three samples outside 50 mV), -39.2 to
++66.0 mV at slow (one outside) and -30.7 to +63.5 mV at slow_lowrc (two
+outside). With the L 5 returns slow_lowrc read +1.5 to +88.5 mV with five
+samples outside. The remaining offset at the slow corners is that of 9.2,
+which the reset does not store (6.3).
+
+9.8 Steering source of the stability bench
+------------------------------------------
+
+At slow_lowrc the stability bench found an operating point with s at
+-0.24 V, where the s pair is cut and MZSP conducts. The steering source
+is now clipped to the supply, and the bench finds s at 0.217 V with OUT
+on REF.
+
+9.9 With the transconductor of section 8
+----------------------------------------
+
+Branch mita was merged once, and the channel benches were run again with
+both blocks (nominal devices, schematic). The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+     - fast_highrc
+     - slow
+     - slow_lowrc
+   * - thd (%)
+     - 0.140
+     - 0.219
+     - 0.261
+     - 0.279
+     - 0.271
+   * - wake (us)
+     - 55.8
+     - 2398
+     - 3398
+     - 199.7
+     - 100.3
+   * - startup (us)
+     - 248.8
+     - 186.1
+     - 196.6
+     - 384.0
+     - 350.0
+   * - OUT - REF at 1 ms (mV)
+     - +5.3
+     - -11.2
+     - -28.0
+     - +40.1
+     - +49.9
+   * - Phase margin (deg)
+     - 82.3
+     - 81.4
+     - 84.4
+     - 76.7
+     - 73.3
+   * - Pole, 0.55 and 0.65 V (Hz)
+     - 234.2, 243.0
+     - 271.9, 284.9
+     - 215.1, 224.4
+     - 191.7, 209.5
+     - 238.5, 259.8
+   * - Gain at 20 Hz (dB)
+     - -0.057
+     - +0.008
+     - +0.073
+     - -0.154
+     - -0.119
+   * - adc_sample_error_mv
+     - +0.013
+     - +0.009
+     - +0.010
+     - +0.622
+     - +0.081
+   * - selftest code error (%)
+     - 0.95
+     - 1.53
+     - 3.04
+     - 4.74
+     - 4.37
+
+The thd row is now met at every corner, and so is the stretch row of
+0.3 %. The wake row still misses at fast and fast_highrc, where the
+DDCC's wells move 70 to 99 mV in sleep through their unswitched returns
+and the transconductor's wells 44 to 89 mV. The sleep bench reads
+4.82 nA at fast and the power bench 0.698 uW at tt. Over ten samples the
+own row startup_out_ref reads -20.5 to +50.8 mV at tt (one sample
+outside 50 mV), -35.3 to +21.5 mV at fast, -59.5 to +9.2 mV at fast_highrc (one outside),
+-7.7 to +90.7 mV at slow (five outside) and +3.8 to +99.1 mV at
+slow_lowrc (six outside), so the two offsets of the amplifiers at the
+slow corners now add. Ten samples at tt read THD of 0.111 to 0.228 %
+(thd bench) and wake of 52.8 to 62.7 us (wake bench).
