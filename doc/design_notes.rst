@@ -1265,6 +1265,71 @@ four mismatch samples of the thd bench at fast read 0.83 to 2.18 %, so
 three of them miss 1 % (1.13 to 2.19 % over ten samples in the first
 release).
 
+8.8 With the DDCC branch merged
+-------------------------------
+
+The DDCC branch (cross-coupled diode loads, second stage, servo with
+equal tails and L 10 um returns) was merged with this section's
+transconductor, and the benches were run again. The table below gives
+the rows at the five corners (nominal, schematic). The pole is given at
+0.55 and 0.65 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pole (Hz)
+     - Gain (dB)
+     - THD (%)
+     - Wake (us)
+     - Start-up (us)
+     - Self-test error (%)
+   * - tt
+     - 234.2, 243.0
+     - -0.057
+     - 0.140
+     - 55.8
+     - 248.8
+     - 0.95
+   * - slow
+     - 191.7, 209.5
+     - -0.154
+     - 0.279
+     - 199.7
+     - 384.0
+     - 4.74
+   * - fast
+     - 271.9, 284.9
+     - 0.008
+     - 0.219
+     - 2398
+     - 186.1
+     - 1.53
+   * - slow_lowrc
+     - 238.5, 259.8
+     - -0.119
+     - 0.271
+     - 100.3
+     - 350.0
+     - 4.37
+   * - fast_highrc
+     - 215.1, 224.4
+     - 0.073
+     - 0.261
+     - 3398
+     - 196.6
+     - 3.04
+
+THD now meets 1 % at every corner and the stretch row's 0.3 % as well.
+The wake row misses at fast and fast_highrc. In a copy of the fast deck
+with the wells and OUT saved, OUT rises 75 mV and then falls 39 mV
+below its level before sleep within 60 us of SLEEP falling, as the
+DDCC restarts. BB follows OUT through its four OUT units (k times the
+error), so BA - BB reads 11.6 mV at 14.06 ms, and the transconductor
+then drives OUT back at the filter's own rate. s moves 10.4 mV in sleep
+at fast and 11.5 mV at fast_highrc. The sleep current at fast is
+4.82 nA (limit 5 nA).
+
 9. DDCC positive feedback, servo and output stage
 =================================================
 
