@@ -1330,6 +1330,12 @@ then drives OUT back at the filter's own rate. s moves 10.4 mV in sleep
 at fast and 11.5 mV at fast_highrc. The sleep current at fast is
 4.82 nA (limit 5 nA).
 
+Ten mismatch samples at tt read THD 0.111 to 0.228 % and wake 52.8 to
+62.7 us. The start-up bench's samples at tt read OUT - REF at 1 ms of
+-20.5 to +50.8 mV, so sample 2 misses the own row startup_out_ref by
+0.8 mV (-23.8 to +40.0 mV before the merge). The stretch row pole_0v5
+misses at slow (154.4 Hz), and gain_0v5 is met at every corner.
+
 9. DDCC positive feedback, servo and output stage
 =================================================
 
