@@ -14,12 +14,14 @@ CELL_NETS   := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch
 COUNTER     := build/rtl/selftest_counter.vvp
 COUNTER_SO  := build/rtl/selftest_counter.so
 CONFIG      := signoff/drowsefe.toml
+MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT      := build/layout/mi_ta.gds
 
 need = command -v $(1) >/dev/null || { echo "make: $(1) is not installed" >&2; exit 1; }
 
-.PHONY: all cells rtl test signoff proof clean
+.PHONY: all cells rtl layout test signoff proof clean
 
-all: cells rtl
+all: cells rtl layout
 
 # ---------------------------------------------------------------- leaf cells
 
@@ -59,6 +61,18 @@ $(COUNTER_SO): rtl/selftest_counter_cosim.sv rtl/selftest_counter.sv
 	cd $(@D)/verilator && ngspice vlnggen -- -sv --top-module selftest_counter_cosim \
 	    selftest_counter_cosim.v selftest_counter.v
 	mv $(@D)/verilator/selftest_counter_cosim.so $@
+
+# ---------------------------------------------------------------- layout
+
+layout: $(LAYOUT)
+
+# Magic exits 0 after most script errors, so the GDS is checked
+$(LAYOUT): layout/mi_ta.tcl
+	@$(call need,magic)
+	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) is missing" >&2; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "make: $@ was not written" >&2; exit 1; }
 
 # ---------------------------------------------------------------- checks
 
