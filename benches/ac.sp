@@ -5,6 +5,13 @@ drowsefe ac: pole, in-band gain, high-pass corner and peaking
 * ==========================================================================
 
 .include "$ROOT/top/drowsefe.spice"
+.include "$ROOT/build/cells/mi_ta.spice"
+.include "$ROOT/build/cells/ddcc.spice"
+.include "$ROOT/build/cells/bias.spice"
+.include "$ROOT/build/cells/step_mux.spice"
+.include "$ROOT/build/cells/tap.spice"
+.include "$ROOT/build/cells/cmp.spice"
+.include "$ROOT/build/cells/lvlshift.spice"
 .include "$ROOT/benches/electrode_lna.spice"
 .include "$ROOT/benches/adc_load.spice"
 
