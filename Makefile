@@ -19,7 +19,7 @@ LAYOUT      := build/layout/mi_ta.gds
 
 need = command -v $(1) >/dev/null || { echo "make: $(1) is not installed" >&2; exit 1; }
 
-.PHONY: all cells rtl layout test signoff proof clean
+.PHONY: all cells rtl layout layout-png test signoff proof clean
 
 all: cells rtl layout
 
@@ -73,6 +73,11 @@ $(LAYOUT): layout/mi_ta.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "make: $@ was not written" >&2; exit 1; }
+
+# Generates the committed picture doc/figures/mi_ta_layout.png
+layout-png: $(LAYOUT)
+	@$(call need,klayout)
+	klayout -zz -r layout/mi_ta_png.py
 
 # ---------------------------------------------------------------- checks
 

@@ -18,7 +18,9 @@ set device_space 0.4
 set well_margin  0.4
 set well_space   1.4
 set strip_pitch  0.83
-set strip_length 87.5
+# Magic extracts each segment 0.16 um longer than its drawn body, so the
+# body is drawn that much short of 87.5 um.
+set strip_length 87.34
 set mim_side     22.1
 set mim_pitch    25.0
 
@@ -141,43 +143,47 @@ proc add_pin {row x offset direction net} {
     lappend pins [list $row $x $offset $direction $net]
 }
 
+# The well follows the outline of the devices in it, so that a well
+# holding a short return carries no more area than it needs.
+proc add_well_box {row x0 x1 height net} {
+    global wells well_margin
+    lappend wells [list $row [expr {$x0 - $well_margin}] [expr {$x1 + $well_margin}] $height $net]
+}
+
+proc add_tap {row x well_net {height 1.5}} {
+    global devices
+    set tap_x [expr {$x + 0.205}]
+    if {$well_net eq ""} {
+        lappend devices [list $row tap p $tap_x]
+        add_pin $row $tap_x 0 down VSS
+    } else {
+        lappend devices [list $row tap n $tap_x]
+        add_pin $row $tap_x 0 down $well_net
+        add_well_box $row $x [expr {$x + 0.41}] $height $well_net
+    }
+    return [expr {$x + 0.41}]
+}
+
 proc place_row {row x items} {
-    global devices wells device_space well_margin well_space
+    global devices device_space well_margin well_space
     set well_net ""
-    set well_start 0
-    set well_height 0
     set last_edge $x
+    set last_height 1.5
     foreach item $items {
         switch [lindex $item 0] {
             well {
                 if {$well_net ne ""} {
-                    set tap_x [expr {$x + 0.205}]
-                    lappend devices [list $row tap n $tap_x]
-                    add_pin $row $tap_x 0 down $well_net
-                    set last_edge [expr {$tap_x + 0.205}]
-                    set well_end [expr {$last_edge + $well_margin}]
-                    lappend wells [list $row $well_start $well_end $well_height $well_net]
-                    set x [expr {$well_end + $well_space}]
+                    set last_edge [add_tap $row $x $well_net]
+                    set x [expr {$last_edge + $well_margin + $well_space}]
                 }
                 set well_net [lindex $item 1]
-                set well_start $x
-                set well_height 1.5
-                set tap_x [expr {$x + $well_margin + 0.205}]
-                lappend devices [list $row tap n $tap_x]
-                add_pin $row $tap_x 0 down $well_net
-                set last_edge [expr {$tap_x + 0.205}]
+                set last_edge [add_tap $row [expr {$x + $well_margin}] $well_net]
                 set x [expr {$last_edge + $device_space}]
             }
             tap {
-                set tap_x [expr {$x + 0.205}]
-                if {$well_net eq ""} {
-                    lappend devices [list $row tap p $tap_x]
-                    add_pin $row $tap_x 0 down VSS
-                } else {
-                    lappend devices [list $row tap n $tap_x]
-                    add_pin $row $tap_x 0 down $well_net
-                }
-                set last_edge [expr {$tap_x + 0.205}]
+                # a tap between two tall devices keeps their height, or
+                # the well would have a notch narrower than its spacing
+                set last_edge [add_tap $row $x $well_net $last_height]
                 set x [expr {$last_edge + $device_space}]
             }
             diode {
@@ -188,9 +194,6 @@ proc place_row {row x items} {
                 set last_edge [expr {$center + 0.25}]
                 set x [expr {$last_edge + $device_space}]
             }
-            gap {
-                set x [expr {$x + [lindex $item 1]}]
-            }
             default {
                 lassign $item model name w l left gate right
                 set gx [expr {$x + 0.29}]
@@ -198,20 +201,19 @@ proc place_row {row x items} {
                 add_pin $row [expr {$gx - 0.145}] 0 down $left
                 add_pin $row [expr {$gx + $l + 0.145}] 0 down $right
                 add_pin $row [expr {$gx + $l / 2.0}] [expr {$w + 0.42}] up $gate
-                set well_height [expr {max($well_height, $w)}]
                 set last_edge [expr {$gx + $l + 0.29}]
+                if {$well_net ne ""} {
+                    add_well_box $row $x $last_edge $w $well_net
+                }
+                set last_height [expr {max($w, 1.5)}]
                 set x [expr {$last_edge + $device_space}]
             }
         }
     }
     if {$well_net ne ""} {
-        set tap_x [expr {$x + 0.205}]
-        lappend devices [list $row tap n $tap_x]
-        add_pin $row $tap_x 0 down $well_net
-        set last_edge [expr {$tap_x + 0.205}]
-        lappend wells [list $row $well_start [expr {$last_edge + $well_margin}] $well_height $well_net]
+        set last_edge [add_tap $row $x $well_net]
     }
-    return $last_edge
+    return [expr {$last_edge + $well_margin}]
 }
 
 # ---------------------------------------------------------------- rows
@@ -582,24 +584,32 @@ foreach key [array names span] {
 
 # ---------------------------------------------------------------- ports
 
-# Port order follows the schematic's subcircuit line.
-set ports {VDDA VSS IN TSEL OUT REF Z ZREF IB EN ENB PRE POR BA BB}
-set index 1
-foreach net $ports {
-    set placed 0
+# Port order follows the schematic's subcircuit line. The inner nets
+# that the benches set or probe are labelled too, so that they keep their
+# names in an extraction that no longer matches the schematic.
+proc label_track {net} {
+    global channels span
     foreach channel $channels {
         if {[info exists span($channel,$net)]} {
             set x [expr {[lindex $span($channel,$net) 1] + 0.1}]
             set yt [track_y $channel $net]
             box values [um [expr {$x - 0.1}]] [um [expr {$yt - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$yt + 0.1}]]
             label $net c metal2
-            port make $index
-            set placed 1
-            break
+            return
         }
     }
-    if {!$placed} {error "port $net has no track"}
+    error "net $net has no track"
+}
+
+set ports {VDDA VSS IN TSEL OUT REF Z ZREF IB EN ENB PRE POR BA BB}
+set index 1
+foreach net $ports {
+    label_track $net
+    port make $index
     incr index
+}
+foreach net {SA SB SR SN PA PB} {
+    label_track $net
 }
 
 # ---------------------------------------------------------------- write
