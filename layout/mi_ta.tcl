@@ -348,10 +348,11 @@ set mim_units {
 
 # ---------------------------------------------------------------- channels
 
-# Track order within each channel, bottom to top
+# Track order within each channel, bottom to top. BA and BB sit at the
+# two ends, away from each other, next to VDDA and to their own inputs.
 set net_order {
-    VSS VDDA SA SB SR SN VRA VRB CA CB FA FB FQ FN FT1 FT2 TS1 TS2
-    Z ZREF NB Q QS PA PB BA BB IB EN ENB POR PRE IN TSEL OUT REF
+    BA VDDA VSS SA SB SR SN VRA VRB CA CB FA FB FQ FN FT1 FT2 TS1 TS2
+    Z ZREF NB Q QS PA PB EN ENB POR PRE IB TSEL IN REF OUT BB
 }
 
 array set channel_nets {}
