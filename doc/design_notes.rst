@@ -774,3 +774,121 @@ state lasts the whole 120 ms run, and hints of 0.33 V on s, z and ZREF
 give the same solution. Whether a power-up through the reset reaches
 it was not checked, because the start-up bench was not run at
 slow_lowrc.
+
+10. Layout of the transconductor core
+=====================================
+
+10.1 Floorplan
+--------------
+
+The core is drawn by ``layout/mi_ta.tcl``, a Magic script that paints
+every device and wire of mi_ta flat into one cell and writes
+``build/layout/mi_ta.gds`` (``make layout``). The cell measures
+171.7 um by 127.8 um (21948 um2). Its picture is
+``doc/figures/mi_ta_layout.png`` (``make layout-png``).
+
+The pfets sit in two rows and the nfets with the resistor-node diodes in
+a third. Every source, drain and tap leaves its device downwards on a
+metal1 stub to a metal2 track in the channel below its row, and every
+gate leaves upwards to the channel above. A net that lands in more than
+one channel is joined by a metal3 riser to the left of the rows. The
+four MIM units lie in a row above the top channel and drop to it on
+metal3. The resistors form one array of 87.5 um segments to the right of
+the rows, with their chain ends on the bottom channel. Each port is
+labelled on its metal2 track, and so are SA, SB, SR, SN, PA and PB,
+which the benches set or probe.
+
+10.2 Matching
+-------------
+
+The matched groups are drawn as listed in the table below.
+
+=====================  ==================================================
+Group                  Arrangement
+=====================  ==================================================
+MA, MB                 each split into two W 16 um halves in four
+                       separate wells, A1 B1 above B2 A2; each well is
+                       its own bulk input (BA or BB) and also holds half
+                       of its drain dummy (MDMA or MDMB) and one of its
+                       two returns (MPA1, MPA2, MPB1 or MPB2)
+pair dummies           one W 16 um, L 8 um pfet with every terminal on
+                       VDDA at each end of both pair rows, in its own well
+MR, MQ                 W 16 um fingers in the VDDA wells beside the quad
+MIM units              one row, IN, OUT, REF, TSEL, so that BA and BB
+                       each have one inner and one outer unit
+RA, RB                 four segments each, in the order A B B A A B B A
+RL1, RL2               twenty segments each, in the order 1 2 2 1
+MNA, MNB, MNAC, MNBC   W 10 um halves in the order A B B A
+=====================  ==================================================
+
+Each pair well follows the outline of its devices, so that the well of a
+short return adds no area to BA or BB. A pair well is 219.8 um2 with a
+perimeter of 85.0 um, so each input carries 439.6 um2 and 170.0 um of
+well. Magic extracts the well's area capacitance (0.12 fF/um2) to VSS.
+BA and BB run at the two ends of every channel, next to VDDA and to
+their own inputs, and never beside each other.
+
+10.3 Results
+------------
+
+``signoff run signoff/mi_ta.toml`` ends in SIGNOFF PASS. DRC reports no
+error in the kit's KLayout deck or in Magic's full rules, and LVS matches
+51 devices and 15 ports. Density and antenna rules were not run. The
+pole of the channel with mi_ta extracted and every other block as
+schematic is listed in the table below (ac bench, nominal devices),
+with the schematic figure of the same corner for comparison.
+
+============  ============  ============  ============  ============
+Corner        Extracted,    Extracted,    Schematic,    Schematic,
+              0.55 V        0.65 V        0.55 V        0.65 V
+============  ============  ============  ============  ============
+tt            220.1 Hz      228.9 Hz      236.1 Hz      245.3 Hz
+slow          177.6 Hz      191.9 Hz      188.9 Hz      203.6 Hz
+fast          287.4 Hz      294.4 Hz      296.9 Hz      303.5 Hz
+slow_lowrc    241.1 Hz      258.6 Hz      258.6 Hz      276.6 Hz
+fast_highrc   211.6 Hz      215.6 Hz      216.3 Hz      219.9 Hz
+============  ============  ============  ============  ============
+
+The limit is 162.5 to 337.5 Hz, so the least margin is 9 % at slow and
+0.55 V. The extracted pole lies 2 to 7 % below the schematic one, because
+the parasitic capacitance of BA and BB (about 120 fF each, mostly the
+well) lowers the divider ratio of 1 pF units.
+
+The fault ``mim_unit_wrong_well`` draws the OUT unit onto BA instead of
+BB, and LVS reports it (port BA has one bottom plate too many, BB one
+too few).
+
+10.4 Failures met
+-----------------
+
+1. The first draw had one tap at the left end of each well and three
+   substrate taps in the nfet row. Magic's latch-up rules (LU.2 and
+   LU.3) require every diffusion within 15 um of a tap, which the long
+   wells and the L 8 um nfets broke. Taps were added at both ends of
+   every well, between the MR fingers and in the middle of each A B B A
+   nfet group.
+2. The top plate's via pad lay 1.1 um below the MIM, against 1.34 um
+   for metal3 unrelated to a MIM (capm.11). The pad was moved 2.0 um
+   below the plate.
+3. With one rectangular well for each pair half, BA carried 123 fF to
+   VSS and 20 fF to BB, and the extracted pole read 212.0 Hz at tt and
+   171.7 Hz at slow (0.55 V), 10 and 9 % below the schematic. The wells
+   were shaped to their devices and the BA and BB tracks moved apart,
+   which gave the figures of 10.3.
+4. A tap between two tall fingers in a shaped well left a notch
+   narrower than the 1.27 um well spacing (nwell.2a). Such a tap now
+   takes the height of the device before it.
+5. Magic extracts each resistor segment 0.16 um longer than its drawn
+   body, which LVS accepts but the simulation sees. The body is drawn
+   at 87.34 um so that each segment extracts at 87.5 um.
+
+10.5 Open items
+---------------
+
+The well junction estimates XDA and XDB at the top level are still
+sized at 420 um2 and 84 um, against the 439.6 um2 and 170.0 um drawn.
+Their capacitance is now counted twice, once by the pd2nw model and once
+by the extraction of the well. The MIM bottom plates, on metal3, are on
+BA and BB and carry about 13 fF each to VSS. With the top plates on the
+wells that load would move to the inputs, which are driven. Both are
+changes to the schematics, which have not been made.
