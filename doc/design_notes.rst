@@ -851,8 +851,8 @@ fast_highrc   211.6 Hz      215.6 Hz      216.3 Hz      219.9 Hz
 
 The limit is 162.5 to 337.5 Hz, so the least margin is 9 % at slow and
 0.55 V. The extracted pole lies 2 to 7 % below the schematic one, because
-the parasitic capacitance of BA and BB (about 120 fF each, mostly the
-well) lowers the divider ratio of 1 pF units.
+the parasitic capacitance of BA and BB (about 120 fF each, of which the
+well is 53 fF) lowers the divider ratio of the 1 pF units.
 
 The fault ``mim_unit_wrong_well`` draws the OUT unit onto BA instead of
 BB, and LVS reports it (port BA has one bottom plate too many, BB one
