@@ -21,8 +21,7 @@ set strip_pitch  0.83
 # Magic extracts each segment 0.16 um longer than its drawn body, so the
 # body is drawn that much short of 87.5 um.
 set strip_length 87.34
-set mim_side     22.1
-set mim_pitch    25.0
+set mim_gap      2.9
 
 # ---------------------------------------------------------------- paint helpers
 
@@ -340,10 +339,10 @@ set array_x [expr {$rows_right + 3.0}]
 # The four units alternate BA BB BB BA along the row, so that both wells
 # see the same plate gradient. Top plate first, as in the schematic.
 set mim_units {
-    {IN   BA}
-    {OUT  BB}
-    {REF  BB}
-    {TSEL BA}
+    {IN   BA 22.1}
+    {OUT  BB 22.1}
+    {REF  BB 22.1}
+    {TSEL BA 22.1}
 }
 
 # ---------------------------------------------------------------- channels
@@ -362,7 +361,7 @@ foreach pin $pins {
     lappend channel_nets($channel) $net
 }
 foreach unit $mim_units {
-    lappend channel_nets(g1) {*}$unit
+    lappend channel_nets(g1) {*}[lrange $unit 0 1]
 }
 foreach {name spec} $resistors {
     lappend channel_nets(res) [lindex $spec 0] [lindex $spec 1]
@@ -528,11 +527,10 @@ foreach {name spec} $resistors {
 
 # The bottom plate drops on metal3 to its track. The top plate leaves on
 # a metal4 tab below the bottom plate, then drops on metal3 the same way.
-set index 0
+set mx $rows_x
 foreach unit $mim_units {
-    lassign $unit top bottom
-    set mx [expr {$rows_x + $index * $mim_pitch}]
-    draw_mim $mx $mim_y $mim_side
+    lassign $unit top bottom side
+    draw_mim $mx $mim_y $side
 
     set xb [expr {$mx + 2.0}]
     set yt [track_y g1 $bottom]
@@ -548,7 +546,7 @@ foreach unit $mim_units {
     rect via3 [expr {$xt - 0.2}] [expr {$pad - 0.2}] [expr {$xt + 0.2}] [expr {$pad + 0.2}]
     via2_at $xt $yt
     widen g1 $top $xt
-    incr index
+    set mx [expr {$mx + $side + $mim_gap}]
 }
 
 # ---------------------------------------------------------------- risers
