@@ -14,6 +14,7 @@ CELL_NETS   := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch
 COUNTER     := build/rtl/selftest_counter.vvp
 COUNTER_SO  := build/rtl/selftest_counter.so
 CONFIG      := signoff/drowsefe.toml
+CONFIGS     := $(CONFIG) signoff/mi_ta.toml
 MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT      := build/layout/mi_ta.gds
 
@@ -84,9 +85,10 @@ layout-png: $(LAYOUT)
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, even after one fails
 signoff: all
 	@$(call need,signoff)
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ---------------------------------------------------------------- proof figures
 
