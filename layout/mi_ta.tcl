@@ -21,6 +21,7 @@ set strip_pitch  0.83
 # Magic extracts each segment 0.16 um longer than its drawn body, so the
 # body is drawn that much short of 87.5 um.
 set strip_length 87.34
+set mim_side     11.05
 set mim_gap      2.9
 
 # ---------------------------------------------------------------- paint helpers
@@ -241,6 +242,7 @@ set row1 [list \
         {pmoslvt MR  16 8    SR   IB   IB} \
         {pmoslvt MQ  16 0.5  QS   Q    Q} \
         {pmoslvt MSN 8 8     SN   IB   NB} \
+        {pmoslvt MHA 16 2    HA   ENB  VDDA} \
 ]
 
 set row2 [list \
@@ -249,12 +251,12 @@ set row2 [list \
         {pmoslvt MB  16 8    SB   IB   Z} \
         {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF} \
         {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF} \
-        {pmoslvt MPB2 0.42 10 PB  Q    VRB} \
+        {pmoslvt MPB2 0.42 10 PB  Q    XB} \
     {well BA} \
         {pmoslvt MA  16 8    SA   IB   ZREF} \
         {pmoslvt MDMA 16 0.35 Z   VDDA Z} \
         {pmoslvt MDMA 16 0.35 Z   VDDA Z} \
-        {pmoslvt MPA2 0.42 10 PA  Q    VRA} \
+        {pmoslvt MPA2 0.42 10 PA  Q    XA} \
     {well VDDA} $pair_dummy \
         {pmoslvt MR  16 8    SR   IB   IB} \
         {tap} \
@@ -262,6 +264,10 @@ set row2 [list \
         {pmoslvt MQ  16 0.5  QS   Q    Q} \
         {pmoslvt MQS 2 0.5   VDDA POR  QS} \
         {pmoslvt MUI 0.42 1  VDDA EN   IB} \
+        {pmos    MSWA 0.42 0.35 VRA ENB XA} \
+        {pmos    MSWA 0.42 0.35 VRA ENB XA} \
+        {pmos    MSWB 0.42 0.35 VRB ENB XB} \
+        {pmos    MSWB 0.42 0.35 VRB ENB XB} \
 ]
 
 # Row 3 holds the nfets on the substrate and the resistor-node diodes.
@@ -282,6 +288,7 @@ set row3 {
     {tap}
     {nmoslvt MPRE 4 0.15 Z    PRE  ZREF}
     {nmoslvt MZCL 4 0.15 Z    ENB  REF}
+    {nmoslvt MZRCL 4 0.15 ZREF ENB REF}
     {nmoslvt MZCP 10 0.15 Z   POR  REF}
     {nmoslvt MZCP 10 0.15 Z   POR  REF}
     {nmoslvt MQN  2 4    FQ   NB   Q}
@@ -294,8 +301,10 @@ set row3 {
     {nmoslvt MS2  4 1    VRB  IN   TS1}
     {nmoslvt MT1  1 4    FT1  NB   TS1}
     {nmos    MFT1 2 0.5  VSS  EN   FT1}
-    {nmoslvt MS3  4 1    VRA  REF  TS2}
-    {nmoslvt MS4  4 1    VRB  TSEL TS2}
+    {nmoslvt MS3  1 1    VRA  REF  TS2}
+    {nmoslvt MS5  3 1    VRA  REF  TS2}
+    {nmoslvt MS6  3 1    VRB  REF  TS2}
+    {nmoslvt MS4  1 1    VRB  TSEL TS2}
     {nmoslvt MT2  1 4    FT2  NB   TS2}
     {nmos    MFT2 2 0.5  VSS  EN   FT2}
     {tap}
@@ -322,8 +331,8 @@ foreach row {1 2 3} {
 # RL2. A chain starts and ends on the bottom heads.
 set resistors {
     RL1 {VDDA VRA 20} RL2 {VDDA VRB 20}
-    RA  {VDDA SA 4}   RB  {VDDA SB 4}
-    RN  {VDDA SN 4}   RR  {VDDA SR 2}
+    RA  {HA SA 4}     RB  {HA SB 4}
+    RN  {VDDA SN 4}   RR  {HA SR 2}
 }
 set strip_order {}
 for {set i 0} {$i < 10} {incr i} {
@@ -332,26 +341,29 @@ for {set i 0} {$i < 10} {incr i} {
 lappend strip_order RA RB RB RA RA RB RB RA RN RN RN RN RR RR
 set jumper_level {RL1 0 RL2 1 RA 0 RB 1 RN 0 RR 0}
 
-set array_x [expr {$rows_right + 3.0}]
-
 # ---------------------------------------------------------------- MIM units
 
-# The four units alternate BA BB BB BA along the row, so that both wells
-# see the same plate gradient. Top plate first, as in the schematic.
-set mim_units {
-    {IN   BA 22.1}
-    {OUT  BB 22.1}
-    {REF  BB 22.1}
-    {TSEL BA 22.1}
+# Sixteen quarter units in two rows of eight, top plate first as in the
+# schematic. Each net's units are point-symmetric about the centre of the
+# block and the columns run BA BB BB BA twice, so that both wells see the
+# same plate gradient. The lower row drops to the channel below the block
+# and the upper row rises to a channel above it.
+set mim_lower {
+    {IN BA} {OUT BB} {REF BB} {REF BA} {TSEL BA} {REF BB} {OUT BB} {IN BA}
 }
+set mim_upper {
+    {IN BA} {OUT BB} {REF BB} {REF BA} {REF BA}  {REF BB} {OUT BB} {IN BA}
+}
+set mim_right [expr {$rows_x + 8 * ($mim_side + $mim_gap) - $mim_gap}]
+set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 
 # ---------------------------------------------------------------- channels
 
 # Track order within each channel, bottom to top. BA and BB sit at the
 # two ends, away from each other, next to VDDA and to their own inputs.
 set net_order {
-    BA VDDA VSS SA SB SR SN VRA VRB CA CB FA FB FQ FN FT1 FT2 TS1 TS2
-    Z ZREF NB Q QS PA PB EN ENB POR PRE IB TSEL IN REF OUT BB
+    BA VDDA VSS HA SA SB SR SN VRA VRB XA XB CA CB FA FB FQ FN FT1 FT2
+    TS1 TS2 Z ZREF NB Q QS PA PB EN ENB POR PRE IB TSEL IN REF OUT BB
 }
 
 array set channel_nets {}
@@ -360,14 +372,17 @@ foreach pin $pins {
     if {$direction eq "down"} {set channel "sd$row"} else {set channel "g$row"}
     lappend channel_nets($channel) $net
 }
-foreach unit $mim_units {
-    lappend channel_nets(g1) {*}[lrange $unit 0 1]
+foreach unit $mim_lower {
+    lappend channel_nets(g1) {*}$unit
+}
+foreach unit $mim_upper {
+    lappend channel_nets(g0) {*}$unit
 }
 foreach {name spec} $resistors {
     lappend channel_nets(res) [lindex $spec 0] [lindex $spec 1]
 }
 
-set channels {res sd3 g3 sd2 g2 sd1 g1}
+set channels {res sd3 g3 sd2 g2 sd1 g1 g0}
 foreach channel $channels {
     set ordered {}
     foreach net $net_order {
@@ -410,6 +425,8 @@ foreach row {3 2 1} {
     set y [expr {$y + [channel_height g$row] + 0.6}]
 }
 set mim_y [expr {$y + 3.0}]
+set mim_upper_y [expr {$mim_y + $mim_side + $mim_gap}]
+set channel_base(g0) [expr {$mim_upper_y + $mim_side + 3.0}]
 
 proc track_y {channel net} {
     global channel_base channel_nets track_pitch
@@ -525,34 +542,50 @@ foreach {name spec} $resistors {
 
 # ---------------------------------------------------------------- MIM units and straps
 
-# The bottom plate drops on metal3 to its track. The top plate leaves on
-# a metal4 tab below the bottom plate, then drops on metal3 the same way.
-set mx $rows_x
-foreach unit $mim_units {
-    lassign $unit top bottom side
-    draw_mim $mx $mim_y $side
+# Each bottom plate reaches its track on metal3. Each top plate leaves on
+# a metal4 tab past the bottom plate to a via pad 2 um out, which keeps
+# the metal3 below it 1.7 um from the MIM, then goes on on metal3.
+proc draw_mim_row {units my channel direction} {
+    global rows_x mim_side mim_gap
+    set mx $rows_x
+    if {$direction eq "down"} {
+        set edge [expr {$my - 0.1}]
+        set sign -1
+        set inner [expr {$my + 0.6}]
+    } else {
+        set edge [expr {$my + $mim_side + 0.1}]
+        set sign 1
+        set inner [expr {$my + $mim_side - 0.6}]
+    }
+    set pad [expr {$edge + $sign * 1.9}]
+    foreach unit $units {
+        lassign $unit top bottom
+        draw_mim $mx $my $mim_side
 
-    set xb [expr {$mx + 2.0}]
-    set yt [track_y g1 $bottom]
-    rect metal3 [expr {$xb - 0.3}] [expr {$yt - 0.2}] [expr {$xb + 0.3}] [expr {$mim_y - 0.1}]
-    via2_at $xb $yt
-    widen g1 $bottom $xb
+        set xb [expr {$mx + 2.0}]
+        set yt [track_y $channel $bottom]
+        rect metal3 [expr {$xb - 0.3}] [expr {min($yt, $edge) - 0.2}] [expr {$xb + 0.3}] [expr {max($yt, $edge) + 0.2}]
+        via2_at $xb $yt
+        widen $channel $bottom $xb
 
-    set xt [expr {$mx + 6.0}]
-    set yt [track_y g1 $top]
-    set pad [expr {$mim_y - 2.0}]
-    rect metal4 [expr {$xt - 0.5}] [expr {$pad - 0.3}] [expr {$xt + 0.5}] [expr {$mim_y + 0.6}]
-    rect metal3 [expr {$xt - 0.3}] [expr {$yt - 0.2}] [expr {$xt + 0.3}] [expr {$pad + 0.3}]
-    rect via3 [expr {$xt - 0.2}] [expr {$pad - 0.2}] [expr {$xt + 0.2}] [expr {$pad + 0.2}]
-    via2_at $xt $yt
-    widen g1 $top $xt
-    set mx [expr {$mx + $side + $mim_gap}]
+        set xt [expr {$mx + 6.0}]
+        set yt [track_y $channel $top]
+        rect metal4 [expr {$xt - 0.5}] [expr {min($pad, $inner) - 0.3}] [expr {$xt + 0.5}] [expr {max($pad, $inner) + 0.3}]
+        rect metal3 [expr {$xt - 0.3}] [expr {min($yt, $pad) - 0.3}] [expr {$xt + 0.3}] [expr {max($yt, $pad) + 0.3}]
+        rect via3 [expr {$xt - 0.2}] [expr {$pad - 0.2}] [expr {$xt + 0.2}] [expr {$pad + 0.2}]
+        via2_at $xt $yt
+        widen $channel $top $xt
+        set mx [expr {$mx + $mim_side + $mim_gap}]
+    }
 }
+
+draw_mim_row $mim_lower $mim_y g1 down
+draw_mim_row $mim_upper $mim_upper_y g0 up
 
 # ---------------------------------------------------------------- risers
 
 # A net on more than one channel gets a metal3 riser left of the rows.
-set riser_x [expr {$rows_x - 1.5}]
+set riser_x [expr {$rows_x - 2.0}]
 foreach net $net_order {
     set found {}
     foreach channel $channels {
