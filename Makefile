@@ -74,6 +74,7 @@ $(LAYOUT): layout/mi_ta.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "make: $@ was not written" >&2; exit 1; }
+	@test -s $(@D)/mi_ta_joints.spice || { echo "make: $(@D)/mi_ta_joints.spice was not written" >&2; exit 1; }
 
 # Generates the committed picture doc/figures/mi_ta_layout.png
 layout-png: $(LAYOUT)

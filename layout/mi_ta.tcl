@@ -46,10 +46,10 @@ proc via2_at {x y} {
 
 # ---------------------------------------------------------------- devices
 
-# A single-finger MOSFET with its gate contact above the channel. The
-# gate runs from (gx, gy) to (gx + l, gy + w), and the source and drain
-# stripes are 0.145 um outside it.
-proc draw_mos {model gx gy w l} {
+# A MOSFET of nf fingers with shared source and drain stripes and each
+# gate contacted above the channel. The first gate runs from (gx, gy) to
+# (gx + l, gy + w), and the fingers repeat every l + 0.29 um.
+proc draw_mos {model gx gy w l {nf 1}} {
     if {[string index $model 0] eq "p"} {
         set diff pdiff
         set contact pdiffc
@@ -57,11 +57,12 @@ proc draw_mos {model gx gy w l} {
         set diff ndiff
         set contact ndiffc
     }
+    set pitch [expr {$l + 0.29}]
     set top [expr {$gy + $w}]
-    rect $diff [expr {$gx - 0.29}] $gy [expr {$gx + $l + 0.29}] $top
-    rect $model $gx $gy [expr {$gx + $l}] $top
+    rect $diff [expr {$gx - 0.29}] $gy [expr {$gx + $nf * $pitch}] $top
 
-    foreach x [list [expr {$gx - 0.23}] [expr {$gx + $l + 0.06}]] {
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$gx + $j * $pitch - 0.23}]
         set x1 [expr {$x + 0.17}]
         rect locali $x [expr {$gy - 0.02}] $x1 [expr {$top + 0.02}]
         rect metal1 [expr {$x - 0.03}] $gy [expr {$x1 + 0.03}] $top
@@ -69,16 +70,21 @@ proc draw_mos {model gx gy w l} {
         rect viali $x [expr {$gy + 0.06}] $x1 [expr {$top - 0.06}]
     }
 
-    set cx [expr {$gx + $l / 2.0}]
     set pad [expr {max($l, 0.33) / 2.0}]
     set cut [expr {max($l - 0.16, 0.17) / 2.0}]
-    rect poly $gx [expr {$gy - 0.13}] [expr {$gx + $l}] $gy
-    rect poly $gx $top [expr {$gx + $l}] [expr {$top + 0.15}]
-    rect poly [expr {$cx - $pad}] [expr {$top + 0.15}] [expr {$cx + $pad}] [expr {$top + 0.485}]
-    rect locali [expr {$cx - $pad}] [expr {$top + 0.235}] [expr {$cx + $pad}] [expr {$top + 0.405}]
-    rect metal1 [expr {$cx - $cut - 0.06}] [expr {$top + 0.205}] [expr {$cx + $cut + 0.06}] [expr {$top + 0.435}]
-    rect polycont [expr {$cx - $cut}] [expr {$top + 0.235}] [expr {$cx + $cut}] [expr {$top + 0.405}]
-    rect viali [expr {$cx - $cut}] [expr {$top + 0.235}] [expr {$cx + $cut}] [expr {$top + 0.405}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set x0 [expr {$gx + $i * $pitch}]
+        set x1 [expr {$x0 + $l}]
+        set cx [expr {$x0 + $l / 2.0}]
+        rect $model $x0 $gy $x1 $top
+        rect poly $x0 [expr {$gy - 0.13}] $x1 $gy
+        rect poly $x0 $top $x1 [expr {$top + 0.15}]
+        rect poly [expr {$cx - $pad}] [expr {$top + 0.15}] [expr {$cx + $pad}] [expr {$top + 0.485}]
+        rect locali [expr {$cx - $pad}] [expr {$top + 0.235}] [expr {$cx + $pad}] [expr {$top + 0.405}]
+        rect metal1 [expr {$cx - $cut - 0.06}] [expr {$top + 0.205}] [expr {$cx + $cut + 0.06}] [expr {$top + 0.435}]
+        rect polycont [expr {$cx - $cut}] [expr {$top + 0.235}] [expr {$cx + $cut}] [expr {$top + 0.405}]
+        rect viali [expr {$cx - $cut}] [expr {$top + 0.235}] [expr {$cx + $cut}] [expr {$top + 0.405}]
+    }
 }
 
 # Well or substrate tap, 1.5 um tall, centred on x
@@ -195,13 +201,19 @@ proc place_row {row x items} {
                 set x [expr {$last_edge + $device_space}]
             }
             default {
-                lassign $item model name w l left gate right
+                lassign $item model name w l left gate right nf
+                if {$nf eq ""} {set nf 1}
                 set gx [expr {$x + 0.29}]
-                lappend devices [list $row mos $model $gx $w $l]
-                add_pin $row [expr {$gx - 0.145}] 0 down $left
-                add_pin $row [expr {$gx + $l + 0.145}] 0 down $right
-                add_pin $row [expr {$gx + $l / 2.0}] [expr {$w + 0.42}] up $gate
-                set last_edge [expr {$gx + $l + 0.29}]
+                set pitch [expr {$l + 0.29}]
+                lappend devices [list $row mos $model $gx $w $l $nf]
+                for {set j 0} {$j <= $nf} {incr j} {
+                    set net [expr {$j % 2 ? $right : $left}]
+                    add_pin $row [expr {$gx + $j * $pitch - 0.145}] 0 down $net
+                }
+                for {set i 0} {$i < $nf} {incr i} {
+                    add_pin $row [expr {$gx + $i * $pitch + $l / 2.0}] [expr {$w + 0.42}] up $gate
+                }
+                set last_edge [expr {$gx + $nf * $pitch}]
                 if {$well_net ne ""} {
                     add_well_box $row $x $last_edge $w $well_net
                 }
@@ -359,11 +371,12 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 
 # ---------------------------------------------------------------- channels
 
-# Track order within each channel, bottom to top. BA and BB sit at the
-# two ends, away from each other, next to VDDA and to their own inputs.
+# Track order within each channel, bottom to top. VDDA runs between BA
+# and BB, and each well has its own main input on its other side, so that
+# both wells carry the same load and the same coupling to their inputs.
 set net_order {
-    BA VDDA VSS HA SA SB SR SN VRA VRB XA XB CA CB FA FB FQ FN FT1 FT2
-    TS1 TS2 Z ZREF NB Q QS PA PB EN ENB POR PRE IB TSEL IN REF OUT BB
+    TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB CA CB FA
+    FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS PA PB EN ENB POR PRE IB
 }
 
 array set channel_nets {}
@@ -378,6 +391,7 @@ foreach unit $mim_lower {
 foreach unit $mim_upper {
     lappend channel_nets(g0) {*}$unit
 }
+lappend channel_nets(g0) VDDA
 foreach {name spec} $resistors {
     lappend channel_nets(res) [lindex $spec 0] [lindex $spec 1]
 }
@@ -441,8 +455,8 @@ foreach device $devices {
     set gy $row_y($row)
     switch [lindex $device 1] {
         mos {
-            lassign $device row kind model gx w l
-            draw_mos $model $gx $gy $w $l
+            lassign $device row kind model gx w l nf
+            draw_mos $model $gx $gy $w $l $nf
         }
         tap {
             draw_tap [lindex $device 2] [lindex $device 3] $gy
@@ -503,7 +517,10 @@ foreach name $strip_order {
 }
 
 # Jumpers sit beyond the heads on metal2, one level for each resistor of
-# an interleaved pair, so that the two chains never touch.
+# an interleaved pair, so that the two chains never touch. Each joint is
+# labelled with its resistor and position (RA_1 is the first joint of
+# RA), so that the benches can give it an operating-point hint.
+set chain_nodes {}
 foreach {name spec} $resistors {
     lassign $spec first last count
     set xs $strips($name)
@@ -528,6 +545,10 @@ foreach {name spec} $resistors {
             }
         }
         rect metal2 [expr {$xa - 0.16}] [expr {$yj - 0.16}] [expr {$xb + 0.16}] [expr {$yj + 0.16}]
+        set node "${name}_[expr {$i + 1}]"
+        box values [um [expr {$xa - 0.1}]] [um [expr {$yj - 0.1}]] [um [expr {$xa + 0.1}]] [um [expr {$yj + 0.1}]]
+        label $node c metal2
+        lappend chain_nodes $node
     }
 
     # chain ends down to the channel
@@ -646,8 +667,18 @@ foreach net {SA SB SR SN PA PB} {
 
 # ---------------------------------------------------------------- write
 
-select top cell
+# Hints for the resistor joints, which the schematic does not have.
+# Every joint lies between two nodes a few tens of mV under VDDA.
 file mkdir build/layout
+set hints [open build/layout/mi_ta_joints.spice w]
+puts $hints "* mi_ta_joints.spice, written by layout/mi_ta.tcl"
+foreach node $chain_nodes {
+    puts $hints ".nodeset v(xdut.xta.[string tolower $node])=\{vdd - 0.015\}"
+}
+close $hints
+
+
+select top cell
 gds write build/layout/mi_ta.gds
 puts "mi_ta: [box values] internal units"
 quit -noprompt
