@@ -784,7 +784,7 @@ slow_lowrc.
 The core is drawn by ``layout/mi_ta.tcl``, a Magic script that paints
 every device and wire of mi_ta flat into one cell and writes
 ``build/layout/mi_ta.gds`` (``make layout``). The cell measures
-171.7 um by 127.8 um (21948 um2). Its picture is
+177.8 um by 140.9 um (25056 um2). Its picture is
 ``doc/figures/mi_ta_layout.png`` (``make layout-png``).
 
 The pfets sit in two rows and the nfets with the resistor-node diodes in
@@ -792,11 +792,14 @@ a third. Every source, drain and tap leaves its device downwards on a
 metal1 stub to a metal2 track in the channel below its row, and every
 gate leaves upwards to the channel above. A net that lands in more than
 one channel is joined by a metal3 riser to the left of the rows. The
-four MIM units lie in a row above the top channel and drop to it on
-metal3. The resistors form one array of 87.5 um segments to the right of
-the rows, with their chain ends on the bottom channel. Each port is
-labelled on its metal2 track, and so are SA, SB, SR, SN, PA and PB,
-which the benches set or probe.
+sixteen quarter MIM units lie in two rows above the pfets. The lower row
+drops to the channel below the block and the upper row rises to a
+channel above it. The resistors form one array of 87.5 um segments to
+the right of the rows, joined into chains by metal2 jumpers beyond their
+heads, with the chain ends on the bottom channel. Each port is labelled
+on its metal2 track. SA, SB, SR, SN, PA and PB, which the benches set or
+probe, are labelled too, and so is every joint of a resistor chain (RA_1
+is the first joint of RA).
 
 10.2 Matching
 -------------
@@ -814,49 +817,63 @@ MA, MB                 each split into two W 16 um halves in four
 pair dummies           one W 16 um, L 8 um pfet with every terminal on
                        VDDA at each end of both pair rows, in its own well
 MR, MQ                 W 16 um fingers in the VDDA wells beside the quad
-MIM units              one row, IN, OUT, REF, TSEL, so that BA and BB
-                       each have one inner and one outer unit
+MIM units              two rows of eight; each net's units are
+                       point-symmetric about the centre of the block, and
+                       the columns run BA BB BB BA twice
 RA, RB                 four segments each, in the order A B B A A B B A
 RL1, RL2               twenty segments each, in the order 1 2 2 1
 MNA, MNB, MNAC, MNBC   W 10 um halves in the order A B B A
 =====================  ==================================================
 
+The MIM rows are listed in the table below, left to right, with the top
+plate's net first.
+
+=====  =====================================================================
+Row    Units
+=====  =====================================================================
+upper  IN/BA OUT/BB REF/BB REF/BA REF/BA REF/BB OUT/BB IN/BA
+lower  IN/BA OUT/BB REF/BB REF/BA TSEL/BA REF/BB OUT/BB IN/BA
+=====  =====================================================================
+
 Each pair well follows the outline of its devices, so that the well of a
 short return adds no area to BA or BB. A pair well is 219.8 um2 with a
 perimeter of 85.0 um, so each input carries 439.6 um2 and 170.0 um of
 well. Magic extracts the well's area capacitance (0.12 fF/um2) to VSS.
-BA and BB run at the two ends of every channel, next to VDDA and to
-their own inputs, and never beside each other.
+In every channel VDDA runs between the BA and BB tracks, with IN beside
+BA and OUT beside BB. The extraction then gives BA and BB the same load
+within 3 fF: about 86 fF to VSS, 26 fF to VDDA and 8 fF to each other,
+with 72 fF (BA to IN) and 69 fF (BB to OUT) of coupling to their main
+inputs.
 
 10.3 Results
 ------------
 
 ``signoff run signoff/mi_ta.toml`` ends in SIGNOFF PASS. DRC reports no
 error in the kit's KLayout deck or in Magic's full rules, and LVS matches
-51 devices and 15 ports. Density and antenna rules were not run. The
+71 devices and 15 ports. Density and antenna rules were not run. The
 pole of the channel with mi_ta extracted and every other block as
-schematic is listed in the table below (ac bench, nominal devices),
-with the schematic figure of the same corner for comparison.
+schematic is listed in the table below (ac bench, nominal devices), with
+the schematic figure of the same corner for comparison.
 
 ============  ============  ============  ============  ============
 Corner        Extracted,    Extracted,    Schematic,    Schematic,
               0.55 V        0.65 V        0.55 V        0.65 V
 ============  ============  ============  ============  ============
-tt            220.1 Hz      228.9 Hz      236.1 Hz      245.3 Hz
-slow          177.6 Hz      191.9 Hz      188.9 Hz      203.6 Hz
-fast          287.4 Hz      294.4 Hz      296.9 Hz      303.5 Hz
-slow_lowrc    241.1 Hz      258.6 Hz      258.6 Hz      276.6 Hz
-fast_highrc   211.6 Hz      215.6 Hz      216.3 Hz      219.9 Hz
+tt            220.3 Hz      229.5 Hz      236.8 Hz      246.3 Hz
+slow          175.2 Hz      192.1 Hz      187.0 Hz      204.3 Hz
+fast          292.0 Hz      298.9 Hz      297.4 Hz      304.0 Hz
+slow_lowrc    237.4 Hz      258.1 Hz      255.4 Hz      276.6 Hz
+fast_highrc   214.0 Hz      217.9 Hz      217.3 Hz      220.9 Hz
 ============  ============  ============  ============  ============
 
-The limit is 162.5 to 337.5 Hz, so the least margin is 9 % at slow and
-0.55 V. The extracted pole lies 2 to 7 % below the schematic one, because
-the parasitic capacitance of BA and BB (about 120 fF each, of which the
-well is 53 fF) lowers the divider ratio of the 1 pF units.
+The limit is 162.5 to 337.5 Hz, so the least margin is 7.8 % at slow
+and 0.55 V. The extracted pole lies 1.4 to 7.1 % below the schematic one.
+At tt and 0.55 V about half of that loss is the wiring, and half is the
+second junction of each drain dummy finger (10.4, note 6).
 
-The fault ``mim_unit_wrong_well`` draws the OUT unit onto BA instead of
-BB, and LVS reports it (port BA has one bottom plate too many, BB one
-too few).
+The fault ``mim_unit_wrong_well`` draws one OUT unit onto BA instead of
+BB, and LVS reports it (port BA has one bottom plate too many, OUT one
+top plate too many).
 
 10.4 Failures met
 -----------------
@@ -869,18 +886,45 @@ too few).
    nfet group.
 2. The top plate's via pad lay 1.1 um below the MIM, against 1.34 um
    for metal3 unrelated to a MIM (capm.11). The pad was moved 2.0 um
-   below the plate.
+   from the plate. The risers, which now pass the MIM block, were moved
+   2.0 um left of it for the same rule.
 3. With one rectangular well for each pair half, BA carried 123 fF to
    VSS and 20 fF to BB, and the extracted pole read 212.0 Hz at tt and
-   171.7 Hz at slow (0.55 V), 10 and 9 % below the schematic. The wells
-   were shaped to their devices and the BA and BB tracks moved apart,
-   which gave the figures of 10.3.
+   171.7 Hz at slow (0.55 V, ac bench, before the quarter units), 10 and
+   9 % below the schematic. The wells were shaped to their devices and
+   the BA and BB tracks moved apart, which gave 220.1 and 177.6 Hz.
 4. A tap between two tall fingers in a shaped well left a notch
    narrower than the 1.27 um well spacing (nwell.2a). Such a tap now
    takes the height of the device before it.
 5. Magic extracts each resistor segment 0.16 um longer than its drawn
    body, which LVS accepts but the simulation sees. The body is drawn
    at 87.34 um so that each segment extracts at 87.5 um.
+6. With the quarter units the extracted in-band gain read +0.128 dB at
+   tt and 0.55 V against -0.033 dB for the schematic (ac bench). Runs of
+   the same deck with the extracted netlist edited showed the cause: the
+   wiring capacitance moved the gain by 0.007 dB, while removing the
+   source junctions of the drain dummies (as = 0, as the schematic
+   gives them) brought it to -0.026 dB and the pole from 229.5 to
+   238.2 Hz. Every drawn finger of MDMA has both of its diffusions on
+   z, so z reaches BA through twice the junction that the schematic
+   assumes. The dummies were then drawn as eight W 4 um fingers per well
+   with shared stripes. The gain fell to +0.074 dB, but the ac bench at
+   slow and 0.55 V (and slow_lowrc) no longer found its operating point
+   by gmin or source stepping, and settled through a transient with OUT
+   at 4.5 mV, the channel's second DC state. Hints for the core's
+   nodes fixed slow but, because the right values differ by 150 mV
+   between corners, left tt at 0.65 V in a transient operating point
+   that did not finish in 15 minutes. The single W 16 um fingers were
+   restored, and all ten runs find their operating point again. The
+   schematic's dummies should carry the drawn junctions (as and ps
+   equal to ad and pd), or be changed so that BA and BB see the same
+   junction from z and zref.
+7. The joints of the resistor chains have no counterpart in the
+   schematic, so the channel hints cannot reach them. They are labelled
+   in the layout, and ``make layout`` writes a hint for each into
+   ``build/layout/mi_ta_joints.spice``, which ``signoff/mi_ta.toml``
+   includes. The ac bench still needs gmin and source stepping at tt,
+   where it reaches the right state.
 
 10.5 Open items
 ---------------
@@ -895,11 +939,11 @@ changes to the schematics, which have not been made.
 
 The channel configuration still simulates mi_ta as schematic. In a
 working copy mi_ta was given its layout in ``signoff/drowsefe.toml`` and
-the wire loads of z, zref, ibta and pre were taken out of the top level.
-The ac bench at tt then read 220.2, 225.4 and 229.0 Hz at 0.55, 0.6 and
-0.65 V, and the wake bench at tt (nominal devices) read 75.67 us. The
-sleep bench failed in that copy, because it sums the currents of
-mi_ta's footers by device name, and the extracted devices are
-renumbered. The mita bench reads the pair current the same way. The
-change was therefore not kept, and the sleep and mita benches need
-probes that an extraction keeps before it can be.
+the wire loads of z, zref, ibta and pre were taken out of the top level
+(before the quarter units). The ac bench at tt then read 220.2, 225.4
+and 229.0 Hz at 0.55, 0.6 and 0.65 V, and the wake bench at tt (nominal
+devices) read 75.67 us. The sleep bench failed in that copy, because it
+sums the currents of mi_ta's footers by device name, and the extracted
+devices are renumbered. The mita bench reads the pair current the same
+way. The change was therefore not kept, and the sleep and mita benches
+need probes that an extraction keeps before it can be.
