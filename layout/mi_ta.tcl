@@ -87,8 +87,8 @@ proc draw_mos {model gx gy w l {nf 1}} {
     }
 }
 
-# Well or substrate tap, 1.5 um tall, centred on x
-proc draw_tap {kind x gy} {
+# Well or substrate tap, centred on x
+proc draw_tap {kind x gy {height 1.5}} {
     if {$kind eq "n"} {
         set diff nsubdiff
         set contact nsubdiffcont
@@ -98,11 +98,11 @@ proc draw_tap {kind x gy} {
     }
     set x0 [expr {$x - 0.085}]
     set x1 [expr {$x + 0.085}]
-    rect $diff [expr {$x - 0.205}] $gy [expr {$x + 0.205}] [expr {$gy + 1.5}]
-    rect locali $x0 [expr {$gy + 0.04}] $x1 [expr {$gy + 1.46}]
-    rect metal1 [expr {$x - 0.115}] $gy [expr {$x + 0.115}] [expr {$gy + 1.5}]
-    rect $contact $x0 [expr {$gy + 0.12}] $x1 [expr {$gy + 1.38}]
-    rect viali $x0 [expr {$gy + 0.12}] $x1 [expr {$gy + 1.38}]
+    rect $diff [expr {$x - 0.205}] $gy [expr {$x + 0.205}] [expr {$gy + $height}]
+    rect locali $x0 [expr {$gy + 0.04}] $x1 [expr {$gy + $height - 0.04}]
+    rect metal1 [expr {$x - 0.115}] $gy [expr {$x + 0.115}] [expr {$gy + $height}]
+    rect $contact $x0 [expr {$gy + 0.12}] $x1 [expr {$gy + $height - 0.12}]
+    rect viali $x0 [expr {$gy + 0.12}] $x1 [expr {$gy + $height - 0.12}]
 }
 
 # n+ to substrate diode of 0.5 x 0.5 um
@@ -163,7 +163,7 @@ proc add_tap {row x well_net {height 1.5}} {
         lappend devices [list $row tap p $tap_x]
         add_pin $row $tap_x 0 down VSS
     } else {
-        lappend devices [list $row tap n $tap_x]
+        lappend devices [list $row tap n $tap_x $height]
         add_pin $row $tap_x 0 down $well_net
         add_well_box $row $x [expr {$x + 0.41}] $height $well_net
     }
@@ -179,11 +179,12 @@ proc place_row {row x items} {
         switch [lindex $item 0] {
             well {
                 if {$well_net ne ""} {
-                    set last_edge [add_tap $row $x $well_net]
+                    set last_edge [add_tap $row $x $well_net $tap_height]
                     set x [expr {$last_edge + $well_margin + $well_space}]
                 }
-                set well_net [lindex $item 1]
-                set last_edge [add_tap $row [expr {$x + $well_margin}] $well_net]
+                lassign $item kind well_net tap_height
+                if {$tap_height eq ""} {set tap_height 1.5}
+                set last_edge [add_tap $row [expr {$x + $well_margin}] $well_net $tap_height]
                 set x [expr {$last_edge + $device_space}]
             }
             tap {
@@ -223,7 +224,7 @@ proc place_row {row x items} {
         }
     }
     if {$well_net ne ""} {
-        set last_edge [add_tap $row $x $well_net]
+        set last_edge [add_tap $row $x $well_net $tap_height]
     }
     return [expr {$last_edge + $well_margin}]
 }
@@ -231,48 +232,46 @@ proc place_row {row x items} {
 # ---------------------------------------------------------------- rows
 
 # Rows 1 and 2 hold the pfets. The pair is a common-centroid quad of
-# separate wells (A1 B1 over B2 A2), each holding half of MA or MB, half
-# of its drain dummy and one half of its well return, with a dummy well
-# at the left and the VDDA well at the right.
+# separate wells (A1 B1 over B2 A2). Each well holds one half of the pair
+# device, of the reference MR and of MSN that sit in its well, half of its
+# drain dummy and one of its two returns, in the same order. A dummy well
+# closes each row at the left and a VDDA well at the right. The pair
+# wells' end taps run the full height of the pair, and the short devices
+# sit last, because Magic measures the 15 um to a tap (LU.3) inside the
+# shaped well.
 set pair_dummy {pmoslvt XD 16 8 VDDA VDDA VDDA}
+
+set well_a {
+    {pmoslvt MA   16 8    SA   IB   ZREF}
+    {pmoslvt MRA  16 8    SR   IB   IB}
+    {tap}
+    {pmoslvt MDMA 16 0.35 Z    VDDA Z}
+    {pmoslvt MDMA 16 0.35 Z    VDDA Z}
+    {pmoslvt MSNA 2 8     SN   IB   NB}
+}
+set well_b {
+    {pmoslvt MB   16 8    SB   IB   Z}
+    {pmoslvt MRB  16 8    SR   IB   IB}
+    {tap}
+    {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF}
+    {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF}
+    {pmoslvt MSNB 2 8     SN   IB   NB}
+}
 
 set row1 [list \
     {well VDDA} $pair_dummy \
-    {well BA} \
-        {pmoslvt MA  16 8    SA   IB   ZREF} \
-        {pmoslvt MDMA 16 0.35 Z   VDDA Z} \
-        {pmoslvt MDMA 16 0.35 Z   VDDA Z} \
-        {pmoslvt MPA1 0.42 10 BA  Q    PA} \
-    {well BB} \
-        {pmoslvt MB  16 8    SB   IB   Z} \
-        {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF} \
-        {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF} \
-        {pmoslvt MPB1 0.42 10 BB  Q    PB} \
+    {well BA 16} {*}$well_a {pmoslvt MPA1 0.42 10 BA Q PA} \
+    {well BB 16} {*}$well_b {pmoslvt MPB1 0.42 10 BB Q PB} \
     {well VDDA} $pair_dummy \
-        {pmoslvt MR  16 8    SR   IB   IB} \
-        {tap} \
-        {pmoslvt MR  16 8    SR   IB   IB} \
         {pmoslvt MQ  16 0.5  QS   Q    Q} \
-        {pmoslvt MSN 8 8     SN   IB   NB} \
         {pmoslvt MHA 16 2    HA   ENB  VDDA} \
 ]
 
 set row2 [list \
     {well VDDA} $pair_dummy \
-    {well BB} \
-        {pmoslvt MB  16 8    SB   IB   Z} \
-        {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF} \
-        {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF} \
-        {pmoslvt MPB2 0.42 10 PB  Q    XB} \
-    {well BA} \
-        {pmoslvt MA  16 8    SA   IB   ZREF} \
-        {pmoslvt MDMA 16 0.35 Z   VDDA Z} \
-        {pmoslvt MDMA 16 0.35 Z   VDDA Z} \
-        {pmoslvt MPA2 0.42 10 PA  Q    XA} \
+    {well BB 16} {*}$well_b {pmoslvt MPB2 0.42 10 PB Q XB} \
+    {well BA 16} {*}$well_a {pmoslvt MPA2 0.42 10 PA Q XA} \
     {well VDDA} $pair_dummy \
-        {pmoslvt MR  16 8    SR   IB   IB} \
-        {tap} \
-        {pmoslvt MR  16 8    SR   IB   IB} \
         {pmoslvt MQ  16 0.5  QS   Q    Q} \
         {pmoslvt MQS 2 0.5   VDDA POR  QS} \
         {pmoslvt MUI 0.42 1  VDDA EN   IB} \
@@ -340,17 +339,17 @@ foreach row {1 2 3} {
 
 # Every resistor is a chain of 87.5 um segments. RA and RB alternate in
 # the order A B B A so that both see the same gradient, as do RL1 and
-# RL2. A chain starts and ends on the bottom heads.
+# RL2. A chain starts on a bottom head.
 set resistors {
     RL1 {VDDA VRA 20} RL2 {VDDA VRB 20}
-    RA  {HA SA 4}     RB  {HA SB 4}
-    RN  {VDDA SN 4}   RR  {HA SR 2}
+    RA  {HA SA 2}     RB  {HA SB 2}
+    RN  {VDDA SN 4}   RR  {HA SR 1}
 }
 set strip_order {}
 for {set i 0} {$i < 10} {incr i} {
     lappend strip_order RL1 RL2 RL2 RL1
 }
-lappend strip_order RA RB RB RA RA RB RB RA RN RN RN RN RR RR
+lappend strip_order RA RB RB RA RN RN RN RN RR
 set jumper_level {RL1 0 RL2 1 RA 0 RB 1 RN 0 RR 0}
 
 # ---------------------------------------------------------------- MIM units
@@ -459,7 +458,7 @@ foreach device $devices {
             draw_mos $model $gx $gy $w $l $nf
         }
         tap {
-            draw_tap [lindex $device 2] [lindex $device 3] $gy
+            draw_tap {*}[lrange $device 2 3] $gy {*}[lrange $device 4 4]
         }
         diode {
             draw_diode [lindex $device 2] $gy
@@ -553,12 +552,30 @@ foreach {name spec} $resistors {
 
     # chain ends down to the channel
     set foot [expr {$strip_base - 2.16 + 0.3}]
-    foreach x [list [lindex $xs 0] [lindex $xs end]] net [list $first $last] {
-        set yt [track_y res $net]
+    set x [lindex $xs 0]
+    set yt [track_y res $first]
+    rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] $foot
+    via1_at $x $yt
+    widen res $first $x
+
+    # An odd chain ends on a top head, which comes down on metal3 over
+    # its own segment, clear of the metal2 jumpers.
+    set x [lindex $xs end]
+    set yt [track_y res $last]
+    if {$count % 2 == 0} {
         rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] $foot
         via1_at $x $yt
-        widen res $net $x
+    } else {
+        set head [expr {$strip_top + 2.16}]
+        set yv [expr {$head + 2.0}]
+        rect metal1 [expr {$x - 0.13}] [expr {$head - 0.3}] [expr {$x + 0.13}] $yv
+        via1_at $x $yv
+        rect metal2 [expr {$x - 0.2}] [expr {$yv - 0.2}] [expr {$x + 0.2}] [expr {$yv + 0.2}]
+        via2_at $x $yv
+        rect metal3 [expr {$x - 0.17}] [expr {$yt - 0.3}] [expr {$x + 0.17}] [expr {$yv + 0.3}]
+        via2_at $x $yt
     }
+    widen res $last $x
 }
 
 # ---------------------------------------------------------------- MIM units and straps
