@@ -784,7 +784,7 @@ slow_lowrc.
 The core is drawn by ``layout/mi_ta.tcl``, a Magic script that paints
 every device and wire of mi_ta flat into one cell and writes
 ``build/layout/mi_ta.gds`` (``make layout``). The cell measures
-177.8 um by 140.9 um (25056 um2). Its picture is
+188.3 um by 142.1 um (26751 um2). Its picture is
 ``doc/figures/mi_ta_layout.png`` (``make layout-png``).
 
 The pfets sit in two rows and the nfets with the resistor-node diodes in
@@ -796,7 +796,8 @@ sixteen quarter MIM units lie in two rows above the pfets. The lower row
 drops to the channel below the block and the upper row rises to a
 channel above it. The resistors form one array of 87.5 um segments to
 the right of the rows, joined into chains by metal2 jumpers beyond their
-heads, with the chain ends on the bottom channel. Each port is labelled
+heads, with the chain ends on the bottom channel. RR is a single segment,
+so its top end comes down to the channel on metal3. Each port is labelled
 on its metal2 track. SA, SB, SR, SN, PA and PB, which the benches set or
 probe, are labelled too, and so is every joint of a resistor chain (RA_1
 is the first joint of RA).
@@ -811,16 +812,19 @@ Group                  Arrangement
 =====================  ==================================================
 MA, MB                 each split into two W 16 um halves in four
                        separate wells, A1 B1 above B2 A2; each well is
-                       its own bulk input (BA or BB) and also holds half
-                       of its drain dummy (MDMA or MDMB) and one of its
-                       two returns (MPA1, MPA2, MPB1 or MPB2)
+                       its own bulk input (BA or BB) and also holds, in
+                       the same order, half of the reference in that well
+                       (MRA or MRB), half of MSNA or MSNB, half of its
+                       drain dummy (MDMA or MDMB) and one of its two
+                       returns (MPA1, MPA2, MPB1 or MPB2)
 pair dummies           one W 16 um, L 8 um pfet with every terminal on
                        VDDA at each end of both pair rows, in its own well
-MR, MQ                 W 16 um fingers in the VDDA wells beside the quad
+MQ                     two W 16 um fingers in the VDDA wells beside the
+                       quad
 MIM units              two rows of eight; each net's units are
                        point-symmetric about the centre of the block, and
                        the columns run BA BB BB BA twice
-RA, RB                 four segments each, in the order A B B A A B B A
+RA, RB                 two segments each, in the order A B B A
 RL1, RL2               twenty segments each, in the order 1 2 2 1
 MNA, MNB, MNAC, MNBC   W 10 um halves in the order A B B A
 =====================  ==================================================
@@ -836,12 +840,12 @@ lower  IN/BA OUT/BB REF/BB REF/BA TSEL/BA REF/BB OUT/BB IN/BA
 =====  =====================================================================
 
 Each pair well follows the outline of its devices, so that the well of a
-short return adds no area to BA or BB. A pair well is 219.8 um2 with a
-perimeter of 85.0 um, so each input carries 439.6 um2 and 170.0 um of
+short return adds no area to BA or BB. A pair well is 438.7 um2 with a
+perimeter of 151.6 um, so each input carries 877.4 um2 and 303.2 um of
 well. Magic extracts the well's area capacitance (0.12 fF/um2) to VSS.
 In every channel VDDA runs between the BA and BB tracks, with IN beside
 BA and OUT beside BB. The extraction then gives BA and BB the same load
-within 3 fF: about 86 fF to VSS, 26 fF to VDDA and 8 fF to each other,
+within 4 fF: about 142 fF to VSS, 34 fF to VDDA and 9 fF to each other,
 with 72 fF (BA to IN) and 69 fF (BB to OUT) of coupling to their main
 inputs.
 
@@ -850,7 +854,7 @@ inputs.
 
 ``signoff run signoff/mi_ta.toml`` ends in SIGNOFF PASS. DRC reports no
 error in the kit's KLayout deck or in Magic's full rules, and LVS matches
-71 devices and 15 ports. Density and antenna rules were not run. The
+73 devices and 15 ports. Density and antenna rules were not run. The
 pole of the channel with mi_ta extracted and every other block as
 schematic is listed in the table below (ac bench, nominal devices), with
 the schematic figure of the same corner for comparison.
@@ -859,17 +863,20 @@ the schematic figure of the same corner for comparison.
 Corner        Extracted,    Extracted,    Schematic,    Schematic,
               0.55 V        0.65 V        0.55 V        0.65 V
 ============  ============  ============  ============  ============
-tt            220.3 Hz      229.5 Hz      236.8 Hz      246.3 Hz
-slow          175.2 Hz      192.1 Hz      187.0 Hz      204.3 Hz
-fast          292.0 Hz      298.9 Hz      297.4 Hz      304.0 Hz
-slow_lowrc    237.4 Hz      258.1 Hz      255.4 Hz      276.6 Hz
-fast_highrc   214.0 Hz      217.9 Hz      217.3 Hz      220.9 Hz
+tt            219.9 Hz      226.8 Hz      239.3 Hz      246.5 Hz
+slow          190.7 Hz      200.4 Hz      205.6 Hz      215.7 Hz
+fast          254.1 Hz      260.4 Hz      268.3 Hz      275.1 Hz
+slow_lowrc    237.4 Hz      248.6 Hz      257.6 Hz      269.6 Hz
+fast_highrc   199.2 Hz      203.4 Hz      212.6 Hz      217.2 Hz
 ============  ============  ============  ============  ============
 
-The limit is 162.5 to 337.5 Hz, so the least margin is 7.8 % at slow
-and 0.55 V. The extracted pole lies 1.4 to 7.1 % below the schematic one.
-At tt and 0.55 V about half of that loss is the wiring, and half is the
-second junction of each drain dummy finger (10.4, note 6).
+The limit is 162.5 to 337.5 Hz, so the least margin is 22.6 % at
+fast_highrc and 0.55 V. The extracted pole lies 5.3 to 8.1 % below the
+schematic one, and the in-band gain at tt reads +0.130 and +0.160 dB
+against -0.040 and -0.009 dB (0.55 and 0.65 V). On the core before MR
+and MSN moved into the pair wells, about half of the pole's loss at tt
+and 0.55 V was the wiring and half the second junction of each drain
+dummy finger (10.4, note 6).
 
 The fault ``mim_unit_wrong_well`` draws one OUT unit onto BA instead of
 BB, and LVS reports it (port BA has one bottom plate too many, OUT one
@@ -915,7 +922,7 @@ top plate too many).
    nodes fixed slow but, because the right values differ by 150 mV
    between corners, left tt at 0.65 V in a transient operating point
    that did not finish in 15 minutes. The single W 16 um fingers were
-   restored, and all ten runs find their operating point again. The
+   restored, and all ten runs found their operating point again. The
    schematic's dummies should carry the drawn junctions (as and ps
    equal to ad and pd), or be changed so that BA and BB see the same
    junction from z and zref.
@@ -923,14 +930,21 @@ top plate too many).
    schematic, so the channel hints cannot reach them. They are labelled
    in the layout, and ``make layout`` writes a hint for each into
    ``build/layout/mi_ta_joints.spice``, which ``signoff/mi_ta.toml``
-   includes. The ac bench still needs gmin and source stepping at tt,
-   where it reaches the right state.
+   includes. With these hints the ac bench found its operating point
+   directly at every corner and supply.
+8. When MR and MSN moved into the pair wells, Magic's latch-up check
+   (LU.3) flagged the drain dummies, although a tap stood 9.4 um away.
+   Magic grows the reach of a tap inside the well only, and the shaped
+   well was 2.8 um tall around MSNA, so the path to the top of the
+   dummies exceeded 15 um. The short devices were moved to the end of
+   each well, and the end taps of the pair wells run the full height of
+   the pair.
 
 10.5 Open items
 ---------------
 
 The well junction estimates XDA and XDB at the top level are still
-sized at 420 um2 and 84 um, against the 439.6 um2 and 170.0 um drawn.
+sized at 420 um2 and 84 um, against the 877.4 um2 and 303.2 um drawn.
 Their capacitance is now counted twice, once by the pd2nw model and once
 by the extraction of the well. The MIM bottom plates, on metal3, are on
 BA and BB and carry about 13 fF each to VSS. With the top plates on the
