@@ -953,10 +953,10 @@ changes to the schematics, which have not been made.
 
 The channel configuration still simulates mi_ta as schematic. In a
 working copy mi_ta was given its layout in ``signoff/drowsefe.toml`` and
-the wire loads of z, zref, ibta and pre were taken out of the top level
-(before the quarter units). The ac bench at tt then read 220.2, 225.4
-and 229.0 Hz at 0.55, 0.6 and 0.65 V, and the wake bench at tt (nominal
-devices) read 75.67 us. The sleep bench failed in that copy, because it
+the wire loads of z, zref, ibta and pre were taken out of the top level.
+The ac bench at tt then read 220.0, 223.6 and 226.8 Hz at 0.55, 0.6 and
+0.65 V, with an in-band gain of +0.130, +0.151 and +0.160 dB, and the
+wake bench at tt (nominal devices) read 76.38 us. The sleep bench failed in that copy, because it
 sums the currents of mi_ta's footers by device name, and the extracted
 devices are renumbered. The mita bench reads the pair current the same
 way. The change was therefore not kept, and the sleep and mita benches
