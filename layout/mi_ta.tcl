@@ -381,10 +381,10 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # Track order within each channel, bottom to top. VDDA runs between BA
 # and BB, and each well has its own main input on its other side, so that
 # both wells carry the same load and the same coupling to their inputs.
+# The return gates and midpoints take the two ends in the same way.
 set net_order {
-    TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB CA CB FA
-    FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS GA GB PA PB EN ENB POR PRE
-    IB
+    PA GA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB CA
+    CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE IB GB PB
 }
 
 array set channel_nets {}
