@@ -1018,7 +1018,7 @@ bench the current of each branch at every corner.
 The core is drawn by ``layout/mi_ta.tcl``, a Magic script that paints
 every device and wire of mi_ta flat into one cell and writes
 ``build/layout/mi_ta.gds`` (``make layout``). The cell measures
-188.3 um by 142.1 um (26751 um2). Its picture is
+203.2 um by 149.9 um (30456 um2). Its picture is
 ``doc/figures/mi_ta_layout.png`` (``make layout-png``).
 
 The pfets sit in two rows and the nfets with the resistor-node diodes in
@@ -1026,7 +1026,7 @@ a third. Every source, drain and tap leaves its device downwards on a
 metal1 stub to a metal2 track in the channel below its row, and every
 gate leaves upwards to the channel above. A net that lands in more than
 one channel is joined by a metal3 riser to the left of the rows. The
-sixteen quarter MIM units lie in two rows above the pfets. The lower row
+twenty quarter MIM units lie in two rows above the pfets. The lower row
 drops to the channel below the block and the upper row rises to a
 channel above it. The resistors form one array of 87.5 um segments to
 the right of the rows, joined into chains by metal2 jumpers beyond their
@@ -1055,9 +1055,9 @@ pair dummies           one W 16 um, L 8 um pfet with every terminal on
                        VDDA at each end of both pair rows, in its own well
 MQ                     two W 16 um fingers in the VDDA wells beside the
                        quad
-MIM units              two rows of eight; each net's units are
+MIM units              two rows of ten; each net's units are
                        point-symmetric about the centre of the block, and
-                       the columns run BA BB BB BA twice
+                       the eight divider columns run BA BB BB BA twice
 RA, RB                 two segments each, in the order A B B A
 RL1, RL2               twenty segments each, in the order 1 2 2 1
 MNA, MNB, MNAC, MNBC   W 10 um halves in the order A B B A
@@ -1069,8 +1069,8 @@ plate's net first.
 =====  =====================================================================
 Row    Units
 =====  =====================================================================
-upper  IN/BA OUT/BB REF/BB REF/BA REF/BA REF/BB OUT/BB IN/BA
-lower  IN/BA OUT/BB REF/BB REF/BA TSEL/BA REF/BB OUT/BB IN/BA
+upper  GB/PB IN/BA OUT/BB REF/BB REF/BA REF/BA REF/BB OUT/BB IN/BA GA/PA
+lower  GA/PA IN/BA OUT/BB REF/BB REF/BA TSEL/BA REF/BB OUT/BB IN/BA GB/PB
 =====  =====================================================================
 
 Each pair well follows the outline of its devices, so that the well of a
@@ -1079,16 +1079,18 @@ perimeter of 151.6 um, so each input carries 877.4 um2 and 303.2 um of
 well. Magic extracts the well's area capacitance (0.12 fF/um2) to VSS.
 In every channel VDDA runs between the BA and BB tracks, with IN beside
 BA and OUT beside BB. The extraction then gives BA and BB the same load
-within 4 fF: about 142 fF to VSS, 34 fF to VDDA and 9 fF to each other,
-with 72 fF (BA to IN) and 69 fF (BB to OUT) of coupling to their main
-inputs.
+within 6 fF: about 141 fF to VSS, 35 fF to VDDA and 9 fF to each other,
+with 74 fF (BA to IN) and 72 fF (BB to OUT) of coupling to their main
+inputs. The return gates GA and GB run at the two ends of every
+channel, each beside its own midpoint (PA or PB), and carry about
+75 fF each besides their 0.5 pF couplers.
 
 10.3 Results
 ------------
 
 ``signoff run signoff/mi_ta.toml`` ends in SIGNOFF PASS. DRC reports no
 error in the kit's KLayout deck or in Magic's full rules, and LVS matches
-73 devices and 15 ports. Density and antenna rules were not run. The
+79 devices and 15 ports. Density and antenna rules were not run. The
 pole of the channel with mi_ta extracted and every other block as
 schematic is listed in the table below (ac bench, nominal devices), with
 the schematic figure of the same corner for comparison.
@@ -1097,17 +1099,17 @@ the schematic figure of the same corner for comparison.
 Corner        Extracted,    Extracted,    Schematic,    Schematic,
               0.55 V        0.65 V        0.55 V        0.65 V
 ============  ============  ============  ============  ============
-tt            219.9 Hz      226.8 Hz      239.3 Hz      246.5 Hz
-slow          190.7 Hz      200.4 Hz      205.6 Hz      215.7 Hz
-fast          254.1 Hz      260.4 Hz      268.3 Hz      275.1 Hz
-slow_lowrc    237.4 Hz      248.6 Hz      257.6 Hz      269.6 Hz
-fast_highrc   199.2 Hz      203.4 Hz      212.6 Hz      217.2 Hz
+tt            223.5 Hz      230.5 Hz      241.5 Hz      249.0 Hz
+slow          190.9 Hz      203.7 Hz      204.5 Hz      216.3 Hz
+fast          262.9 Hz      275.3 Hz      275.8 Hz      288.8 Hz
+slow_lowrc    236.6 Hz      250.4 Hz      255.3 Hz      268.5 Hz
+fast_highrc   203.2 Hz      211.0 Hz      218.1 Hz      226.8 Hz
 ============  ============  ============  ============  ============
 
-The limit is 162.5 to 337.5 Hz, so the least margin is 22.6 % at
-fast_highrc and 0.55 V. The extracted pole lies 5.3 to 8.1 % below the
-schematic one, and the in-band gain at tt reads +0.130 and +0.160 dB
-against -0.040 and -0.009 dB (0.55 and 0.65 V). On the core before MR
+The limit is 162.5 to 337.5 Hz, so the least margin is 17.5 % at slow
+and 0.55 V. The extracted pole lies 4.7 to 7.5 % below the schematic
+one, and the in-band gain at tt reads +0.089 and +0.131 dB against
+-0.083 and -0.047 dB (0.55 and 0.65 V). On the core before MR
 and MSN moved into the pair wells, about half of the pole's loss at tt
 and 0.55 V was the wiring and half the second junction of each drain
 dummy finger (10.4, note 6).
@@ -1173,6 +1175,12 @@ top plate too many).
    dummies exceeded 15 um. The short devices were moved to the end of
    each well, and the end taps of the pair wells run the full height of
    the pair.
+9. When the return gates GA and GB were added, their tracks ran side by
+   side, and GA carried 33 fF to GB and 25 fF to Q. The extracted pole
+   at fast fell to 249.2 and 261.5 Hz (0.55 and 0.65 V), 9.6 % below
+   the schematic, and at fast_highrc to 193.5 and 200.9 Hz. With GA and
+   GB moved to the two ends of each channel, beside PA and PB, the
+   figures of 10.3 were reached.
 
 10.5 Open items
 ---------------
