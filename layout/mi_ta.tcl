@@ -242,20 +242,20 @@ proc place_row {row x items} {
 set pair_dummy {pmoslvt XD 16 8 VDDA VDDA VDDA}
 
 set well_a {
-    {pmoslvt MA   16 8    SA   IB   ZREF}
-    {pmoslvt MRA  16 8    SR   IB   IB}
+    {pmoslvt MA    16   8    SA   IB   ZREF}
+    {pmoslvt MRA   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMA 16 0.35 Z    VDDA Z}
-    {pmoslvt MDMA 16 0.35 Z    VDDA Z}
-    {pmoslvt MSNA 2 8     SN   IB   NB}
+    {pmoslvt MDMA  16   0.35 Z    VDDA Z}
+    {pmoslvt MDMA  16   0.35 Z    VDDA Z}
+    {pmoslvt MSNA  2    8    SN   IB   NB}
 }
 set well_b {
-    {pmoslvt MB   16 8    SB   IB   Z}
-    {pmoslvt MRB  16 8    SR   IB   IB}
+    {pmoslvt MB    16   8    SB   IB   Z}
+    {pmoslvt MRB   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF}
-    {pmoslvt MDMB 16 0.35 ZREF VDDA ZREF}
-    {pmoslvt MSNB 2 8     SN   IB   NB}
+    {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
+    {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
+    {pmoslvt MSNB  2    8    SN   IB   NB}
 }
 
 set row1 [list \
@@ -263,8 +263,8 @@ set row1 [list \
     {well BA 16} {*}$well_a {pmoslvt MPA1 0.42 10 BA GA PA} \
     {well BB 16} {*}$well_b {pmoslvt MPB1 0.42 10 BB GB PB} \
     {well VDDA} $pair_dummy \
-        {pmoslvt MQ  16 0.5  QS   Q    Q} \
-        {pmoslvt MHA 16 2    HA   ENB  VDDA} \
+        {pmoslvt MQ    16   0.5  QS   Q    Q} \
+        {pmoslvt MHA   16   2    HA   ENB  VDDA} \
 ]
 
 set row2 [list \
@@ -272,55 +272,55 @@ set row2 [list \
     {well BB 16} {*}$well_b {pmoslvt MPB2 0.42 10 PB GB XB} \
     {well BA 16} {*}$well_a {pmoslvt MPA2 0.42 10 PA GA XA} \
     {well VDDA} $pair_dummy \
-        {pmoslvt MQ  16 0.5  QS   Q    Q} \
-        {pmoslvt MQS 2 0.5   VDDA POR  QS} \
-        {pmoslvt MUI 0.42 1  VDDA EN   IB} \
-        {pmos    MSWA 0.42 0.35 VRA ENB XA} \
-        {pmos    MSWA 0.42 0.35 VRA ENB XA} \
-        {pmos    MSWB 0.42 0.35 VRB ENB XB} \
-        {pmos    MSWB 0.42 0.35 VRB ENB XB} \
+        {pmoslvt MQ    16   0.5  QS   Q    Q} \
+        {pmoslvt MQS   2    0.5  VDDA POR  QS} \
+        {pmoslvt MUI   0.42 1    VDDA EN   IB} \
+        {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
+        {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
+        {pmos    MSWB  0.42 0.35 VRB  ENB  XB} \
+        {pmos    MSWB  0.42 0.35 VRB  ENB  XB} \
 ]
 
 # Row 3 holds the nfets on the substrate and the resistor-node diodes.
 set row3 {
     {tap}
-    {nmoslvt MNA  10 8   FA   ZREF CA}
-    {nmoslvt MNB  10 8   FB   ZREF CB}
+    {nmoslvt MNA   10   8    FA   ZREF CA}
+    {nmoslvt MNB   10   8    FB   ZREF CB}
     {tap}
-    {nmoslvt MNB  10 8   FB   ZREF CB}
-    {nmoslvt MNA  10 8   FA   ZREF CA}
-    {nmoslvt MNAC 10 2   CA   NB   ZREF}
-    {nmoslvt MNBC 10 2   CB   NB   Z}
+    {nmoslvt MNB   10   8    FB   ZREF CB}
+    {nmoslvt MNA   10   8    FA   ZREF CA}
+    {nmoslvt MNAC  10   2    CA   NB   ZREF}
+    {nmoslvt MNBC  10   2    CB   NB   Z}
     {tap}
-    {nmoslvt MNBC 10 2   CB   NB   Z}
-    {nmoslvt MNAC 10 2   CA   NB   ZREF}
-    {nmos    MFA  2 0.5  VSS  EN   FA}
-    {nmos    MFB  2 0.5  VSS  EN   FB}
+    {nmoslvt MNBC  10   2    CB   NB   Z}
+    {nmoslvt MNAC  10   2    CA   NB   ZREF}
+    {nmos    MFA   2    0.5  VSS  EN   FA}
+    {nmos    MFB   2    0.5  VSS  EN   FB}
     {tap}
-    {nmoslvt MPRE 4 0.15 Z    PRE  ZREF}
-    {nmoslvt MZCL 4 0.15 Z    ENB  REF}
-    {nmoslvt MZRCL 4 0.15 ZREF ENB REF}
-    {nmoslvt MZCP 10 0.15 Z   POR  REF}
-    {nmoslvt MZCP 10 0.15 Z   POR  REF}
-    {nmoslvt MQN  2 4    FQ   NB   Q}
-    {nmoslvt MGA  2.8 4  GA   VDDA Q}
-    {nmoslvt MGB  2.8 4  GB   VDDA Q}
+    {nmoslvt MPRE  4    0.15 Z    PRE  ZREF}
+    {nmoslvt MZCL  4    0.15 Z    ENB  REF}
+    {nmoslvt MZRCL 4    0.15 ZREF ENB  REF}
+    {nmoslvt MZCP  10   0.15 Z    POR  REF}
+    {nmoslvt MZCP  10   0.15 Z    POR  REF}
+    {nmoslvt MQN   2    4    FQ   NB   Q}
+    {nmoslvt MGA   2.8  4    GA   VDDA Q}
+    {nmoslvt MGB   2.8  4    GB   VDDA Q}
     {tap}
-    {nmos    MQP  1 0.5  VSS  POR  Q}
-    {nmos    MFQ  2 0.5  VSS  EN   FQ}
-    {nmoslvt MND  1 4    FN   NB   NB}
-    {nmos    MFN  2 0.5  VSS  EN   FN}
+    {nmos    MQP   1    0.5  VSS  POR  Q}
+    {nmos    MFQ   2    0.5  VSS  EN   FQ}
+    {nmoslvt MND   1    4    FN   NB   NB}
+    {nmos    MFN   2    0.5  VSS  EN   FN}
     {tap}
-    {nmoslvt MS1  4 1    VRA  OUT  TS1}
-    {nmoslvt MS2  4 1    VRB  IN   TS1}
-    {nmoslvt MT1  1 4    FT1  NB   TS1}
-    {nmos    MFT1 2 0.5  VSS  EN   FT1}
-    {nmoslvt MS3  1 1    VRA  REF  TS2}
-    {nmoslvt MS5  3 1    VRA  REF  TS2}
-    {nmoslvt MS6  3 1    VRB  REF  TS2}
-    {nmoslvt MS4  1 1    VRB  TSEL TS2}
-    {nmoslvt MT2  1 4    FT2  NB   TS2}
-    {nmos    MFT2 2 0.5  VSS  EN   FT2}
+    {nmoslvt MS1   4    1    VRA  OUT  TS1}
+    {nmoslvt MS2   4    1    VRB  IN   TS1}
+    {nmoslvt MT1   1    4    FT1  NB   TS1}
+    {nmos    MFT1  2    0.5  VSS  EN   FT1}
+    {nmoslvt MS3   1    1    VRA  REF  TS2}
+    {nmoslvt MS5   3    1    VRA  REF  TS2}
+    {nmoslvt MS6   3    1    VRB  REF  TS2}
+    {nmoslvt MS4   1    1    VRB  TSEL TS2}
+    {nmoslvt MT2   1    4    FT2  NB   TS2}
+    {nmos    MFT2  2    0.5  VSS  EN   FT2}
     {tap}
     {diode DGSA  SA}
     {diode DGSB  SB}
