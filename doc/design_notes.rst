@@ -1233,8 +1233,6 @@ four mismatch samples of the thd bench at fast read 0.83 to 2.18 %, so
 three of them miss 1 % (1.13 to 2.19 % over ten samples in the first
 release).
 
-The wake row still misses at fast and fast_highrc (8.5).
-
 10. Layout of the transconductor core
 =====================================
 
