@@ -298,8 +298,9 @@ set row3 {
     {nmos    MFB   2    0.5  VSS  EN   FB}
     {tap}
     {nmoslvt MPRE  4    0.15 Z    PRE  ZREF}
-    {nmoslvt MZCL  4    0.15 Z    ENB  REF}
-    {nmoslvt MZRCL 4    0.15 ZREF ENB  REF}
+    {nmoslvt MZCL  4    0.15 Z    ENB  ZD}
+    {nmoslvt MZRCL 4    0.15 ZREF ENB  ZD}
+    {nmoslvt MZD   0.42 4    ZD   ZD   VSS}
     {nmoslvt MZCP  10   0.15 Z    POR  REF}
     {nmoslvt MZCP  10   0.15 Z    POR  REF}
     {nmoslvt MQN   2    4    FQ   NB   Q}
@@ -383,8 +384,9 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # both wells carry the same load and the same coupling to their inputs.
 # The return gates and midpoints take the two ends in the same way.
 set net_order {
-    PA GA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB CA
-    CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE IB GB PB
+    PA GA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB
+    CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF ZD NB Q QS EN ENB POR PRE
+    IB GB PB
 }
 
 array set channel_nets {}
