@@ -1266,7 +1266,7 @@ release).
 The core is drawn by ``layout/mi_ta.tcl``, a Magic script that paints
 every device and wire of mi_ta flat into one cell and writes
 ``build/layout/mi_ta.gds`` (``make layout``). The cell measures
-204.0 um by 151.1 um (30821 um2). Its picture is
+203.2 um by 149.9 um (30456 um2). Its picture is
 ``doc/figures/mi_ta_layout.png`` (``make layout-png``).
 
 The pfets sit in two rows and the nfets with the resistor-node diodes in
@@ -1338,7 +1338,7 @@ channel, each beside its own midpoint (PA or PB), and carry about
 
 ``signoff run signoff/mi_ta.toml`` ends in SIGNOFF PASS. DRC reports no
 error in the kit's KLayout deck or in Magic's full rules, and LVS matches
-80 devices and 15 ports. Density and antenna rules were not run. The
+79 devices and 15 ports. Density and antenna rules were not run. The
 pole of the channel with mi_ta extracted and every other block as
 schematic is listed in the table below (ac bench, nominal devices), with
 the schematic figure of the same corner for comparison.
@@ -1347,11 +1347,11 @@ the schematic figure of the same corner for comparison.
 Corner        Extracted,    Extracted,    Schematic,    Schematic,
               0.55 V        0.65 V        0.55 V        0.65 V
 ============  ============  ============  ============  ============
-tt            223.5 Hz      230.4 Hz      241.5 Hz      249.0 Hz
+tt            223.5 Hz      230.5 Hz      241.5 Hz      249.0 Hz
 slow          190.9 Hz      203.7 Hz      204.5 Hz      216.3 Hz
-fast          262.9 Hz      275.2 Hz      275.8 Hz      288.8 Hz
+fast          262.9 Hz      275.3 Hz      275.8 Hz      288.8 Hz
 slow_lowrc    236.6 Hz      250.4 Hz      255.3 Hz      268.5 Hz
-fast_highrc   203.1 Hz      210.9 Hz      218.1 Hz      226.8 Hz
+fast_highrc   203.2 Hz      211.0 Hz      218.1 Hz      226.8 Hz
 ============  ============  ============  ============  ============
 
 The limit is 162.5 to 337.5 Hz, so the least margin is 17.5 % at slow

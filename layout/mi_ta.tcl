@@ -298,9 +298,8 @@ set row3 {
     {nmos    MFB   2    0.5  VSS  EN   FB}
     {tap}
     {nmoslvt MPRE  4    0.15 Z    PRE  ZREF}
-    {nmoslvt MZCL  4    0.15 Z    ENB  ZD}
-    {nmoslvt MZRCL 4    0.15 ZREF ENB  ZD}
-    {nmoslvt MZD   0.42 4    ZD   ZD   VSS}
+    {nmoslvt MZCL  4    0.15 Z    ENB  REF}
+    {nmoslvt MZRCL 4    0.15 ZREF ENB  REF}
     {nmoslvt MZCP  10   0.15 Z    POR  REF}
     {nmoslvt MZCP  10   0.15 Z    POR  REF}
     {nmoslvt MQN   2    4    FQ   NB   Q}
@@ -385,7 +384,7 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # The return gates and midpoints take the two ends in the same way.
 set net_order {
     PA GA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB
-    CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF ZD NB Q QS EN ENB POR PRE
+    CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE
     IB GB PB
 }
 
