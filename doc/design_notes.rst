@@ -1449,10 +1449,38 @@ changes to the schematics, which have not been made.
 The channel configuration still simulates mi_ta as schematic. In a
 working copy mi_ta was given its layout in ``signoff/drowsefe.toml`` and
 the wire loads of z, zref, ibta and pre were taken out of the top level.
-The ac bench at tt then read 220.0, 223.6 and 226.8 Hz at 0.55, 0.6 and
-0.65 V, with an in-band gain of +0.130, +0.151 and +0.160 dB, and the
-wake bench at tt (nominal devices) read 76.38 us. The sleep bench failed in that copy, because it
-sums the currents of mi_ta's footers by device name, and the extracted
-devices are renumbered. The mita bench reads the pair current the same
-way. The change was therefore not kept, and the sleep and mita benches
-need probes that an extraction keeps before it can be.
+The figures are listed in the table below (tt, nominal devices).
+
+==========================  ==================  ==================
+Figure                      Extracted mi_ta     Schematic mi_ta
+==========================  ==================  ==================
+ac pole, 0.55 / 0.6 / 0.65  223.5 / 227.3 /     241.5 / not run /
+V                           230.5 Hz            249.0 Hz
+ac gain, 0.55 / 0.65 V      +0.089 / +0.131 dB  -0.083 / -0.047 dB
+wake settle_us              5500 us             75.19 us
+wake kick_end               4.8 mV              0.11 mV
+==========================  ==================  ==================
+
+The wake bench read 76.38 us with the extracted core before the return
+gate nodes GA and GB were added, so the miss comes with them. The same
+wake deck was rerun with the extracted netlist edited. Without any
+wiring capacitance it read 75.1 us, and without only the capacitance of
+GA and GB 76.4 us. Taking away their capacitance to VSS and VDDA alone
+left 5500 us, taking away all the rest gave 76.4 us, and taking away
+either their coupling to PA and PB or their coupling to IN, TSEL, REF,
+IB and Q alone still left 5500 us (kick_end 4.8 and 1.9 mV). A layout
+with the couplers at the left end of the MIM block and GA and GB at the
+ends of every channel cut GA's coupling to IN and TSEL from 24 to
+2.5 fF, but still read 5500 us (kick_end 4.1 mV), so it was not kept.
+GA and GB are held at Q through about 1e10 ohm, and about 50 fF of
+wiring on each of them is enough to keep OUT 2 to 5 mV off after the
+sampler's kick. The drawn core cannot take that wiring away, so the
+wake row with mi_ta extracted needs a change to the schematic, for
+example gate nodes of lower impedance or couplers sized with the drawn
+loads.
+
+The sleep bench failed in that copy as well, because it sums the
+currents of mi_ta's footers by device name, and the extracted devices
+are renumbered. The mita bench reads the pair current the same way. The
+change was therefore not kept, and the sleep and mita benches need
+probes that an extraction keeps before it can be.
