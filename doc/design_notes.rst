@@ -1697,17 +1697,19 @@ the schematic figure of the same corner for comparison.
 Corner        Extracted,    Extracted,    Schematic,    Schematic,
               0.55 V        0.65 V        0.55 V        0.65 V
 ============  ============  ============  ============  ============
-tt            223.5 Hz      230.5 Hz      241.5 Hz      249.0 Hz
-slow          190.9 Hz      203.7 Hz      204.5 Hz      216.3 Hz
-fast          262.9 Hz      275.3 Hz      275.8 Hz      288.8 Hz
-slow_lowrc    236.6 Hz      250.4 Hz      255.3 Hz      268.5 Hz
-fast_highrc   203.2 Hz      211.0 Hz      218.1 Hz      226.8 Hz
+tt            216.7 Hz      224.9 Hz      234.2 Hz      243.0 Hz
+slow          179.1 Hz      197.5 Hz      191.7 Hz      209.5 Hz
+fast          259.3 Hz      271.5 Hz      271.9 Hz      284.9 Hz
+slow_lowrc    221.5 Hz      242.7 Hz      238.5 Hz      259.8 Hz
+fast_highrc   200.6 Hz      208.8 Hz      215.1 Hz      224.4 Hz
 ============  ============  ============  ============  ============
 
-The limit is 162.5 to 337.5 Hz, so the least margin is 17.5 % at slow
-and 0.55 V. The extracted pole lies 4.7 to 7.5 % below the schematic
-one, and the in-band gain at tt reads +0.089 and +0.131 dB against
--0.083 and -0.047 dB (0.55 and 0.65 V). On the core before MR
+The limit is 162.5 to 337.5 Hz, so the least margin is 10.2 % at slow
+and 0.55 V. The extracted pole lies 4.6 to 7.5 % below the schematic
+one, and the in-band gain at tt reads +0.098 and +0.134 dB against
+-0.078 and -0.046 dB (0.55 and 0.65 V). The figures are those with the
+DDCC as merged at the end, whose changes lowered the schematic pole by
+3 to 7 % at the slow corners. On the core before MR
 and MSN moved into the pair wells, about half of the pole's loss at tt
 and 0.55 V was the wiring and half the second junction of each drain
 dummy finger (10.4, note 6).
