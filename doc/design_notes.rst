@@ -1708,8 +1708,8 @@ The limit is 162.5 to 337.5 Hz, so the least margin is 10.2 % at slow
 and 0.55 V. The extracted pole lies 4.6 to 7.5 % below the schematic
 one, and the in-band gain at tt reads +0.098 and +0.134 dB against
 -0.078 and -0.046 dB (0.55 and 0.65 V). The figures are those with the
-DDCC as merged at the end, whose changes lowered the schematic pole by
-3 to 7 % at the slow corners. On the core before MR
+present DDCC, whose last changes lowered the schematic pole by 3 % at
+tt, 6 to 7 % at the slow corners and 1.4 % at the fast ones. On the core before MR
 and MSN moved into the pair wells, about half of the pole's loss at tt
 and 0.55 V was the wiring and half the second junction of each drain
 dummy finger (10.4, note 6).
