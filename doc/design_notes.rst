@@ -1801,16 +1801,18 @@ The figures are listed in the table below (tt, nominal devices).
 ==========================  ==================  ==================
 Figure                      Extracted mi_ta     Schematic mi_ta
 ==========================  ==================  ==================
-ac pole, 0.55 / 0.6 / 0.65  223.5 / 227.3 /     241.5 / not run /
-V                           230.5 Hz            249.0 Hz
-ac gain, 0.55 / 0.65 V      +0.089 / +0.131 dB  -0.083 / -0.047 dB
-wake settle_us              5500 us             75.19 us
-wake kick_end               4.8 mV              0.11 mV
+ac pole, 0.55 / 0.6 / 0.65  216.8 / 221.4 /     234.2 / not run /
+V                           225.0 Hz            243.0 Hz
+ac gain, 0.55 / 0.65 V      +0.098 / +0.134 dB  -0.078 / -0.046 dB
+wake settle_us              5500 us             55.8 us
+wake kick_end               4.6 mV              0.04 mV
 ==========================  ==================  ==================
 
 The wake bench read 76.38 us with the extracted core before the return
-gate nodes GA and GB were added, so the miss comes with them. The same
-wake deck was rerun with the extracted netlist edited. Without any
+gate nodes GA and GB were added, so the miss comes with them. Before
+the last DDCC change the wake deck read 5500 us extracted against
+75.19 us on the schematic, and it was rerun then with the extracted
+netlist edited. Without any
 wiring capacitance it read 75.1 us, and without only the capacitance of
 GA and GB 76.4 us. Taking away their capacitance to VSS and VDDA alone
 left 5500 us, taking away all the rest gave 76.4 us, and taking away
