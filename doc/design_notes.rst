@@ -1679,7 +1679,7 @@ In every channel VDDA runs between the BA and BB tracks, with IN beside
 BA and OUT beside BB. The extraction then gives BA and BB the same load
 within 6 fF: about 141 fF to VSS, 35 fF to VDDA and 9 fF to each other,
 with 74 fF (BA to IN) and 72 fF (BB to OUT) of coupling to their main
-inputs. The return gates GA and GB run at the two ends of every
+inputs. The return gates GA and GB run next to the two ends of every
 channel, each beside its own midpoint (PA or PB), and carry about
 75 fF each besides their 0.5 pF couplers.
 
@@ -1709,10 +1709,10 @@ and 0.55 V. The extracted pole lies 4.6 to 7.5 % below the schematic
 one, and the in-band gain at tt reads +0.098 and +0.134 dB against
 -0.078 and -0.046 dB (0.55 and 0.65 V). The figures are those with the
 present DDCC, whose last changes lowered the schematic pole by 3 % at
-tt, 6 to 7 % at the slow corners and 1.4 % at the fast ones. On the core before MR
-and MSN moved into the pair wells, about half of the pole's loss at tt
-and 0.55 V was the wiring and half the second junction of each drain
-dummy finger (10.4, note 6).
+tt, 6 to 7 % at the slow corners and 1.4 % at the fast ones. On the core
+before MR and MSN moved into the pair wells, about half of the pole's
+loss at tt and 0.55 V was the wiring and half the second junction of
+each drain dummy finger (10.4, note 6).
 
 The fault ``mim_unit_wrong_well`` draws one OUT unit onto BA instead of
 BB, and LVS reports it (port BA has one bottom plate too many, OUT one
@@ -1779,8 +1779,8 @@ top plate too many).
    side, and GA carried 33 fF to GB and 25 fF to Q. The extracted pole
    at fast fell to 249.2 and 261.5 Hz (0.55 and 0.65 V), 9.6 % below
    the schematic, and at fast_highrc to 193.5 and 200.9 Hz. With GA and
-   GB moved to the two ends of each channel, beside PA and PB, the
-   figures of 10.3 were reached.
+   GB moved next to the two ends of each channel, beside PA and PB,
+   the figures of 10.3 were reached.
 
 10.5 Open items
 ---------------
@@ -1809,21 +1809,20 @@ wake kick_end               4.6 mV              0.04 mV
 ==========================  ==================  ==================
 
 The wake bench read 76.38 us with the extracted core before the return
-gate nodes GA and GB were added, so the miss comes with them. Before
-the last DDCC change the wake deck read 5500 us extracted against
-75.19 us on the schematic, and it was rerun then with the extracted
-netlist edited. Without any
-wiring capacitance it read 75.1 us, and without only the capacitance of
-GA and GB 76.4 us. Taking away their capacitance to VSS and VDDA alone
-left 5500 us, taking away all the rest gave 76.4 us, and taking away
-either their coupling to PA and PB or their coupling to IN, TSEL, REF,
-IB and Q alone still left 5500 us (kick_end 4.8 and 1.9 mV). A layout
-with the couplers at the left end of the MIM block and GA and GB at the
-ends of every channel cut GA's coupling to IN and TSEL from 24 to
-2.5 fF, but still read 5500 us (kick_end 4.1 mV), so it was not kept.
-GA and GB are held at Q through about 1e10 ohm, and about 50 fF of
-wiring on each of them is enough to keep OUT 2 to 5 mV off after the
-sampler's kick. The drawn core cannot take that wiring away, so the
+gate nodes GA and GB were added, so the miss comes with them. Before the
+last DDCC change the wake deck read 5500 us extracted against 75.19 us
+on the schematic, and it was rerun then with the extracted netlist
+edited. Without any wiring capacitance it read 75.1 us, and without only
+the capacitance of GA and GB 76.4 us. Taking away their capacitance to
+VSS and VDDA alone left 5500 us, taking away all the rest gave 76.4 us,
+and taking away either their coupling to PA and PB or their coupling to
+IN, TSEL, REF, IB and Q alone still left 5500 us (kick_end 4.8 and 1.9
+mV). A layout with the couplers at the left end of the MIM block and GA
+and GB at the ends of every channel cut GA's coupling to IN and TSEL
+from 24 to 2.5 fF, but still read 5500 us (kick_end 4.1 mV), so it was
+not kept. GA and GB are held at Q through about 1e10 ohm, and about 50
+fF of wiring on each of them is enough to keep OUT 2 to 5 mV off after
+the sampler's kick. The drawn core cannot take that wiring away, so the
 wake row with mi_ta extracted needs a change to the schematic, for
 example gate nodes of lower impedance or couplers sized with the drawn
 loads.
