@@ -5,6 +5,9 @@ drowsefe ac: pole, in-band gain, high-pass corner and peaking
 * ==========================================================================
 
 .include "$ROOT/top/drowsefe.spice"
+
+* signoff drops these copies of the cells that a configuration lists, so
+* they serve only where fewer are listed (signoff/mi_ta.toml lists mi_ta)
 .include "$ROOT/build/cells/mi_ta.spice"
 .include "$ROOT/build/cells/ddcc.spice"
 .include "$ROOT/build/cells/bias.spice"
@@ -12,6 +15,7 @@ drowsefe ac: pole, in-band gain, high-pass corner and peaking
 .include "$ROOT/build/cells/tap.spice"
 .include "$ROOT/build/cells/cmp.spice"
 .include "$ROOT/build/cells/lvlshift.spice"
+
 .include "$ROOT/benches/electrode_lna.spice"
 .include "$ROOT/benches/adc_load.spice"
 
