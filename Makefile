@@ -14,12 +14,15 @@ CELL_NETS   := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch
 COUNTER     := build/rtl/selftest_counter.vvp
 COUNTER_SO  := build/rtl/selftest_counter.so
 CONFIG      := signoff/drowsefe.toml
+CONFIGS     := $(CONFIG) signoff/mi_ta.toml
+MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT      := build/layout/mi_ta.gds
 
 need = command -v $(1) >/dev/null || { echo "make: $(1) is not installed" >&2; exit 1; }
 
-.PHONY: all cells rtl test signoff proof mismatch crossings clean
+.PHONY: all cells rtl layout layout-png test signoff proof mismatch crossings clean
 
-all: cells rtl
+all: cells rtl layout
 
 # ---------------------------------------------------------------- leaf cells
 
@@ -60,14 +63,33 @@ $(COUNTER_SO): rtl/selftest_counter_cosim.sv rtl/selftest_counter.sv
 	    selftest_counter_cosim.v selftest_counter.v
 	mv $(@D)/verilator/selftest_counter_cosim.so $@
 
+# ---------------------------------------------------------------- layout
+
+layout: $(LAYOUT)
+
+# Magic exits 0 after most script errors, so the GDS is checked
+$(LAYOUT): layout/mi_ta.tcl
+	@$(call need,magic)
+	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) is missing" >&2; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "make: $@ was not written" >&2; exit 1; }
+	@test -s $(@D)/mi_ta_joints.spice || { echo "make: $(@D)/mi_ta_joints.spice was not written" >&2; exit 1; }
+
+# Generates the committed picture doc/figures/mi_ta_layout.png
+layout-png: $(LAYOUT)
+	@$(call need,klayout)
+	klayout -zz -r layout/mi_ta_png.py
+
 # ---------------------------------------------------------------- checks
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, even after one fails
 signoff: all
 	@$(call need,signoff)
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ---------------------------------------------------------------- records outside CI
 

@@ -1759,3 +1759,229 @@ outside 50 mV), -35.3 to +21.5 mV at fast, -59.5 to +9.2 mV at fast_highrc (one 
 slow_lowrc (six outside), so the two offsets of the amplifiers at the
 slow corners now add. Ten samples at tt read THD of 0.111 to 0.228 %
 (thd bench) and wake of 52.8 to 62.7 us (wake bench).
+
+10. Layout of the transconductor core
+=====================================
+
+10.1 Floorplan
+--------------
+
+The core is drawn by ``layout/mi_ta.tcl``, a Magic script that paints
+every device and wire of mi_ta flat into one cell and writes
+``build/layout/mi_ta.gds`` (``make layout``). The cell measures
+203.2 um by 149.9 um (30456 um2). Its picture is
+``doc/figures/mi_ta_layout.png`` (``make layout-png``).
+
+The pfets sit in two rows and the nfets with the resistor-node diodes in
+a third. Every source, drain and tap leaves its device downwards on a
+metal1 stub to a metal2 track in the channel below its row, and every
+gate leaves upwards to the channel above. A net that lands in more than
+one channel is joined by a metal3 riser to the left of the rows. The
+twenty quarter MIM units lie in two rows above the pfets. The lower row
+drops to the channel below the block and the upper row rises to a
+channel above it. The resistors form one array of 87.5 um segments to
+the right of the rows, joined into chains by metal2 jumpers beyond their
+heads, with the chain ends on the bottom channel. RR is a single segment,
+so its top end comes down to the channel on metal3. Each port is labelled
+on its metal2 track. SA, SB, SR, SN, PA and PB, which the benches set or
+probe, are labelled too, and so is every joint of a resistor chain (RA_1
+is the first joint of RA).
+
+10.2 Matching
+-------------
+
+The matched groups are drawn as listed in the table below.
+
+=====================  ==================================================
+Group                  Arrangement
+=====================  ==================================================
+MA, MB                 each split into two W 16 um halves in four
+                       separate wells, A1 B1 above B2 A2; each well is
+                       its own bulk input (BA or BB) and also holds, in
+                       the same order, half of the reference in that well
+                       (MRA or MRB), half of MSNA or MSNB, half of its
+                       drain dummy (MDMA or MDMB) and one of its two
+                       returns (MPA1, MPA2, MPB1 or MPB2)
+pair dummies           one W 16 um, L 8 um pfet with every terminal on
+                       VDDA at each end of both pair rows, in its own well
+MQ                     two W 16 um fingers in the VDDA wells beside the
+                       quad
+MIM units              two rows of ten; each net's units are
+                       point-symmetric about the centre of the block, and
+                       the eight divider columns run BA BB BB BA twice
+RA, RB                 two segments each, in the order A B B A
+RL1, RL2               twenty segments each, in the order 1 2 2 1
+MNA, MNB, MNAC, MNBC   W 10 um halves in the order A B B A
+=====================  ==================================================
+
+The MIM rows are listed in the table below, left to right, with the top
+plate's net first.
+
+=====  =====================================================================
+Row    Units
+=====  =====================================================================
+upper  GB/PB IN/BA OUT/BB REF/BB REF/BA REF/BA REF/BB OUT/BB IN/BA GA/PA
+lower  GA/PA IN/BA OUT/BB REF/BB REF/BA TSEL/BA REF/BB OUT/BB IN/BA GB/PB
+=====  =====================================================================
+
+Each pair well follows the outline of its devices, so that the well of a
+short return adds no area to BA or BB. A pair well is 438.7 um2 with a
+perimeter of 151.6 um, so each input carries 877.4 um2 and 303.2 um of
+well. Magic extracts the well's area capacitance (0.12 fF/um2) to VSS.
+In every channel VDDA runs between the BA and BB tracks, with IN beside
+BA and OUT beside BB. The extraction then gives BA and BB the same load
+within 6 fF: about 141 fF to VSS, 35 fF to VDDA and 9 fF to each other,
+with 74 fF (BA to IN) and 72 fF (BB to OUT) of coupling to their main
+inputs. The return gates GA and GB run next to the two ends of every
+channel, each beside its own midpoint (PA or PB), and carry about
+75 fF each besides their 0.5 pF couplers.
+
+10.3 Results
+------------
+
+``signoff run signoff/mi_ta.toml`` ends in SIGNOFF PASS. DRC reports no
+error in the kit's KLayout deck or in Magic's full rules, and LVS matches
+79 devices and 15 ports. Density and antenna rules were not run. The
+pole of the channel with mi_ta extracted and every other block as
+schematic is listed in the table below (ac bench, nominal devices), with
+the schematic figure of the same corner for comparison.
+
+============  ============  ============  ============  ============
+Corner        Extracted,    Extracted,    Schematic,    Schematic,
+              0.55 V        0.65 V        0.55 V        0.65 V
+============  ============  ============  ============  ============
+tt            216.7 Hz      224.9 Hz      234.2 Hz      243.0 Hz
+slow          179.1 Hz      197.5 Hz      191.7 Hz      209.5 Hz
+fast          259.3 Hz      271.5 Hz      271.9 Hz      284.9 Hz
+slow_lowrc    221.5 Hz      242.7 Hz      238.5 Hz      259.8 Hz
+fast_highrc   200.6 Hz      208.8 Hz      215.1 Hz      224.4 Hz
+============  ============  ============  ============  ============
+
+The limit is 162.5 to 337.5 Hz, so the least margin is 10.2 % at slow
+and 0.55 V. The extracted pole lies 4.6 to 7.5 % below the schematic
+one, and the in-band gain at tt reads +0.098 and +0.134 dB against
+-0.078 and -0.046 dB (0.55 and 0.65 V). The figures are those with the
+present DDCC, whose last changes lowered the schematic pole by 3 % at
+tt, 6 to 7 % at the slow corners and 1.4 % at the fast ones. On the core
+before MR and MSN moved into the pair wells, about half of the pole's
+loss at tt and 0.55 V was the wiring and half the second junction of
+each drain dummy finger (10.4, note 6).
+
+The fault ``mim_unit_wrong_well`` draws one OUT unit onto BA instead of
+BB, and LVS reports it (port BA has one bottom plate too many, OUT one
+top plate too many).
+
+10.4 Failures met
+-----------------
+
+1. The first draw had one tap at the left end of each well and three
+   substrate taps in the nfet row. Magic's latch-up rules (LU.2 and
+   LU.3) require every diffusion within 15 um of a tap, which the long
+   wells and the L 8 um nfets broke. Taps were added at both ends of
+   every well, between the MR fingers and in the middle of each A B B A
+   nfet group.
+2. The top plate's via pad lay 1.1 um below the MIM, against 1.34 um
+   for metal3 unrelated to a MIM (capm.11). The pad was moved 2.0 um
+   from the plate. The risers, which now pass the MIM block, were moved
+   2.0 um left of it for the same rule.
+3. With one rectangular well for each pair half, BA carried 123 fF to
+   VSS and 20 fF to BB, and the extracted pole read 212.0 Hz at tt and
+   171.7 Hz at slow (0.55 V, ac bench, before the quarter units), 10 and
+   9 % below the schematic. The wells were shaped to their devices and
+   the BA and BB tracks moved apart, which gave 220.1 and 177.6 Hz.
+4. A tap between two tall fingers in a shaped well left a notch
+   narrower than the 1.27 um well spacing (nwell.2a). Such a tap now
+   takes the height of the device before it.
+5. Magic extracts each resistor segment 0.16 um longer than its drawn
+   body, which LVS accepts but the simulation sees. The body is drawn
+   at 87.34 um so that each segment extracts at 87.5 um.
+6. With the quarter units the extracted in-band gain read +0.128 dB at
+   tt and 0.55 V against -0.033 dB for the schematic (ac bench). Runs of
+   the same deck with the extracted netlist edited showed the cause: the
+   wiring capacitance moved the gain by 0.007 dB, while removing the
+   source junctions of the drain dummies (as = 0, as the schematic
+   gives them) brought it to -0.026 dB and the pole from 229.5 to
+   238.2 Hz. Every drawn finger of MDMA has both of its diffusions on
+   z, so z reaches BA through twice the junction that the schematic
+   assumes. The dummies were then drawn as eight W 4 um fingers per well
+   with shared stripes. The gain fell to +0.074 dB, but the ac bench at
+   slow and 0.55 V (and slow_lowrc) no longer found its operating point
+   by gmin or source stepping, and settled through a transient with OUT
+   at 4.5 mV, the channel's second DC state. Hints for the core's
+   nodes fixed slow but, because the right values differ by 150 mV
+   between corners, left tt at 0.65 V in a transient operating point
+   that did not finish in 15 minutes. The single W 16 um fingers were
+   restored, and all ten runs found their operating point again. The
+   schematic's dummies should carry the drawn junctions (as and ps
+   equal to ad and pd), or be changed so that BA and BB see the same
+   junction from z and zref.
+7. The joints of the resistor chains have no counterpart in the
+   schematic, so the channel hints cannot reach them. They are labelled
+   in the layout, and ``make layout`` writes a hint for each into
+   ``build/layout/mi_ta_joints.spice``, which ``signoff/mi_ta.toml``
+   includes. With these hints the ac bench found its operating point
+   directly at every corner and supply.
+8. When MR and MSN moved into the pair wells, Magic's latch-up check
+   (LU.3) flagged the drain dummies, although a tap stood 9.4 um away.
+   Magic grows the reach of a tap inside the well only, and the shaped
+   well was 2.8 um tall around MSNA, so the path to the top of the
+   dummies exceeded 15 um. The short devices were moved to the end of
+   each well, and the end taps of the pair wells run the full height of
+   the pair.
+9. When the return gates GA and GB were added, their tracks ran side by
+   side, and GA carried 33 fF to GB and 25 fF to Q. The extracted pole
+   at fast fell to 249.2 and 261.5 Hz (0.55 and 0.65 V), 9.6 % below
+   the schematic, and at fast_highrc to 193.5 and 200.9 Hz. With GA and
+   GB moved next to the two ends of each channel, beside PA and PB,
+   the figures of 10.3 were reached.
+
+10.5 Open items
+---------------
+
+The well junction estimates XDA and XDB at the top level are still
+sized at 420 um2 and 84 um, against the 877.4 um2 and 303.2 um drawn.
+Their capacitance is now counted twice, once by the pd2nw model and once
+by the extraction of the well. The MIM bottom plates, on metal3, are on
+BA and BB and carry about 13 fF each to VSS. With the top plates on the
+wells that load would move to the inputs, which are driven. Both are
+changes to the schematics, which have not been made.
+
+The channel configuration still simulates mi_ta as schematic. In a
+working copy mi_ta was given its layout in ``signoff/drowsefe.toml`` and
+the wire loads of z, zref, ibta and pre were taken out of the top level.
+The figures are listed in the table below (tt, nominal devices).
+
+==========================  ==================  ==================
+Figure                      Extracted mi_ta     Schematic mi_ta
+==========================  ==================  ==================
+ac pole, 0.55 / 0.6 / 0.65  216.8 / 221.4 /     234.2 / not run /
+V                           225.0 Hz            243.0 Hz
+ac gain, 0.55 / 0.65 V      +0.098 / +0.134 dB  -0.078 / -0.046 dB
+wake settle_us              5500 us             55.8 us
+wake kick_end               4.6 mV              0.04 mV
+==========================  ==================  ==================
+
+The wake bench read 76.38 us with the extracted core before the return
+gate nodes GA and GB were added, so the miss comes with them. Before the
+last DDCC change the wake deck read 5500 us extracted against 75.19 us
+on the schematic, and it was rerun then with the extracted netlist
+edited. Without any wiring capacitance it read 75.1 us, and without only
+the capacitance of GA and GB 76.4 us. Taking away their capacitance to
+VSS and VDDA alone left 5500 us, taking away all the rest gave 76.4 us,
+and taking away either their coupling to PA and PB or their coupling to
+IN, TSEL, REF, IB and Q alone still left 5500 us (kick_end 4.8 and 1.9
+mV). A layout with the couplers at the left end of the MIM block and GA
+and GB at the ends of every channel cut GA's coupling to IN and TSEL
+from 24 to 2.5 fF, but still read 5500 us (kick_end 4.1 mV), so it was
+not kept. GA and GB are held at Q through about 1e10 ohm, and about 50
+fF of wiring on each of them is enough to keep OUT 2 to 5 mV off after
+the sampler's kick. The drawn core cannot take that wiring away, so the
+wake row with mi_ta extracted needs a change to the schematic, for
+example gate nodes of lower impedance or couplers sized with the drawn
+loads.
+
+The sleep bench failed in that copy as well, because it sums the
+currents of mi_ta's footers by device name, and the extracted devices
+are renumbered. The mita bench reads the pair current the same way. The
+change was therefore not kept, and the sleep and mita benches need
+probes that an extraction keeps before it can be.
