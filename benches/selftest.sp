@@ -156,6 +156,23 @@ if out_at_cross_v < 0
   let missing = missing + 1
 end
 
+* OUT - TAP once TAP is released, just before the step. The comparator
+* stores its offset on TAP while TAPRST is high, so the offset left at the
+* edge is the difference of the two margins.
+let t_held = t_step - 1u
+let tap_held_v = -1
+meas tran tap_held_v find v(xdut.tap) at=t_held
+let out_held_v = -1
+meas tran out_held_v find v(out) at=t_held
+if tap_held_v < 0
+  echo "error: TAP not read before the step"
+  let missing = missing + 1
+end
+if out_held_v < 0
+  echo "error: OUT not read before the step"
+  let missing = missing + 1
+end
+
 if missing > 0
   quit 1
 end
@@ -173,6 +190,10 @@ echo "code_error_pct = $&code_error_pct"
 echo "tap_at_cross_v = $&tap_at_cross_v"
 let cross_margin_mv = 1000 * (out_at_cross_v - tap_at_cross_v)
 echo "cross_margin_mv = $&cross_margin_mv"
+let held_margin_mv = 1000 * (out_held_v - tap_held_v)
+echo "held_margin_mv = $&held_margin_mv"
+let cmp_offset_mv = cross_margin_mv - held_margin_mv
+echo "cmp_offset_mv = $&cmp_offset_mv"
 quit 0
 .endc
 .end

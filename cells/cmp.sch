@@ -14,6 +14,7 @@ C {ipin.sym} -200 -320 0 0 {name=p4 lab=INN}
 C {ipin.sym} -200 -280 0 0 {name=p5 lab=TEST}
 C {iopin.sym} -200 -240 0 0 {name=p6 lab=IB}
 C {opin.sym} -200 -200 0 0 {name=p7 lab=CMPO}
+C {ipin.sym} -200 -160 0 0 {name=p8 lab=TAPRST}
 T {bias} -40 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=20 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,7 +71,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l22 lab=X}
 C {lab_pin.sym} 220 330 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 220 300 0 0 {name=l24 lab=VSS}
 T {matched to M5} 160 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M7 W=10 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M7 W=40 L=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -78,8 +79,8 @@ C {lab_pin.sym} 380 300 0 0 {name=l25 lab=D1}
 C {lab_pin.sym} 420 330 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 420 270 0 0 {name=l27 lab=VDDA}
 C {lab_pin.sym} 420 300 0 0 {name=l28 lab=VDDA}
-T {load, W/L 10 for Vsg of 0.4 V at ss, 0 C; short for a small X} 360 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=10 L=1 nf=1 mult=1
+T {load, W/L 10 for Vsg of 0.4 V at ss, 0 C; 160 um2 for mirror matching} 360 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=40 L=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -93,11 +94,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M9 W=20 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=l33 lab=X}
+C {lab_pin.sym} -20 600 0 0 {name=l33 lab=Z}
 C {lab_pin.sym} 20 630 0 0 {name=l34 lab=Y}
 C {lab_pin.sym} 20 570 0 0 {name=l35 lab=VDDA}
 C {lab_pin.sym} 20 600 0 0 {name=l36 lab=VDDA}
-T {twice M7, so X trips near D1} -40 650 0 0 0.2 0.2 {}
+T {gate on Z, which stores its own trip level against X} -40 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M10 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -153,3 +154,44 @@ C {lab_pin.sym} 420 930 0 0 {name=l58 lab=Y}
 C {lab_pin.sym} 420 870 0 0 {name=l59 lab=VDDA}
 C {lab_pin.sym} 420 900 0 0 {name=l60 lab=VDDA}
 T {Y to VDDA out of test, so M9 has no Vds and CMPO is low} 360 950 0 0 0.2 0.2 {}
+T {offset storage} -40 1120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M16 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l61 lab=TAPRST}
+C {lab_pin.sym} 20 1170 0 0 {name=l62 lab=INN}
+C {lab_pin.sym} 20 1230 0 0 {name=l63 lab=AZ}
+C {lab_pin.sym} 20 1200 0 0 {name=l64 lab=VSS}
+T {closes X onto INN while TAPRST is high, so TAP stores OUT plus the offset} -40 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M17 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1200 0 0 {name=l65 lab=TAPRST}
+C {lab_pin.sym} 220 1170 0 0 {name=l66 lab=AZ}
+C {lab_pin.sym} 220 1230 0 0 {name=l67 lab=X}
+C {lab_pin.sym} 220 1200 0 0 {name=l68 lab=VSS}
+T {second half of the T switch; X swings to the rails while counting} 160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1200 0 0 {name=l69 lab=TAPRST}
+C {lab_pin.sym} 420 1230 0 0 {name=l70 lab=AZ}
+C {lab_pin.sym} 420 1170 0 0 {name=l71 lab=INP}
+C {lab_pin.sym} 420 1200 0 0 {name=l72 lab=VDDA}
+T {holds AZ on OUT once released, so M16 leaks with no Vds and Vgs near -0.3 V} 360 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C1 model=cap_mim_m3_1 W=22.1 L=22.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 0 {name=l73 lab=Z}
+C {lab_pin.sym} 0 1430 0 0 {name=l74 lab=X}
+T {1 pF from X to Z, top plate on Z} -40 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=M19 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1400 0 0 {name=l75 lab=TAPRST}
+C {lab_pin.sym} 220 1370 0 0 {name=l76 lab=Y}
+C {lab_pin.sym} 220 1430 0 0 {name=l77 lab=Z}
+C {lab_pin.sym} 220 1400 0 0 {name=l78 lab=VSS}
+T {M9 as a diode while TAPRST is high, so C1 stores the second stage's trip at X's level} 160 1460 0 0 0.2 0.2 {}

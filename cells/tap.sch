@@ -5,15 +5,13 @@ V {}
 S {}
 E {}
 T {---------------------------------------------------------------
- tap.sch   step divider and reset switch for the crossing level
+ tap.sch   step divider for the crossing level
 ---------------------------------------------------------------} -200 -640 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -440 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -200 -400 0 0 {name=p2 lab=VDDT}
 C {iopin.sym} -200 -360 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -200 -320 0 0 {name=p4 lab=TSEL}
-C {ipin.sym} -200 -280 0 0 {name=p5 lab=OUT}
-C {ipin.sym} -200 -240 0 0 {name=p6 lab=TAPRST}
-C {opin.sym} -200 -200 0 0 {name=p7 lab=TAP}
+C {opin.sym} -200 -280 0 0 {name=p7 lab=TAP}
 T {divider} -40 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=TAP}
@@ -77,13 +75,3 @@ T {Cb, 16 units} -40 260 0 0 0.2 0.2 {}
 T {TAP rises 3/19 of the TSEL step, a quarter of 1 - 1/e less 0.3 % for the comparator
 input. TSEL weighs a quarter on the transconductor, so OUT steps a quarter of TSEL and
 the comparator fires at 1 - 1/e of OUT's own step.} -40 300 0 0 0.2 0.2 {}
-T {reset} -40 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M1 W=0.42 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 520 0 0 {name=l47 lab=TAPRST}
-C {lab_pin.sym} 20 490 0 0 {name=l48 lab=TAP}
-C {lab_pin.sym} 20 550 0 0 {name=l49 lab=OUT}
-C {lab_pin.sym} 20 520 0 0 {name=l50 lab=VSS}
-T {standard Vt, off at Vgs = -0.3 V; L = 0.5 um keeps its charge injection near 0.1 mV} -40 570 0 0 0.2 0.2 {}

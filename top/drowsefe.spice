@@ -81,8 +81,8 @@ XC1_42  s VSS  sky130_fd_pr__cap_mim_m3_1  W=22.1 L=22.1 MF=1
 
 * ---------------------------------------------------------------- self-test
 
-XTAP   VDDA VDDT VSS tsel OUT TAPRST tap  tap
-XCMP   VDDA VSS OUT tap TEST ibcmp cmpo  cmp
+XTAP   VDDA VDDT VSS tsel tap  tap
+XCMP   VDDA VSS OUT tap TEST ibcmp cmpo TAPRST  cmp
 XLS    VDDA VDDT VSS cmpo CMPT  lvlshift
 
 * ---------------------------------------------------------------- wire loads
