@@ -45,7 +45,7 @@ VINJ   inj 0  0  AC 1
 XCTA   out bb  sky130_fd_pr__cap_mim_m3_1  W=22.1 L=22.1 MF=1
 CBB    bb  0  2p
 RBB    bb  ref  1e12
-XTAP   vdda vddt 0 ref out 0 tap  tap
+XTAP   vdda vddt 0 ref tap  tap
 CCMP   out 0  20f
 CWIRE  out 0  60f
 XADC   out vdds 0 0 0  adc_load
