@@ -53,7 +53,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VSSI}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 T {tail, 50 nA} 560 50 0 0 0.2 0.2 {}
 T {first stage} -40 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M5 W=10 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M5 W=20 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=VSS}
 T {W/L 10 for TAIL headroom (50 mV at ss, 0 C, 0.55 V); 10 um2 keeps its gate small against the tap divider} -40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M6 W=10 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M6 W=20 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
