@@ -61,7 +61,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 20 270 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=VSS}
-T {W/L 10 for TAIL headroom (50 mV at ss, 0 C, 0.55 V); 10 um2 keeps its gate small against the tap divider} -40 350 0 0 0.2 0.2 {}
+T {W/L 10 for TAIL headroom (50 mV at ss, 0 C, 0.55 V); L = 2 um against drain-induced offset after the store} -40 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M6 W=20 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -72,6 +72,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CB16 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1500 170 0 0 {name=l132 lab=TAP}
 C {lab_pin.sym} 1500 230 0 0 {name=l133 lab=VSS}
 T {Cb, 16 units} -40 260 0 0 0.2 0.2 {}
-T {TAP rises 3/19 of the TSEL step, a quarter of 1 - 1/e less 0.3 % for the comparator
+T {TAP rises 3/19 of the TSEL step, a quarter of 1 - 1/e less about 1 % for the comparator
 input. TSEL weighs a quarter on the transconductor, so OUT steps a quarter of TSEL and
 the comparator fires at 1 - 1/e of OUT's own step.} -40 300 0 0 0.2 0.2 {}

@@ -1759,3 +1759,267 @@ outside 50 mV), -35.3 to +21.5 mV at fast, -59.5 to +9.2 mV at fast_highrc (one 
 slow_lowrc (six outside), so the two offsets of the amplifiers at the
 slow corners now add. Ten samples at tt read THD of 0.111 to 0.228 %
 (thd bench) and wake of 52.8 to 62.7 us (wake bench).
+
+13. Comparator offset
+=====================
+
+The comparator now stores its own offset while TAPRST is high, in the
+park phase before the step. The first stage is closed in unity feedback
+from X to INN, so TAP settles at OUT plus the input offset and holds it
+on the tap divider (about 7.6 pF). The second stage is auto-zeroed at
+the same time. M9's gate sits on Z, C1 couples X to Z, and M19 ties Z to
+Y, so M9 runs as a diode and C1 stores X's level against M9's own trip.
+Once TAPRST falls, the second stage trips when X returns to the level
+it held in the park phase, which is when the first stage sees the
+stored input difference again. The tap's reset switch from OUT to TAP
+was removed, because TAP is now set through the comparator, and the cmp
+cell takes TAPRST as a new input. The devices added to cmp are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Function
+   * - M16, M17
+     - nfet_01v8, 0.42/0.5 um
+     - T switch from X to INN, on while TAPRST is high
+   * - M18
+     - pfet_01v8_lvt, 0.42/1 um
+     - holds the middle node AZ on OUT after release
+   * - M19
+     - nfet_01v8, 0.42/0.5 um
+     - ties Z to Y while TAPRST is high
+   * - C1
+     - cap_mim_m3_1, 22.1 x 22.1 um (1 pF)
+     - stores X's level against the second stage's trip
+
+M18 keeps M16 at almost no Vds and at a Vgs near -0.3 V while X swings
+to the rails during the count, so TAP does not droop through the open
+switch. The pair is now 20/2 um and the mirror loads 40/4 um (13.3).
+
+The selftest deck prints three new figures. ``held_margin_mv`` is OUT -
+TAP 1 us before the step, after TAP was released, and ``cmp_offset_mv``
+is ``cross_margin_mv`` less ``held_margin_mv``, the offset left at the
+comparator edge after the store. Every figure below is from the selftest
+bench on the schematic.
+
+13.1 Offset stored on TAP alone
+-------------------------------
+
+The first attempt closed X onto INN through M16 and M17 and changed
+nothing else. The code error read 7.40 % at tt, 14.72 % at slow and
+33.73 % at fast (nominal), with 1.28, -3.04 and +9.60 mV left at the
+edge. The store leaves X at TAP's level, about VDDA/2, while the second
+stage trips where X is near D1 (M9 is twice M7 at twice the current). At
+tt X was stored at 0.302 V against D1 at 0.351 V, and at fast at
+0.334 V against 0.538 V. The first stage's gain of about 25 to 30 turns
+that gap into the offsets above. This led to the second-stage store
+of 13.2.
+
+13.2 Second stage on a series capacitor
+---------------------------------------
+
+C1 and M19 were added as described above, and the mirror loads were
+lengthened from 10/1 to 40/4 um for gain and matching. The code error
+read 2.00 % at tt, 1.53 % at fast, 8.85 % at slow, 9.64 % at slow_lowrc
+and 0.20 % at fast_highrc (nominal), and ten samples at tt read 0.51 to
+5.93 %, with 0.34 to 0.46 mV left at the edge against raw offsets of
+-7.20 to +3.98 mV.
+
+The residual at slow was 1.21 mV, against 0.10 to 0.38 mV at the other
+corners. A probe of the slow run showed TAIL at 3 mV in the park phase,
+so M4 is far out of saturation and the tail current rises about 2.6
+times with the 31 mV common-mode rise of the step. D1 fell 32 mV with
+that current while X returns to its stored level, so M5's Vds moved
+against M6's and the drain-induced threshold shift of the 1 um pair
+gave about 1 mV. About 0.23 mV more came from the delay from X to CMPT
+on OUT's slope at the crossing. The rows were met at every corner but
+slow_lowrc was left with little margin, which led to 13.3.
+
+13.3 Longer input pair
+----------------------
+
+M5 and M6 were lengthened from 10/1 to 20/2 um at the same W/L, so the
+TAIL headroom is unchanged and the drain-induced shift is smaller. The
+larger M6 gate loads TAP, and TAP's share of the step fell from 31.45 to
+31.24 mV at tt (0.7 %), which lowers the code at every corner by about
+as much. The residual at slow fell from 1.21 to 0.93 mV. This is the
+design as released.
+
+13.4 Figures
+------------
+
+The table below gives the selftest bench at the five corners with the
+design of 13.3 (nominal, schematic). The rows selftest_shifter_cross
+(VDDT 1.98 V) read the same codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - AC pole (Hz)
+     - Code error (%)
+     - OUT - TAP held (mV)
+     - Offset at the edge (mV)
+   * - tt
+     - 69
+     - 237.07
+     - 0.54
+     - -0.32
+     - 0.24
+   * - slow
+     - 91
+     - 188.76
+     - 5.79
+     - 1.45
+     - 0.93
+   * - fast
+     - 55
+     - 287.61
+     - 3.43
+     - -4.04
+     - 0.08
+   * - slow_lowrc
+     - 73
+     - 236.43
+     - 5.85
+     - 1.52
+     - 0.99
+   * - fast_highrc
+     - 73
+     - 219.09
+     - 1.60
+     - -3.69
+     - 0.23
+
+The ten fixed-seed samples of the own stretch row selftest_mismatch at
+tt are listed in the table below (schematic). The raw offset is
+``cross_margin_mv``, the offset the comparator would show without the
+store.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - AC pole (Hz)
+     - Code
+     - Code error (%)
+     - Raw offset (mV)
+     - Offset at the edge (mV)
+   * - 1
+     - 247.00
+     - 68
+     - 3.11
+     - +1.86
+     - 0.25
+   * - 2
+     - 242.18
+     - 69
+     - 2.64
+     - -0.65
+     - 0.23
+   * - 3
+     - 233.71
+     - 70
+     - 0.58
+     - -1.96
+     - 0.25
+   * - 4
+     - 227.04
+     - 69
+     - 3.85
+     - -0.64
+     - 0.22
+   * - 5
+     - 241.22
+     - 68
+     - 0.78
+     - +0.75
+     - 0.29
+   * - 6
+     - 248.46
+     - 67
+     - 2.20
+     - -3.12
+     - 0.28
+   * - 7
+     - 227.56
+     - 69
+     - 3.62
+     - -1.78
+     - 0.23
+   * - 8
+     - 238.11
+     - 67
+     - 2.05
+     - +0.10
+     - 0.22
+   * - 9
+     - 216.70
+     - 75
+     - 0.07
+     - -4.60
+     - 0.26
+   * - 10
+     - 233.72
+     - 67
+     - 3.97
+     - +1.90
+     - 0.26
+
+Every sample is within the row's 10 %, and the offset left at the edge
+is 0.22 to 0.30 mV against raw offsets of -4.60 to +1.90 mV. The five
+samples of 8.6 had read -9.7 to +4.1 mV before the store and the longer
+pair.
+
+The other rows that the comparator can move were run once with the
+design of 13.3 (nominal, schematic). The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Value
+     - Before
+   * - sleep, fast
+     - sleep_na
+     - 4.817 nA
+     - 4.82 nA
+   * - power, tt
+     - power_uw
+     - 0.698 uW
+     - 0.698 uW
+   * - stability, tt
+     - pm_deg
+     - 82.3 deg
+     - 82.3 deg
+   * - ac, tt
+     - pole_hz at 0.55 and 0.65 V
+     - 234.2, 243.0 Hz
+     - 234.2, 243.0 Hz
+   * - adc_sample, tt
+     - adc_sample_error_mv
+     - +0.013 mV
+     - +0.013 mV
+   * - adc_sample, slow
+     - adc_sample_error_mv
+     - +0.619 mV
+     - +0.622 mV
+
+The ddcc and stability benches place the tap on OUT's load and were
+changed to the tap's new ports. The ddcc bench ran at tt with every own
+row met. The other benches (step, thd, noise, wake, wake_input,
+startup, bias) were not run again, and nothing was extracted.
+
+13.5 Park time
+--------------
+
+The store needs TAPRST high long enough for the first stage to settle
+TAP through its own gm on the divider, and for C1 to settle through M9.
+The selftest bench holds TAPRST for about 220 us from power-up, which
+the results above cover. A shorter park phase was not run, so the
+tester procedure must keep at least that time.
