@@ -1797,13 +1797,13 @@ the table below.
 
 M18 keeps M16 at almost no Vds and at a Vgs near -0.3 V while X swings
 to the rails during the count, so TAP does not droop through the open
-switch. The pair is now 20/2 um and the mirror loads 40/4 um (13.3).
+switch. The pair is now 20/2 um and the mirror loads 40/4 um (13.2 and 13.3).
 
-The selftest deck prints three new figures. ``held_margin_mv`` is OUT -
+The selftest deck prints two new figures. ``held_margin_mv`` is OUT -
 TAP 1 us before the step, after TAP was released, and ``cmp_offset_mv``
 is ``cross_margin_mv`` less ``held_margin_mv``, the offset left at the
-comparator edge after the store. Every figure below is from the selftest
-bench on the schematic.
+comparator edge after the store. The figures below are from the
+selftest bench on the schematic unless another bench is named.
 
 13.1 Offset stored on TAP alone
 -------------------------------
