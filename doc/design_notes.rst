@@ -1986,6 +1986,58 @@ are renumbered. The mita bench reads the pair current the same way. The
 change was therefore not kept, and the sleep and mita benches need
 probes that an extraction keeps before it can be.
 
+11. Benches
+===========
+
+11.1 Poly bodies in the noise figure
+------------------------------------
+
+The kit's res_xhigh_po body is a voltage-dependent resistor, which
+ngspice turns into a behavioural source that makes no noise, so the
+noise bench first left every degeneration and load resistor out of the
+judged figure. The heads of each resistor are plain resistors and are
+noisy, and a head carries the same current as its body. A noise voltage
+in series with either therefore reaches OUT with the same transfer, and
+the body's noise power is the head's scaled by the ratio of the two
+resistances. The bench now writes the operating point with every device
+current (``savecurrents``), and the post script takes each body's
+resistance from the voltage across it and its current. The head
+resistance comes from one reference resistor in the bench, outside the
+channel, of the same width. Every poly resistor of the channel is
+0.35 um wide, which this relies on.
+
+On the first release's circuit the noise bench at tt read 397.9 uVrms
+without the bodies and 422.3 uVrms with them (141.4 uVrms from the
+bodies, 11.2 % of the noise power; noise bench, schematic). The TA's
+degeneration resistors gave 80.1 uVrms each and the DDCC's 59.8 uVrms
+each, against 71 and 60 uVrms from the hand estimate of 3.5, and the
+copy of 3.5 with plain resistors in place of the bodies read
+427.9 uVrms.
+
+11.2 Moved input judged with the sampler's kicks
+------------------------------------------------
+
+The own row for an input moved in sleep is judged on the excess of the
+time for OUT to come within 2 mV of the new level over tau ln 25, where
+tau comes from the AC pole of the same deck at the same corner. OUT is
+judged continuously from the wake edge, except from the start of each
+sample until 50 us after it, because the sampler's kick is judged by the
+adc_sample row and lasts only as long as the window.
+
+The first version of the measurement opened each skipped window where
+the sample gate crossed 0.9 V. The nfet of the sampling gate already
+conducts below that level, so the first part of every kick was judged
+and the row read 3312 us at tt (wake_input bench, schematic). The
+window now opens as soon as the gate leaves ground (50 mV), and the
+same run reads 338 us. When the last point outside the band lies just
+before a skipped window, the crossing is hidden, and the end of that
+window is taken.
+
+On the first release's circuit the row read 338 us at tt, 762 us at
+slow, 495 us at slow_lowrc, 3812 us at fast and 3131 us at fast_highrc
+(wake_input bench, schematic). At the fast corners OUT was still 10 to
+13 mV short of the new level at the end of the run.
+
 13. Comparator offset
 =====================
 
