@@ -188,3 +188,122 @@ The second table holds the six cases added later, with how each stands.
        kit has no substrate-to-n-well diode model, so the p+ to n-well
        diode pd2nw stands in for the well's junction.
      - ac, wake and startup run with the diodes in place.
+
+3. Findings of the first release's review
+=========================================
+
+The first release was reviewed at its landing, with single benches
+rerun at every corner. Findings R14 to R21 are serious and R22 and R23
+minor. Figures are from ``signoff run signoff/drowsefe.toml`` on the
+schematic unless a row names the extracted core, and each row names the
+bench. Rows that still miss stand in ``signoff/pending`` with their
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R14
+     - THD and wake were judged on ten samples at tt only, so nominal
+       THD of 1.59 % at fast_highrc and wake of 5500 us at fast never
+       showed in CI.
+     - serious
+     - The lock judges thd and wake on nominal devices at every corner,
+       and thd_mismatch and wake_mismatch on ten samples at tt.
+     - thd and wake at all five corners in CI. THD reads 0.14 to 0.28 %.
+       Wake is met at tt, slow and slow_lowrc and misses at fast and
+       fast_highrc (pending).
+   * - R15
+     - The lvt returns conduct exponentially with the well's swing, so
+       THD reached 2.19 % at fast and sleep moved the wells 60 to 90 mV.
+     - serious
+     - Transconductor: the reference devices MR and MSN sit half in each
+       well, so the pair current no longer follows the wells' common
+       mode, and the far end of each return floats in sleep through
+       standard pfets (design notes 8.2 to 8.4). DDCC: returns of L 10
+       um, with no far-end switch, because the switches stopped the
+       start-up at tt (9.6).
+     - thd at every corner (met). ta_thd and ddcc_thd print each
+       amplifier's own THD. wake at fast and fast_highrc still misses
+       (pending).
+   * - R16
+     - z clamped to REF while s sat 43 mV away, so the hold gate moved
+       s by 12 mV in sleep.
+     - serious
+     - A header MHA (lvt, W 16 um, L 2 um) over the pair drops 8.3 mV
+       at slow. It does not lower the pair's sources enough at ff and
+       70 C to stop MB's leakage, so MZCL stays and MZRCL holds ZREF on
+       REF with it (8.5). Not closed.
+     - wake at fast and fast_highrc prints s_exc_mv; sleep at fast reads
+       4.82 nA.
+   * - R17
+     - The 200 mV test step left the TA's linear range, and the tap had
+       been moved to 0.543 of the step to hide it.
+     - serious
+     - TSEL holds one quarter unit of BA's eight, so OUT steps about
+       50 mV, and the tap (3 units against 16) rises 1 - 1/e of OUT's
+       step. The comparator stores its own offset while TAPRST is high
+       (design notes 13).
+     - selftest at all five corners. selftest_mismatch on ten samples at
+       tt. The step-size sweep at tt (design notes 8.6) crosses at 101.2
+       to 103.3 % of the AC time constant.
+   * - R18
+     - The sampled value was off by up to -27.7 mV at slow with a 10 us
+       window, and OUT rang after each sample.
+     - serious
+     - The sampler closes for 50 us. The DDCC's output stage was
+       rebuilt with a second stage and more current (design notes 9),
+       and note 3.1 now gives the Miller capacitor as 0.8 pF.
+     - Own rows adc_sample_error_mv (0.009 to 0.622 mV) and
+       adc_recovery_tau (0.60 to 3.87 us) at every corner. stability
+       reads 73.3 to 84.4 deg.
+   * - R19
+     - The servo's s pair outweighed the FB pair, and sample 8 at
+       slow_lowrc held OUT at 4.7 mV.
+     - serious
+     - Equal tails, the FB pair fed from a 4:1 tap of OUT, and tails
+       taken from a copy of IB (design notes 9.3 to 9.5).
+     - ddcc prints servo_monotonic over +-250 mV (1 at every corner) and
+       the balance with s 51 mV low (-149 to -202 mV). startup_out_ref
+       runs ten samples at every corner and misses at slow and
+       slow_lowrc (pending).
+   * - R20
+     - The DDCC had no partial positive feedback, because a cross-coupled
+       pair across the mirror latched.
+     - serious
+     - A cross-coupled pair of half the width across two diode loads,
+       with the devices mirrored from DN re-ratioed (design notes 9.1).
+     - ddcc prints alpha (0.496 to 0.504) and the positive loop gain
+       (0.466 to 0.483 nominal, and on ten samples at tt as own row
+       ddcc_positive_loop_gain_mismatch). stability at every corner.
+   * - R21
+     - The poly resistors were silent in .noise, so the judged figure
+       left out about 140 uVrms.
+     - serious
+     - Each poly body's noise is scaled from its head's .noise result by
+       the ratio of their resistances from the operating point (design
+       notes 11.1).
+     - noise at tt: 428.4 uVrms in all, 127.5 uVrms of it from 14 poly
+       bodies.
+   * - R22
+     - An input moved 50 mV in sleep cannot be followed within 300 us by
+       any first-order filter.
+     - minor
+     - The own row wake_input_excess judges the time to follow less tau
+       ln 25, with tau from the AC pole in the same deck, outside the
+       sampler's windows (design notes 11.2).
+     - wake_input at every corner: 357 us at tt up to 2879 us at
+       fast_highrc. Not met (pending).
+   * - R23
+     - THD, step, settling and the self-test error are measured in the
+       decks, while tested Python code for them is used by no bench.
+     - minor
+     - Not yet. The noise and moved-input figures now come from the
+       Python measurement code. thd, step, wake and selftest still
+       measure in their decks.
+     - not yet
