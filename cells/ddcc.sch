@@ -466,36 +466,9 @@ C {lab_pin.sym} 2980 1270 0 0 {name=l175 lab=PORB}
 C {lab_pin.sym} 2980 1330 0 0 {name=l176 lab=VSS}
 C {lab_pin.sym} 2980 1300 0 0 {name=l177 lab=VSS}
 T {local POR inverter} 2920 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 1300 0 0 {name=MU9P W=1 L=0.5 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3200 1300 0 0 {name=l178 lab=PORB}
-C {lab_pin.sym} 3240 1270 0 0 {name=l179 lab=VDDA}
-C {lab_pin.sym} 3240 1330 0 0 {name=l180 lab=VB9}
-C {lab_pin.sym} 3240 1300 0 0 {name=l181 lab=VDDA}
-T {turns M9 off at POR} 3180 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 1300 0 0 {name=MXP W=1 L=0.5 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3460 1300 0 0 {name=l182 lab=POR}
-C {lab_pin.sym} 3500 1270 0 0 {name=l183 lab=X}
-C {lab_pin.sym} 3500 1330 0 0 {name=l184 lab=VSS}
-C {lab_pin.sym} 3500 1300 0 0 {name=l185 lab=VSS}
-T {turns M10 off at POR} 3440 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 1300 0 0 {name=MOCP W=40 L=0.15 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3720 1300 0 0 {name=l186 lab=POR}
-C {lab_pin.sym} 3760 1270 0 0 {name=l187 lab=OUT}
-C {lab_pin.sym} 3760 1330 0 0 {name=l188 lab=REF}
-C {lab_pin.sym} 3760 1300 0 0 {name=l189 lab=VSS}
-T {holds OUT on REF at POR, so the feedback well
-stores REF as the balance point. W 40 um: with
-0.3 V of gate drive W 4 um left OUT 11 mV short
-of REF when POR fell} 3700 1350 0 0 0.2 0.2 {}
+T {output stage left running at POR: the servo
+then closes through the fully-on returns, so the
+wells store the amplifier's own balance point} 3200 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4520 1300 0 0 {name=MXS W=1 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
