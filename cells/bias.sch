@@ -295,11 +295,11 @@ T {2.2 pF, about 100 us at 6.25 nA over VDDA / 2} 1980 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 320 0 0 {name=C3 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 290 0 0 {name=l129 lab=CP}
 C {lab_pin.sym} 2200 350 0 0 {name=l130 lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 320 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 320 0 0 {name=C4 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2360 290 0 0 {name=l131 lab=CP}
 C {lab_pin.sym} 2360 350 0 0 {name=l132 lab=VDDA}
-T {Reset width with M27, 36 x 36 um: about 190 us at tt, long enough for the
-well returns and the C1 precharge. CP is tied to VDDA, so it rises with the supply and stays low through sleep.} 2380 380 0 0 0.2 0.2 {}
+T {Reset width with M27, 36 x 36 um and 42 x 42 um: about 280 us at tt and 440 us at slow, long enough for the
+well returns, the C1 precharge and the DDCC servo to settle. CP is tied to VDDA, so it rises with the supply and stays low through sleep.} 2380 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M32 W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
