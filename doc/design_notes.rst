@@ -1759,3 +1759,120 @@ outside 50 mV), -35.3 to +21.5 mV at fast, -59.5 to +9.2 mV at fast_highrc (one 
 slow_lowrc (six outside), so the two offsets of the amplifiers at the
 slow corners now add. Ten samples at tt read THD of 0.111 to 0.228 %
 (thd bench) and wake of 52.8 to 62.7 us (wake bench).
+
+12. Power-up offset of OUT
+==========================
+
+12.1 DDCC balance point stored by the reset
+-------------------------------------------
+
+With OUT held on REF by MOCP and the output stage turned off (MXP on X,
+MU9P on VB9), the DDCC's wells stored the servo's own offset during the
+reset and not the pair's balance point. In copies of the start-up deck
+at tt, WP - WN read -1.4 mV at the end of the reset in sample 2 and
+-12.9 mV at 1 ms, and -3.8 and +7.7 mV in sample 6. The DDCC then
+started 5 times that error away from its balance, and about 0.3 of it
+was left at 1 ms.
+
+MOCP, MXP and MU9P were removed from ddcc.sch. The output stage now runs
+during the reset, and the servo closes the loop through the returns,
+which are fully on, so the wells settle at the DDCC's own balance point.
+OUT is left wherever the servo puts it, which at tt is within a few mV
+of REF. The table below gives the own row startup_out_ref after this
+change with the reset width unchanged (start-up bench, ten samples,
+schematic).
+
+===========  ======================  ======================  ========
+Corner       Before                  After                   Outside
+===========  ======================  ======================  ========
+tt           -20.5 to +50.8 mV       -20.2 to +31.9 mV       0
+fast         -35.3 to +21.5 mV       -36.5 to +21.1 mV       0
+fast_highrc  -59.5 to +9.2 mV        -62.8 to +12.3 mV       2
+slow         -7.7 to +90.7 mV        -101.2 to +52.9 mV      4
+slow_lowrc   +3.8 to +99.1 mV        -87.5 to +74.9 mV       6
+===========  ======================  ======================  ========
+
+At the slow corners the servo loop had not settled when POR fell. In
+sample 10 at slow, OUT sat near 270 mV below REF during the reset and
+was still 189 mV below it at the release. The transconductor's servo
+compares OUT with IN, so BA and BB stored that error as well.
+
+Copies of the start-up deck must be run with the start-up file that
+signoff writes (``ngbehavior=hsa``). Without it, sample 10 at slow read
+-32.6 mV instead of -101.2 mV.
+
+12.2 Full servo tap during the reset
+------------------------------------
+
+With OUT free, the servo's FB pair sees a quarter of OUT - REF, so the
+DDCC's offset appears four times larger at OUT during the reset. An lvt
+nfet of W 40 um, L 0.15 um across RF1 with its gate on POR was tried in
+copies of the start-up deck (schematic). At slow it moved the nominal
+figure from -13.6 to -1.8 mV, but sample 10 only from -101.2 to -99.9 mV,
+and sample 6 at slow_lowrc from -87.5 to -79.7 mV. With OUT and TF near
+0.275 V the switch has about 0.28 V of gate at slow and barely conducts.
+It was not kept.
+
+12.3 Longer reset
+-----------------
+
+C4 in the bias cell was raised from 20 x 20 um to 42 x 42 um, so that
+the DDCC's servo has time to settle during the reset. The bias bench
+reads a reset width of 194.7 to 443.4 us over the five corners (443.4 us
+at slow, stretch row por_width at most 500 us). The table below gives
+the own row startup_out_ref with both changes (start-up bench, ten
+samples, schematic).
+
+===========  ======================  ========  =================
+Corner       OUT - REF at 1 ms       Outside   Nominal
+===========  ======================  ========  =================
+tt           -10.4 to +19.0 mV       0         +3.9 mV
+fast         -36.4 to +21.2 mV       0         -7.9 mV
+fast_highrc  -24.5 to +18.5 mV       0         -1.5 mV
+slow         -64.9 to +118.4 mV      7         +40.1 mV
+slow_lowrc   -56.4 to +134.5 mV      7         +49.7 mV
+===========  ======================  ========  =================
+
+The row is met at tt with 31 mV of margin, and at fast and fast_highrc.
+At the slow corners the longer reset lets OUT settle at the DDCC's own
+servo offset, which is +67 to +86 mV with s on ZREF (9.1), and the
+transconductor's servo stores that level on BA and BB. In a copy of the
+nominal slow deck OUT rose from 225 mV below REF to 56 mV above it
+during a reset of 560 us. The start-up time is 143.0 us at tt, 146.9 us
+at slow, 142.1 us at slow_lowrc, 292.3 us at fast and 310.8 us at
+fast_highrc (nominal, schematic), against 1000 us.
+
+12.4 Other rows after the change
+--------------------------------
+
+The devices removed and the larger C4 act only while POR is asserted.
+The table below gives the rows that were run again (nominal devices,
+schematic). Every figure equals the one of 9.9 within its last digit.
+
+==========================  ==================  ==================
+Row                         tt                  slow, slow_lowrc
+==========================  ==================  ==================
+thd                         0.141 %             0.280, 0.272 %
+wake                        55.8 us             199.7, 100.4 us
+pole (0.55, 0.65 V)         234.2, 243.0 Hz     191.6 to 259.8 Hz
+gain                        -0.057 dB           -0.154, -0.119 dB
+ddcc_phase_margin           82.3 deg            76.8, 73.4 deg
+adc_sample_error_mv         +0.013 mV           +0.624, +0.086 mV
+power                       0.698 uW            not run
+==========================  ==================  ==================
+
+The sleep bench reads 4.82 nA at fast (limit 5 nA), and the ddcc bench
+at tt reads alpha 0.496, loop gain 0.480 and a servo balance of
+-197.4 mV, as before. pole_0v5 still misses at slow (154.3 Hz).
+
+12.5 Offset left at the slow corners
+------------------------------------
+
+What is left at slow and slow_lowrc is the DDCC's offset at those
+corners (9.2) together with the transconductor's balance point, which
+the reset does not store (6.3). In the nominal tt deck both wells of
+the transconductor read 0.599 V at 1 ms against 0.546 V at the
+operating point, and at slow 90 mV above it, so its balance point at
+1 ms is not the one of the operating point. Neither is cured by the
+reset sequence alone. The three attempts at the slow corners are 12.1,
+12.2 and 12.3.
