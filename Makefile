@@ -15,6 +15,7 @@ COUNTER     := build/rtl/selftest_counter.vvp
 COUNTER_SO  := build/rtl/selftest_counter.so
 CONFIG      := signoff/drowsefe.toml
 CONFIGS     := $(CONFIG) signoff/mi_ta.toml
+JOBS        ?= $(shell nproc)
 MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT      := build/layout/mi_ta.gds
 
@@ -101,7 +102,7 @@ mismatch: all
 	@$(call need,signoff)
 	mkdir -p build
 	signoff sim $(CONFIG) $(MISMATCH_BENCHES) --corner tt \
-	    --samples $(MISMATCH_SAMPLES) --out build/mismatch 2>&1 | tee build/mismatch.log
+	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch 2>&1 | tee build/mismatch.log
 
 # Temperature against process and passives, at both ends of the supply.
 # Each entry is a locked corner and the temperature that crosses it.
@@ -114,7 +115,7 @@ crossings: all
 	for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; temp=$${crossing#*:}; \
 	    signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner \
-	        --at temp=$$temp --at vdd=0.55,0.65 --samples 0 \
+	        --at temp=$$temp --at vdd=0.55,0.65 --samples 0 -j $(JOBS) \
 	        --out build/crossings/$$corner-$${temp}C \
 	        || echo "crossings: $$corner at $$temp C did not finish"; \
 	done 2>&1 | tee build/crossings.log
