@@ -2038,6 +2038,35 @@ slow, 495 us at slow_lowrc, 3812 us at fast and 3131 us at fast_highrc
 (wake_input bench, schematic). At the fast corners OUT was still 10 to
 13 mV short of the new level at the end of the run.
 
+11.3 Crossings of temperature against process
+---------------------------------------------
+
+``make crossings`` runs the shortest bench of each block (mita, ddcc,
+bias, ac and selftest) at the locked corners with the temperature
+crossed, each at 0.55 and 0.65 V on nominal devices. It was run once,
+on the schematic at commit a46017b, before the return gates of the
+transconductor changed (14). The table below gives the range over the
+two supplies.
+
+==================  ===============  ==============  ===========  ==================
+Crossing            Pole (Hz)        Gain (dB)       Code (%)     DDCC loop gain
+==================  ===============  ==============  ===========  ==================
+ss, hot, RC high    208.3, 214.6     -0.243, -0.225  3.93, 3.14   0.477, 0.479
+ss, hot, RC low     257.4, 265.8     -0.183, -0.167  3.14, 1.58   0.477, 0.479
+ff, cold, RC low    267.6, 277.8     -0.039, +0.004  0.16, 1.47   0.481, 0.483
+ff, cold, RC high   213.3, 222.0     -0.045, -0.015  1.92, 0.63   0.481, 0.483
+tt, 0 C             229.4, 241.9     -0.114, -0.068  3.15, 1.44   0.477, 0.481
+tt, 70 C            235.1, 241.1     -0.124, -0.094  0.21, 0.09   0.480, 0.481
+==================  ===============  ==============  ===========  ==================
+
+Every binding row of these benches is met at every crossing, and the
+peaking stays under 0.09 dB. Two own stretch rows miss. The loop gain
+of the mita bench reads 61.4 to 99.2 against its target of 100, as at
+the locked corners. The DDCC's servo output is not monotonic over
++-250 mV at ff, 0 C, passives high and 0.55 V (ddcc bench), so the
+well servo can hold a second state there after a large disturbance.
+That case is listed in ``signoff/pending`` and has not been mended.
+
 12. Power-up offset of OUT
 ==========================
 
