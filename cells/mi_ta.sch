@@ -134,20 +134,20 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -200 0 0 {name=MPA1 W=0.42 L=10 nf=1 mul
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -200 0 0 {name=l25 lab=GA}
+C {lab_pin.sym} 1220 -200 0 0 {name=l25 lab=Q}
 C {lab_pin.sym} 1260 -170 0 0 {name=l26 lab=BA}
 C {lab_pin.sym} 1260 -230 0 0 {name=l27 lab=PA}
 C {lab_pin.sym} 1260 -200 0 0 {name=l28 lab=BA}
-T {two lvt in series, L = 10. The gate is GA, which
-follows the stack's midpoint, so a well swing of
-tens of mV no longer turns the return on
-exponentially. Longer returns left the slow
-operating point with forward-biased wells} 1200 -150 0 0 0.2 0.2 {}
+T {two lvt in series, L = 10, gate on Q. A gate
+node that followed the midpoint lowered THD but
+floated on its drawn wiring after the ADC kick.
+Longer returns left the slow operating point
+with forward-biased wells} 1200 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MPA2 W=0.42 L=10 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 -200 0 0 {name=l29 lab=GA}
+C {lab_pin.sym} 1480 -200 0 0 {name=l29 lab=Q}
 C {lab_pin.sym} 1520 -170 0 0 {name=l30 lab=PA}
 C {lab_pin.sym} 1520 -230 0 0 {name=l31 lab=XA}
 C {lab_pin.sym} 1520 -200 0 0 {name=l32 lab=BA}
@@ -156,7 +156,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -200 0 0 {name=MPB1 W=0.42 L=10 nf=1 mul
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1740 -200 0 0 {name=l33 lab=GB}
+C {lab_pin.sym} 1740 -200 0 0 {name=l33 lab=Q}
 C {lab_pin.sym} 1780 -170 0 0 {name=l34 lab=BB}
 C {lab_pin.sym} 1780 -230 0 0 {name=l35 lab=PB}
 C {lab_pin.sym} 1780 -200 0 0 {name=l36 lab=BB}
@@ -165,7 +165,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -200 0 0 {name=MPB2 W=0.42 L=10 nf=1 mul
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2000 -200 0 0 {name=l37 lab=GB}
+C {lab_pin.sym} 2000 -200 0 0 {name=l37 lab=Q}
 C {lab_pin.sym} 2040 -170 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 2040 -230 0 0 {name=l39 lab=XB}
 C {lab_pin.sym} 2040 -200 0 0 {name=l40 lab=BB}
@@ -607,42 +607,3 @@ C {lab_pin.sym} 2680 1270 0 0 {name=l370 lab=SN}
 C {lab_pin.sym} 2680 1330 0 0 {name=l371 lab=NB}
 C {lab_pin.sym} 2680 1300 0 0 {name=l372 lab=BB}
 T {other half of MSN's width, in BB's well} 2620 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 400 0 0 {name=MGA W=2.8 L=4 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3160 400 0 0 {name=l373 lab=VDDA}
-C {lab_pin.sym} 3200 370 0 0 {name=l374 lab=GA}
-C {lab_pin.sym} 3200 430 0 0 {name=l375 lab=Q}
-C {lab_pin.sym} 3200 400 0 0 {name=l376 lab=VSS}
-T {holds GA at Q. Its gate at VDDA makes it
-near 1e11 ohm at ff, 70 C, where Q is 10 mV
-under VDDA, so GA follows PA at 50 Hz, and
-near 1e9 ohm at ss, 0 C, where Q is 0.27 V.
-At POR it takes GA down with Q} 3140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3440 400 0 0 {name=MGB W=2.8 L=4 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3420 400 0 0 {name=l377 lab=VDDA}
-C {lab_pin.sym} 3460 370 0 0 {name=l378 lab=GB}
-C {lab_pin.sym} 3460 430 0 0 {name=l379 lab=Q}
-C {lab_pin.sym} 3460 400 0 0 {name=l380 lab=VSS}
-T {matched to MGA} 3400 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4360 -500 0 0 {name=CGA1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4360 -530 0 0 {name=l381 lab=GA}
-C {lab_pin.sym} 4360 -470 0 0 {name=l382 lab=PA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4620 -500 0 0 {name=CGA2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4620 -530 0 0 {name=l383 lab=GA}
-C {lab_pin.sym} 4620 -470 0 0 {name=l384 lab=PA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4880 -500 0 0 {name=CGB1 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4880 -530 0 0 {name=l385 lab=GB}
-C {lab_pin.sym} 4880 -470 0 0 {name=l386 lab=PB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5140 -500 0 0 {name=CGB2 model=cap_mim_m3_1 W=11.05 L=11.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5140 -530 0 0 {name=l387 lab=GB}
-C {lab_pin.sym} 5140 -470 0 0 {name=l388 lab=PB}
-T {two quarter units couple GA to
-the midpoint of the A stack} 4320 -450 0 0 0.2 0.2 {}
-T {as CGA1} 4580 -450 0 0 0.2 0.2 {}
-T {as CGA1, on the B stack} 4840 -450 0 0 0.2 0.2 {}
-T {as CGA1, on the B stack} 5100 -450 0 0 0.2 0.2 {}

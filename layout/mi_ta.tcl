@@ -260,8 +260,8 @@ set well_b {
 
 set row1 [list \
     {well VDDA} $pair_dummy \
-    {well BA 16} {*}$well_a {pmoslvt MPA1 0.42 10 BA GA PA} \
-    {well BB 16} {*}$well_b {pmoslvt MPB1 0.42 10 BB GB PB} \
+    {well BA 16} {*}$well_a {pmoslvt MPA1 0.42 10 BA Q  PA} \
+    {well BB 16} {*}$well_b {pmoslvt MPB1 0.42 10 BB Q  PB} \
     {well VDDA} $pair_dummy \
         {pmoslvt MQ    16   0.5  QS   Q    Q} \
         {pmoslvt MHA   16   2    HA   ENB  VDDA} \
@@ -269,8 +269,8 @@ set row1 [list \
 
 set row2 [list \
     {well VDDA} $pair_dummy \
-    {well BB 16} {*}$well_b {pmoslvt MPB2 0.42 10 PB GB XB} \
-    {well BA 16} {*}$well_a {pmoslvt MPA2 0.42 10 PA GA XA} \
+    {well BB 16} {*}$well_b {pmoslvt MPB2 0.42 10 PB Q  XB} \
+    {well BA 16} {*}$well_a {pmoslvt MPA2 0.42 10 PA Q  XA} \
     {well VDDA} $pair_dummy \
         {pmoslvt MQ    16   0.5  QS   Q    Q} \
         {pmoslvt MQS   2    0.5  VDDA POR  QS} \
@@ -303,8 +303,6 @@ set row3 {
     {nmoslvt MZCP  10   0.15 Z    POR  REF}
     {nmoslvt MZCP  10   0.15 Z    POR  REF}
     {nmoslvt MQN   2    4    FQ   NB   Q}
-    {nmoslvt MGA   2.8  4    GA   VDDA Q}
-    {nmoslvt MGB   2.8  4    GB   VDDA Q}
     {tap}
     {nmos    MQP   1    0.5  VSS  POR  Q}
     {nmos    MFQ   2    0.5  VSS  EN   FQ}
@@ -357,21 +355,16 @@ set jumper_level {RL1 0 RL2 1 RA 0 RB 1 RN 0 RR 0}
 
 # ---------------------------------------------------------------- MIM units
 
-# Twenty quarter units in two rows of ten, top plate first as in the
+# Sixteen quarter units in two rows of eight, top plate first as in the
 # schematic. Each net's units are point-symmetric about the centre of the
 # block and the eight divider columns run BA BB BB BA twice, so that both
-# wells see the same plate gradient. The return gate couplers (GA to PA,
-# GB to PB) close the rows. The lower row drops to the channel below the block
-# and the upper row rises to a channel above it.
+# wells see the same plate gradient. The lower row drops to the channel
+# below the block and the upper row rises to a channel above it.
 set mim_lower {
-    {GA PA}
     {IN BA} {OUT BB} {REF BB} {REF BA} {TSEL BA} {REF BB} {OUT BB} {IN BA}
-    {GB PB}
 }
 set mim_upper {
-    {GB PB}
     {IN BA} {OUT BB} {REF BB} {REF BA} {REF BA}  {REF BB} {OUT BB} {IN BA}
-    {GA PA}
 }
 set mim_right [expr {$rows_x + [llength $mim_lower] * ($mim_side + $mim_gap) - $mim_gap}]
 set array_x [expr {max($rows_right, $mim_right) + 3.0}]
@@ -381,11 +374,11 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # Track order within each channel, bottom to top. VDDA runs between BA
 # and BB, and each well has its own main input on its other side, so that
 # both wells carry the same load and the same coupling to their inputs.
-# The return gates and midpoints take the two ends in the same way.
+# The return midpoints take the two ends in the same way.
 set net_order {
-    PA GA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB
+    PA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB
     CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE
-    IB GB PB
+    IB PB
 }
 
 array set channel_nets {}

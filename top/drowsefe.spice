@@ -15,11 +15,13 @@ XMUX   VDDA VDDT VSS REF TSTEP SELSTEP tsel  step_mux
 XTA    VDDA VSS IN tsel OUT REF z zref ibta en enb pre por ba bb  mi_ta
 
 * TA well junctions
-* Estimates for the pair, return and switch wells. They sit here because
-* the drawn core has no device of its own for them, so LVS of mi_ta
-* could not match them.
-XDA    VSS ba  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
-XDB    VSS bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
+* Sized from the drawn pair wells of each input. They sit here because the
+* drawn core has no device for them, so LVS of mi_ta could not match them.
+* They carry the junction leakage. Their capacitance is also in the
+* extraction of mi_ta (the well's area and edge to VSS), so it is counted
+* twice when mi_ta is simulated extracted.
+XDA    VSS ba  sky130_fd_pr__model__parasitic__diode_pd2nw  area=877.4 perim=303.2
+XDB    VSS bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=877.4 perim=303.2
 XDD    VDDA VSS s REF OUT OUT zref ibdd en enb por  ddcc
 
 * hold switch
@@ -88,17 +90,16 @@ XLS    VDDA VDDT VSS cmpo CMPT  lvlshift
 * ---------------------------------------------------------------- wire loads
 
 * Estimates for a 300 um by 250 um floorplan, about 0.1 fF/um of
-* minimum-width metal 2 plus the pin capacitance of the far block.
+* minimum-width metal 2 plus the pin capacitance of the far block. z, zref,
+* ibta and pre have none, because their wiring and mi_ta's pins are in the
+* extraction of mi_ta.
 CWIN    IN     VSS  30f
 CWREF   REF    VSS  60f
 CWOUT   OUT    VSS  60f
 CWTSEL  tsel   VSS  20f
-CWZ     z      VSS  10f
-CWZREF  zref   VSS  20f
 CWS     s      VSS  20f
 CWTAP   tap    VSS  10f
 CWCMP   cmpo   VSS  10f
-CWIBTA  ibta   VSS  20f
 CWIBDD  ibdd   VSS  20f
 CWIBC   ibcmp  VSS  30f
 CWEN    en     VSS  40f
@@ -106,6 +107,5 @@ CWENB   enb    VSS  20f
 CWPOR   por    VSS  30f
 CWHOLD  hold   VSS  10f
 CWHOLDB holdb  VSS  5f
-CWPRE   pre    VSS  10f
 
 .ends drowsefe
