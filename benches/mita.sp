@@ -44,8 +44,17 @@ VZ     zsrc  zac  0  AC 0
 VZM    zac  z  0
 
 XTA    vdda 0 in ref out ref z zref ibta en enb pre por ba bb  mi_ta
-XDA    0 ba  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
-XDB    0 bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
+XDA    0 ba  sky130_fd_pr__model__parasitic__diode_pd2nw  area=877.4 perim=303.2
+XDB    0 bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=877.4 perim=303.2
+
+* pair current replica
+* The extraction renumbers MB, so its current is read from a copy of RB,
+* its source resistor, with HA and SB buffered across it.
+EHA    hacopy  0  xta.ha  0  1
+ESB    sbcopy  0  xta.sb  0  1
+VRBM   hacopy  rbtop  0
+XRBC1  rbmid  rbtop   0  sky130_fd_pr__res_xhigh_po_0p35  L=87.5 mult=1
+XRBC2  sbcopy rbmid   0  sky130_fd_pr__res_xhigh_po_0p35  L=87.5 mult=1
 
 .option gmin=1e-15
 
@@ -56,8 +65,11 @@ XDB    0 bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=420 perim=84
 .control
 set num_threads=1
 op
-let pair = @m.xta.xmb.msky130_fd_pr__pfet_01v8_lvt[id]
-let pair_na = 1e9 * abs(pair)
+let pair_na = 1e9 * abs(i(vrbm))
+if pair_na < 0.01
+  echo "error: no current in the RB copy"
+  quit 1
+end
 echo "pair_na = $&pair_na"
 echo "zref_v = $&v(zref)"
 

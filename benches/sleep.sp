@@ -53,12 +53,6 @@ set num_threads=1
 save i(vdda) v(sleep)
 + @m.xdut.xbias.xm28.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xm30.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xta.xmfq.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xta.xmfa.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xta.xmfb.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xta.xmfn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xta.xmft1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xta.xmft2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdd.xmfq.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdd.xmf5.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdd.xmf6.msky130_fd_pr__nfet_01v8[id]
@@ -85,15 +79,11 @@ let sleep_na = -ivdda / 1n
 
 * ---------------------------------------------------------------- branches
 
-* Each sum is the drain current of the block's sleep footers.
+* Each sum is the drain current of the block's sleep footers. The
+* transconductor's footers are not read, because its extraction renumbers
+* them and no named net carries their current alone.
 let foot_bias = @m.xdut.xbias.xm28.msky130_fd_pr__nfet_01v8[id]
 + + @m.xdut.xbias.xm30.msky130_fd_pr__nfet_01v8[id]
-let foot_ta = @m.xdut.xta.xmfq.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xta.xmfa.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xta.xmfb.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xta.xmfn.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xta.xmft1.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xta.xmft2.msky130_fd_pr__nfet_01v8[id]
 let foot_dd = @m.xdut.xdd.xmfq.msky130_fd_pr__nfet_01v8[id]
 + + @m.xdut.xdd.xmf5.msky130_fd_pr__nfet_01v8[id]
 + + @m.xdut.xdd.xmf6.msky130_fd_pr__nfet_01v8[id]
@@ -104,27 +94,25 @@ let foot_dd = @m.xdut.xdd.xmfq.msky130_fd_pr__nfet_01v8[id]
 let foot_cmp = @m.xdut.xcmp.xm13.msky130_fd_pr__nfet_01v8[id]
 
 let ibias = sentinel
-let ita = sentinel
 let idd = sentinel
 let icmp = sentinel
 meas tran ibias avg foot_bias from=5.5m to=6.5m
-meas tran ita avg foot_ta from=5.5m to=6.5m
 meas tran idd avg foot_dd from=5.5m to=6.5m
 meas tran icmp avg foot_cmp from=5.5m to=6.5m
-if ibias >= sentinel or ita >= sentinel or idd >= sentinel or icmp >= sentinel
+if ibias >= sentinel or idd >= sentinel or icmp >= sentinel
   echo "sleep: a branch current was not measured"
   let missing = missing + 1
 end
 
 let bias_branches_na = ibias / 1n
-let ta_branches_na = ita / 1n
 let ddcc_branches_na = idd / 1n
 let cmp_branch_na = icmp / 1n
 
-* The rest flows through logic gates, junctions and the pins (REF, IN,
-* OUT), which share the one VDDA pin and cannot be told apart here. The
-* n-well to substrate junction is not in the transistor model at all.
-let other_na = sleep_na - bias_branches_na - ta_branches_na - ddcc_branches_na - cmp_branch_na
+* The rest is the transconductor, the logic gates, the junctions and the
+* pins (REF, IN, OUT), which share the one VDDA pin and cannot be told
+* apart here. The n-well to substrate junction is not in the transistor
+* model at all.
+let ta_and_other_na = sleep_na - bias_branches_na - ddcc_branches_na - cmp_branch_na
 
 if missing > 0
   quit 1
@@ -132,10 +120,9 @@ end
 
 echo "sleep_na = $&sleep_na"
 echo "bias_branches_na = $&bias_branches_na"
-echo "ta_branches_na = $&ta_branches_na"
 echo "ddcc_branches_na = $&ddcc_branches_na"
 echo "cmp_branch_na = $&cmp_branch_na"
-echo "other_na = $&other_na"
+echo "ta_and_other_na = $&ta_and_other_na"
 quit 0
 .endc
 
