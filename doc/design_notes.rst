@@ -1985,3 +1985,155 @@ currents of mi_ta's footers by device name, and the extracted devices
 are renumbered. The mita bench reads the pair current the same way. The
 change was therefore not kept, and the sleep and mita benches need
 probes that an extraction keeps before it can be.
+
+14. Channel with the extracted core
+===================================
+
+``signoff/drowsefe.toml`` now gives mi_ta its layout, so every channel
+bench simulates the core as extracted from ``build/layout/mi_ta.gds``.
+The other blocks are still simulated as schematics.
+
+14.1 Return gates on Q
+----------------------
+
+The return gates of MPA1, MPA2, MPB1 and MPB2 are now tied to Q, and
+MGA, MGB, CGA1, CGA2, CGB1 and CGB2 are removed from the schematic and
+the layout. The gate nodes of 8.3 (attempt 4) were held at Q through
+about 1e10 ohm, and their drawn wiring of about 75 fF kept OUT off
+after the sampler's kick (10.5), so the wake bench at tt read 5500 us
+extracted. A schematic copy with the gates on Q read THD 0.785 % at
+fast and 0.656 % at fast_highrc (thd bench, nominal), within the 1 %
+row, so the gate nodes were taken out rather than redrawn.
+
+The MIM block now holds eight units in each row, with the rows below,
+left to right and top plate first.
+
+=====  ================================================================
+Row    Units
+=====  ================================================================
+upper  IN/BA OUT/BB REF/BB REF/BA REF/BA REF/BB OUT/BB IN/BA
+lower  IN/BA OUT/BB REF/BB REF/BA TSEL/BA REF/BB OUT/BB IN/BA
+=====  ================================================================
+
+The cell is 26751 um2. ``signoff run signoff/mi_ta.toml`` ends in
+SIGNOFF PASS (DRC clean in both decks, LVS 73 devices and 15 ports,
+2033 fF of wiring), and the fault ``mim_unit_wrong_well`` is still
+caught by LVS. Its patch was rebased onto the shorter MIM rows. BA
+carries 141.8 fF to VSS and BB 140.1 fF, with 71.6 fF from BA to IN and
+68.8 fF from BB to OUT. The extracted pole of that configuration is
+listed in the table below (ac bench, nominal, with the top level of
+14.2).
+
+============  ============  ============
+Corner        0.55 V        0.65 V
+============  ============  ============
+tt            207.9 Hz      215.8 Hz
+slow          173.9 Hz      188.9 Hz
+fast          246.1 Hz      252.5 Hz
+slow_lowrc    215.1 Hz      233.1 Hz
+fast_highrc   193.7 Hz      198.4 Hz
+============  ============  ============
+
+The least margin to 162.5 Hz is 7.0 % at slow and 0.55 V. With XDA and
+XDB still at 420 um2 the same corner read 180.6 Hz.
+
+14.2 Top level
+--------------
+
+The wire loads of z, zref, ibta and pre (CWZ, CWZREF, CWIBTA, CWPRE)
+are removed from ``top/drowsefe.spice``, because the extraction of
+mi_ta holds their wiring and its own pins. XDA and XDB are sized from
+the drawn pair wells of each input (877.4 um2, 303.2 um). They are
+kept for the junction leakage, which the extraction does not carry, but
+the extraction also gives each well its area and edge capacitance to
+VSS, so that capacitance is counted twice. The ac bench pole at tt and
+0.55 V fell from 215.6 to 207.9 Hz with the larger diodes. The mita
+bench places the same two diodes.
+
+14.3 Probes that survive extraction
+-----------------------------------
+
+The extraction renumbers the devices of mi_ta, so the benches no longer
+read them by name.
+
+- The mita bench reads the pair current (pair_na) from a copy of RB,
+  two res_xhigh_po_0p35 segments of L 87.5 um placed in the bench, with
+  HA and SB buffered across it. It read 12.256 nA at tt on the schematic
+  and 12.266 nA extracted.
+- The sleep bench no longer prints ta_branches_na, because no named net
+  carries the current of the transconductor's footers alone. other_na
+  is replaced by ta_and_other_na, the VDDA current less the footers of
+  the bias, the DDCC and the comparator. sleep_na, which the row uses,
+  is kept.
+
+14.4 Figures with the extracted core
+------------------------------------
+
+The table below gives the channel benches with mi_ta extracted and
+every other block as schematic (signoff sim, nominal unless stated).
+The schematic column is that of 9.9 (step and noise from 9.7), with the
+return gate nodes.
+
+==============================  ==============  ===============  ========
+Figure                          Extracted       Schematic        Limit
+==============================  ==============  ===============  ========
+ac pole, tt, 0.55 / 0.65 V      207.9 /         234.2 /          162.5 to
+                                215.8 Hz        243.0 Hz         337.5 Hz
+ac pole, tt, 0.5 V              200.8 Hz        not listed       162.5 to
+                                                                 337.5 Hz
+ac gain, tt, 0.6 V              +0.158 dB       -0.057 dB        0.3 dB
+wake, tt                        55.88 us        55.8 us          300 us
+wake, tt, ten samples           54.5 to         52.8 to          300 us
+                                124.8 us        62.7 us
+wake, fast                      3398 us         2398 us          300 us
+wake, fast_highrc               3398 us         3398 us          300 us
+wake, slow                      1398 us         199.7 us         300 us
+wake, slow_lowrc                1398 us         100.3 us         300 us
+thd, tt                         0.180 %         0.140 %          1 %
+thd, fast                       0.506 %         0.219 %          1 %
+thd, fast_highrc                0.356 %         0.261 %          1 %
+selftest code error, tt         2.27 %          0.95 %           10 %
+sleep current, fast             5.09 nA         4.82 nA          5 nA
+step, tt                        100.61 %        98.51 %          97 to
+                                                                 103 %
+noise, tt                       468.7 uVrms     418.3 uVrms      500 uVrms
+power, tt                       0.700 uW        0.698 uW         1.5 uW
+startup, tt                     250.6 us        248.8 us         1000 us
+OUT - REF at 1 ms, tt           -1.5 mV         +5.3 mV          50 mV
+mita Gm, tt                     15.45 nS        15.99 nS         10 nS
+mita loop gain, tt              96.6            92.5             100
+mita thd_pct, tt                0.69 %          0.64 %           2.5 %
+==============================  ==============  ===============  ========
+
+The mita figures in the schematic column are those of the gates on Q
+(this section's schematic). The selftest bench was run nominal only,
+and the step row and the selftest row are met. The thd_stretch row of
+0.3 % misses at fast and fast_highrc.
+
+14.5 Failures met
+-----------------
+
+1. With the gates on Q the wake bench at slow and slow_lowrc reads
+   1398 us extracted (nominal), against 200 us at slow for the same
+   schematic. OUT enters the 2 mV band at 14.205 ms and is 2.14 mV off
+   at the check of 14.398 ms. XDA and XDB back at 420 um2 still read
+   1398 us (2.11 mV). A copy of the extracted netlist with the source
+   junctions of the drain dummies set to zero read 120.4 us, so the
+   cause is the second junction of each drawn dummy finger on z and
+   zref (10.4, note 6), not the return gates. No cure was tried.
+2. The sleep bench at fast reads 5.09 nA extracted against 4.86 nA for
+   the schematic with the gates on Q, and 5.06 nA with XDA and XDB back
+   at 420 um2, so the row of 5 nA misses by 0.09 nA. The same copy
+   without the dummies' source junctions read 4.95 nA, so the cause is
+   that of note 1. No cure was tried.
+
+14.6 Open items
+---------------
+
+The wake row misses at fast and fast_highrc as it does on the
+schematic, and now also at slow and slow_lowrc (14.5, note 1). The
+sleep row misses at fast (14.5, note 2). The drain dummies should be
+drawn so that z and zref see only the junction that the schematic
+gives them, or the schematic should carry the drawn junction. Rows with
+samples other than wake at tt were run nominal only, and the thd, wake,
+selftest and start-up samples with the extracted core were not run.
