@@ -2103,10 +2103,13 @@ OUT - REF at 1 ms, tt           -1.5 mV         +5.3 mV          50 mV
 mita Gm, tt                     15.45 nS        15.99 nS         10 nS
 mita loop gain, tt              96.6            92.5             100
 mita thd_pct, tt                0.69 %          0.64 %           2.5 %
+wake_input excess, tt           424.9 us        246.9 us         300 us
+phase margin, tt                82.3 deg        82.3 deg         45 deg
+adc_sample error, tt            +0.011 mV       +0.013 mV        1 mV
 ==============================  ==============  ===============  ========
 
-The mita figures in the schematic column are those of the gates on Q
-(this section's schematic). The selftest bench was run nominal only,
+The mita and wake_input figures in the schematic column are those of
+the gates on Q (this section's schematic). The selftest bench was run nominal only,
 and the step row and the selftest row are met. The thd_stretch row of
 0.3 % misses at fast and fast_highrc.
 
@@ -2126,13 +2129,19 @@ and the step row and the selftest row are met. The thd_stretch row of
    at 420 um2, so the row of 5 nA misses by 0.09 nA. The same copy
    without the dummies' source junctions read 4.95 nA, so the cause is
    that of note 1. No cure was tried.
+3. The wake_input bench at tt reads a wake excess of 424.9 us extracted
+   against 246.9 us for the schematic with the gates on Q (nominal), so
+   the own row of 300 us misses. The copy without the dummies' source
+   junctions read 849.6 us, so note 1 does not explain it, and the cause
+   was not found. No cure was tried.
 
 14.6 Open items
 ---------------
 
 The wake row misses at fast and fast_highrc as it does on the
 schematic, and now also at slow and slow_lowrc (14.5, note 1). The
-sleep row misses at fast (14.5, note 2). The drain dummies should be
+sleep row misses at fast (14.5, note 2), and the wake_input row at tt
+(14.5, note 3). The drain dummies should be
 drawn so that z and zref see only the junction that the schematic
 gives them, or the schematic should carry the drawn junction. Rows with
 samples other than wake at tt were run nominal only, and the thd, wake,
