@@ -2059,7 +2059,8 @@ read them by name.
 - The mita bench reads the pair current (pair_na) from a copy of RB,
   two res_xhigh_po_0p35 segments of L 87.5 um placed in the bench, with
   HA and SB buffered across it. It read 12.256 nA at tt on the schematic
-  and 12.266 nA extracted.
+  and 12.266 nA extracted. It was not compared with the drain current
+  of MB itself.
 - The sleep bench no longer prints ta_branches_na, because no named net
   carries the current of the transconductor's footers alone. other_na
   is replaced by ta_and_other_na, the VDDA current less the footers of
@@ -2109,9 +2110,9 @@ adc_sample error, tt            +0.011 mV       +0.013 mV        1 mV
 ==============================  ==============  ===============  ========
 
 The mita and wake_input figures in the schematic column are those of
-the gates on Q (this section's schematic). The selftest bench was run nominal only,
-and the step row and the selftest row are met. The thd_stretch row of
-0.3 % misses at fast and fast_highrc.
+the gates on Q (this section's schematic). The selftest bench was run
+nominal only. The thd_stretch row of 0.3 % misses at fast and
+fast_highrc.
 
 14.5 Failures met
 -----------------
@@ -2131,8 +2132,8 @@ and the step row and the selftest row are met. The thd_stretch row of
    that of note 1. No cure was tried.
 3. The wake_input bench at tt reads a wake excess of 424.9 us extracted
    against 246.9 us for the schematic with the gates on Q (nominal), so
-   the own row of 300 us misses. The copy without the dummies' source
-   junctions read 849.6 us, so note 1 does not explain it, and the cause
+   the own row of 300 us misses. A copy of that deck without the
+   dummies' source junctions read 849.6 us, so note 1 does not explain it, and the cause
    was not found. No cure was tried.
 
 14.6 Open items
@@ -2141,8 +2142,9 @@ and the step row and the selftest row are met. The thd_stretch row of
 The wake row misses at fast and fast_highrc as it does on the
 schematic, and now also at slow and slow_lowrc (14.5, note 1). The
 sleep row misses at fast (14.5, note 2), and the wake_input row at tt
-(14.5, note 3). The drain dummies should be
-drawn so that z and zref see only the junction that the schematic
-gives them, or the schematic should carry the drawn junction. Rows with
-samples other than wake at tt were run nominal only, and the thd, wake,
-selftest and start-up samples with the extracted core were not run.
+(14.5, note 3). The drain dummies should be drawn so that z and zref
+see only the junction that the schematic gives them, or the schematic
+should carry the drawn junction. Only the wake bench at tt was run with
+its mismatch samples, and the other rows with samples were run nominal
+only. The ac bench was run at tt only in the channel configuration, and
+at every corner through ``signoff/mi_ta.toml`` (14.1).
