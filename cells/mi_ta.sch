@@ -220,20 +220,20 @@ C {lab_pin.sym} 1520 370 0 0 {name=l64 lab=SB}
 C {lab_pin.sym} 1520 400 0 0 {name=l65 lab=BB}
 T {matched to MA} 1460 450 0 0 0.2 0.2 {}
 T {drain dummies} 160 610 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 700 0 0 {name=MDMA W=64 L=0.35 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 700 0 0 {name=MDMA W=32 L=0.35 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as=0 ps=0
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 700 0 0 {name=l66 lab=VDDA}
 C {lab_pin.sym} 220 730 0 0 {name=l67 lab=Z}
 C {lab_pin.sym} 220 670 0 0 {name=l68 lab=Z}
 C {lab_pin.sym} 220 700 0 0 {name=l69 lab=BA}
-T {off device with its drain on z:
+T {off device with both ends on z:
 z reaches BA as it reaches BB
-through MB, twice MB for the overlap} 160 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 700 0 0 {name=MDMB W=64 L=0.35 nf=1 mult=1
+through MB, two junctions of MB's width} 160 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 700 0 0 {name=MDMB W=32 L=0.35 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as=0 ps=0
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 700 0 0 {name=l70 lab=VDDA}
 C {lab_pin.sym} 480 730 0 0 {name=l71 lab=ZREF}

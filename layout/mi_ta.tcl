@@ -246,14 +246,12 @@ set well_a {
     {pmoslvt MRA   16   8    SR   IB   IB}
     {tap}
     {pmoslvt MDMA  16   0.35 Z    VDDA Z}
-    {pmoslvt MDMA  16   0.35 Z    VDDA Z}
     {pmoslvt MSNA  2    8    SN   IB   NB}
 }
 set well_b {
     {pmoslvt MB    16   8    SB   IB   Z}
     {pmoslvt MRB   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
     {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
     {pmoslvt MSNB  2    8    SN   IB   NB}
 }
