@@ -215,9 +215,9 @@ figures.
      - serious
      - The lock judges thd and wake on nominal devices at every corner,
        and thd_mismatch and wake_mismatch on ten samples at tt.
-     - thd and wake at all five corners in CI. THD reads 0.14 to 0.28 %.
-       Wake is met at tt, slow and slow_lowrc and misses at fast and
-       fast_highrc (pending).
+     - thd and wake at all five corners in CI. THD reads 0.13 to 0.74 %.
+       Wake is met at tt, slow and slow_lowrc (55.9 to 201.3 us) and
+       reads 3398 us at fast and fast_highrc (pending).
    * - R15
      - The lvt returns conduct exponentially with the well's swing, so
        THD reached 2.19 % at fast and sleep moved the wells 60 to 90 mV.
@@ -225,11 +225,13 @@ figures.
      - Transconductor: the reference devices MR and MSN sit half in each
        well, so the pair current no longer follows the wells' common
        mode, and the far end of each return floats in sleep through
-       standard pfets (design notes 8.2 to 8.4). DDCC: returns of L 10
-       um, with no far-end switch, because the switches stopped the
-       start-up at tt (9.6).
+       standard pfets (design notes 8.2 to 8.4). The return gates sit on
+       Q, because gate nodes that followed the well failed with their
+       drawn wiring (14). DDCC: returns of L 10 um, with no far-end
+       switch, because the switches stopped the start-up at tt (9.6).
      - thd at every corner (met). ta_thd and ddcc_thd print each
-       amplifier's own THD. wake at fast and fast_highrc still misses
+       amplifier's own THD (2.81 % and 0.67 % at fast, both over their
+       stretch targets). wake at fast and fast_highrc still misses
        (pending).
    * - R16
      - z clamped to REF while s sat 43 mV away, so the hold gate moved
@@ -249,9 +251,10 @@ figures.
        50 mV, and the tap (3 units against 16) rises 1 - 1/e of OUT's
        step. The comparator stores its own offset while TAPRST is high
        (design notes 13).
-     - selftest at all five corners. selftest_mismatch on ten samples at
-       tt. The step-size sweep at tt (design notes 8.6) crosses at 101.2
-       to 103.3 % of the AC time constant.
+     - selftest at all five corners (0.19 % at tt, 6.82 % at worst).
+       selftest_mismatch on ten samples at tt (0.02 to 3.60 %). The
+       step-size sweep at tt (design notes 8.6) crosses at 101.2 to
+       103.3 % of the AC time constant.
    * - R18
      - The sampled value was off by up to -27.7 mV at slow with a 10 us
        window, and OUT rang after each sample.
@@ -259,19 +262,19 @@ figures.
      - The sampler closes for 50 us. The DDCC's output stage was
        rebuilt with a second stage and more current (design notes 9),
        and note 3.1 now gives the Miller capacitor as 0.8 pF.
-     - Own rows adc_sample_error_mv (0.009 to 0.622 mV) and
-       adc_recovery_tau (0.60 to 3.87 us) at every corner. stability
-       reads 73.3 to 84.4 deg.
+     - Own rows adc_sample_error_mv (0.008 to 0.615 mV) and
+       adc_recovery_tau (0.58 to 3.92 us) at every corner. stability
+       reads 73.4 to 84.4 deg.
    * - R19
      - The servo's s pair outweighed the FB pair, and sample 8 at
        slow_lowrc held OUT at 4.7 mV.
      - serious
      - Equal tails, the FB pair fed from a 4:1 tap of OUT, and tails
        taken from a copy of IB (design notes 9.3 to 9.5).
-     - ddcc prints servo_monotonic over +-250 mV (1 at every corner) and
-       the balance with s 51 mV low (-149 to -202 mV). startup_out_ref
-       runs ten samples at every corner and misses at slow and
-       slow_lowrc (pending).
+     - ddcc prints servo_monotonic over +-250 mV, which reads 1 at every
+       corner but slow (pending), and the balance with s 51 mV low.
+       startup_out_ref runs ten samples at every corner and misses at
+       slow and slow_lowrc (pending, up to +138.7 mV).
    * - R20
      - The DDCC had no partial positive feedback, because a cross-coupled
        pair across the mirror latched.
@@ -288,7 +291,7 @@ figures.
      - Each poly body's noise is scaled from its head's .noise result by
        the ratio of their resistances from the operating point (design
        notes 11.1).
-     - noise at tt: 428.4 uVrms in all, 127.5 uVrms of it from 14 poly
+     - noise at tt: 443.4 uVrms in all, 132.0 uVrms of it from 14 poly
        bodies.
    * - R22
      - An input moved 50 mV in sleep cannot be followed within 300 us by
@@ -297,8 +300,8 @@ figures.
      - The own row wake_input_excess judges the time to follow less tau
        ln 25, with tau from the AC pole in the same deck, outside the
        sampler's windows (design notes 11.2).
-     - wake_input at every corner: 357 us at tt up to 2879 us at
-       fast_highrc. Not met (pending).
+     - wake_input at every corner: met at tt (279.5 us), up to 3467 us
+       at fast (pending).
    * - R23
      - THD, step, settling and the self-test error are measured in the
        decks, while tested Python code for them is used by no bench.

@@ -32,38 +32,60 @@ on the spare input is timed by an on-chip comparator and a counter in the
 
 ## 1. Results
 
-The table below gives the binding rows of the specification at the typical
-corner (tt, 0.6 V, 27 C; sleep current at fast, 0.65 V, 70 C, where the
-specification states it). Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml`, bench by bench as named, on schematic
-netlists with junction areas, estimated wire loads and well diodes. No
-layout has been drawn or extracted yet.
+The table below gives every binding row of the specification with its
+limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
+of the five locked corners. Every figure comes from the CI run of
+`signoff run signoff/drowsefe.toml` (commit 234befc), bench by bench as
+named, on schematic netlists with junction areas, estimated wire loads
+and well diodes. The channel configuration does not yet simulate the
+drawn core (see below). Rows marked pending stand in `signoff/pending`.
 
-| Figure | Limit | tt (schematic) | Bench |
+| Figure | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 226.0 and 234.4 Hz | 187.8 Hz at slow, 0.55 V | ac |
+| THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.74 % at fast | thd |
+| THD, 10 mismatch samples at tt | at most 1 % | 0.16 to 0.28 % | | thd |
+| Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 443.4 uVrms | | noise |
+| Wake after a 10 ms sleep | at most 300 us | 55.9 us | 3398 us at fast and fast_highrc (pending) | wake |
+| Wake, 10 mismatch samples at tt | at most 300 us | 52.3 to 141.9 us | | wake |
+| Sleep current at fast | at most 5 nA | | 4.86 nA | sleep |
+| Power | at most 1.5 uW | 0.698 uW | | power |
+| Self-test code against the AC pole | within 10 % | 0.19 % | 6.82 % at slow_lowrc | selftest |
+| Passband gain at 20 Hz | within 0.3 dB | -0.046 dB | -0.153 dB at slow | ac |
+| High-pass corner | at most 0.5 Hz | below 1 mHz | below 1 mHz | ac |
+| Step, 3 ms after 100 mV | 97 to 103 % | 98.50 % | | step |
+| DDCC phase margin | at least 45 deg | 82.3 deg | 73.4 deg at slow_lowrc | stability |
+| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.024 dB | 0.053 dB at fast | ac |
+| Start-up from a 100 us ramp | at most 1000 us | 141.0 us | 311.5 us at fast_highrc | startup |
+| Model pole against the transistors | within 5 % | not built | | none |
+
+The drawn core mi_ta is judged on its own in `signoff/mi_ta.toml`, which
+ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match, and the channel's
+pole with mi_ta extracted from 179.0 Hz (slow, 0.55 V) to 255.8 Hz
+(fast, 0.65 V), 214.7 and 222.7 Hz at tt. The channel configuration
+still runs mi_ta's schematic, because with the extracted core the sleep
+current at fast reads 5.005 nA (design notes 14).
+
+![mi_ta layout](doc/figures/mi_ta_layout.png)
+
+The project adds its own rows, listed in the table below with their CI
+figures. Stretch rows are printed and gate nothing.
+
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Pole, 0.55 and 0.65 V | 250 Hz within 35 % | 236.1 and 245.3 Hz | ac |
-| THD, 200 mVpp at 50 Hz, 10 mismatch samples | at most 1 % | 0.53 to 0.84 % | thd |
-| Input noise, 0.5 Hz to 1 kHz | at most 500 uVrms | 397.9 uVrms | noise |
-| Wake after a 10 ms sleep, 10 mismatch samples | at most 300 us | 72.7 to 83.0 us | wake |
-| Sleep current at fast | at most 5 nA | 4.10 nA | sleep |
-| Power | at most 1.5 uW | 0.296 uW | power |
-| Self-test code against the AC pole | within 10 % | 4.19 % | selftest |
-| Passband gain at 20 Hz | within 0.3 dB | -0.005 dB | ac |
-| High-pass corner | at most 0.5 Hz | below 1 mHz | ac |
-| Step, 3 ms after 100 mV | 97 to 103 % | 98.98 % | step |
-| DDCC phase margin | at least 45 deg | 67.5 deg | stability |
-| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.016 dB | ac |
-| Start-up from a 100 us ramp | at most 1000 us | 257.3 us | startup |
-| Model pole against the transistors | within 5 % | not built | none |
+| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | 0.008 to 0.615 mV | adc_sample |
+| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.58 to 3.92 us | adc_sample |
+| startup_out_ref, OUT - REF at 1 ms, 10 samples a corner | within 50 mV | -23.7 to +24.5 mV at tt, up to +138.7 mV at slow_lowrc (pending) | startup |
+| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | 279.5 us at tt, up to 3467 us at fast (pending) | wake_input |
+| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 6.56 % | selftest |
+| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.02 to 3.60 % | selftest |
+| ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.504, 0.466 to 0.483 | ddcc |
+| ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.81 % and 0.67 % at fast | mita, ddcc |
 
-The noise figure is a .noise result, in which the kit's res_xhigh_po
-resistors are silent. In a copy of the earlier design with each of them
-replaced by a noisy resistor of the same value, they added about
-140 uVrms in quadrature (design notes 3.5), which would put the present
-total near 420 uVrms. That copy has not been rerun on the present design.
-
-Rows that miss at any corner, and parts not built yet, are listed in
-`signoff/pending`, which CI prints at the end of every run.
+Rows that miss at any corner, records not yet made and parts not built
+yet are listed in `signoff/pending`, which CI prints at the end of every
+run.
 
 ## 2. Requirements
 
@@ -76,6 +98,7 @@ The project needs these tools on PATH, as installed on the design machines:
 | Verilator | the counter inside the self-test bench |
 | Icarus Verilog | builds the counter for stand-alone simulation |
 | xschem | netlists the leaf cells in batch |
+| Magic, Netgen and KLayout | draw mi_ta (`layout/mi_ta.tcl`); `signoff` runs DRC, LVS and extraction with them |
 | sky130A under `$PDK_ROOT` | device models and symbols |
 | Python 3 with numpy, pytest and matplotlib | measurement code, its tests and the proof figures |
 
@@ -89,11 +112,18 @@ Two commands do the whole set-up on a fresh machine and run everything:
 
 | Command | What it does |
 |---|---|
-| `.ci/run` | installs the Python packages, netlists the cells, builds the counter, runs the measurement tests and `signoff run signoff/drowsefe.toml`, then prints `signoff/pending` and the wall time |
+| `.ci/run` | installs the Python packages, netlists the cells, builds the counter, draws mi_ta, runs the measurement tests and `signoff run` on `signoff/drowsefe.toml` and `signoff/mi_ta.toml`, then prints `signoff/pending` and the wall time |
 | `.ci/run proof` | the same set-up, then the proof at tt: the 100 mV step, the 200 mVpp 50 Hz sine and the sleep-wake cycle, each as a PNG in `doc/figures/` |
 
 While working, one bench at one corner is run with
-`signoff sim signoff/drowsefe.toml BENCH --corner tt`.
+`signoff sim signoff/drowsefe.toml BENCH --corner tt`. Two records are
+kept outside CI, and their results are written into the design notes:
+
+| Command | What it does |
+|---|---|
+| `make mismatch` | thd, wake and selftest on 100 fixed-seed samples at tt, log in `build/mismatch.log` |
+| `make crossings` | the mita, ddcc, bias, ac and selftest benches at the locked corners with the temperature crossed, at 0.55 and 0.65 V |
+| `make layout-png` | the picture of the drawn core in `doc/figures/` |
 
 ## 4. Repository
 
@@ -104,7 +134,8 @@ While working, one bench at one corner is run with
 | `rtl/` | self-test counter in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks, the electrode-plus-LNA source and the ADC load |
 | `measure/` | Python measurement code used by the benches' post scripts |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | Magic script that draws mi_ta, and the script for its picture |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, test inputs and the planted faults |
 | `doc/` | design notes, the design review table and the proof figures |
 
