@@ -148,9 +148,9 @@ The second table holds the six cases added later, with how each stands.
      - serious
      - No servo state is stored. PRE holds z on ZREF until the hold
        switch closes, and the servos stay proportional.
-     - wake_input (own stretch row): IN moves by 50 mV during sleep.
-       OUT follows only with the slow well servos (3398 to 5500 us in
-       CI), which is listed as unmet and not yet examined.
+     - wake_input (own row wake_input_excess, R22): IN moves by 50 mV
+       during sleep. The excess over tau ln 25 is met at tt (279.5 us)
+       and missed at the other corners, up to 3467 us at fast (pending).
    * - C2
      - The wake figure stopped at 400 us, before a slow drift appears.
      - serious
