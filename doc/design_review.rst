@@ -2,8 +2,9 @@
 drowsefe design review
 ======================
 
-The plan of the channel was reviewed before design work, and a second
-review added six cases. This table keeps each finding with its failing
+The plan of the channel was reviewed before design work, a second
+review added six cases, and the first release was reviewed at its
+landing. This table keeps each finding with its failing
 case, its severity, the fix as built and the run that covers it. A run
 named here is a bench of ``signoff/drowsefe.toml``; "not yet" means that
 no run shows the finding closed, and the reason is given. Figures are
