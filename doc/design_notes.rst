@@ -2067,6 +2067,26 @@ the locked corners. The DDCC's servo output is not monotonic over
 well servo can hold a second state there after a large disturbance.
 That case is listed in ``signoff/pending`` and has not been mended.
 
+11.4 Mismatch over 100 samples
+------------------------------
+
+``make mismatch`` runs the thd, wake and selftest benches on 100
+fixed-seed mismatch samples at tt. It was run once, on the schematic at
+commit 234befc, which has the design of the CI run in the README. Every
+sample met its row, and no run failed. The results are listed in the
+table below.
+
+========  ==============================  ==================
+Bench     Range over 100 samples          Limit
+========  ==============================  ==================
+thd       0.143 to 0.358 %                at most 1 %
+wake      52.3 to 141.9 us                at most 300 us
+selftest  0.002 to 5.40 % code error      within 10 %
+========  ==============================  ==================
+
+Over the same samples the AC pole spread from 212.3 to 249.1 Hz, and
+the self-test code followed it within the figures above.
+
 12. Power-up offset of OUT
 ==========================
 
