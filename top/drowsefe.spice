@@ -97,12 +97,9 @@ CWIN    IN     VSS  30f
 CWREF   REF    VSS  60f
 CWOUT   OUT    VSS  60f
 CWTSEL  tsel   VSS  20f
-CWZ     z      VSS  10f
-CWZREF  zref   VSS  20f
 CWS     s      VSS  20f
 CWTAP   tap    VSS  10f
 CWCMP   cmpo   VSS  10f
-CWIBTA  ibta   VSS  20f
 CWIBDD  ibdd   VSS  20f
 CWIBC   ibcmp  VSS  30f
 CWEN    en     VSS  40f
@@ -110,6 +107,5 @@ CWENB   enb    VSS  20f
 CWPOR   por    VSS  30f
 CWHOLD  hold   VSS  10f
 CWHOLDB holdb  VSS  5f
-CWPRE   pre    VSS  10f
 
 .ends drowsefe
