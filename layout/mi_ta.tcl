@@ -242,18 +242,18 @@ proc place_row {row x items} {
 set pair_dummy {pmoslvt XD 16 8 VDDA VDDA VDDA}
 
 set well_a {
-    {pmoslvt MA    16   8    SA   IB   ZREF}
+    {pmoslvt MA    16   8    SA   IBP  ZREF}
     {pmoslvt MRA   16   8    SR   IB   IB}
     {tap}
     {pmoslvt MDMA  16   0.35 Z    VDDA Z}
-    {pmoslvt MSNA  2    8    SN   IB   NB}
+    {pmoslvt MSNA  2    8    SN   IBP  NB}
 }
 set well_b {
-    {pmoslvt MB    16   8    SB   IB   Z}
+    {pmoslvt MB    16   8    SB   IBP  Z}
     {pmoslvt MRB   16   8    SR   IB   IB}
     {tap}
     {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
-    {pmoslvt MSNB  2    8    SN   IB   NB}
+    {pmoslvt MSNB  2    8    SN   IBP  NB}
 }
 
 set row1 [list \
@@ -272,7 +272,8 @@ set row2 [list \
     {well VDDA} $pair_dummy \
         {pmoslvt MQ    16   0.5  QS   Q    Q} \
         {pmoslvt MQS   2    0.5  VDDA POR  QS} \
-        {pmoslvt MUI   0.42 1    VDDA EN   IB} \
+        {pmos    MUI   0.42 1    VDDA EN   IBP} \
+        {pmos    MGP   1    0.5  IBP  ENB  IB} \
         {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
         {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
         {pmos    MSWB  0.42 0.35 VRB  ENB  XB} \
@@ -294,6 +295,7 @@ set row3 {
     {nmoslvt MNAC  10   2    CA   NB   ZREF}
     {nmos    MFA   2    0.5  VSS  EN   FA}
     {nmos    MFB   2    0.5  VSS  EN   FB}
+    {nmoslvt MGN   1    0.5  IB   EN   IBP}
     {tap}
     {nmoslvt MPRE  4    0.15 Z    PRE  ZREF}
     {nmoslvt MZCL  4    0.15 Z    ENB  REF}
@@ -376,7 +378,7 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 set net_order {
     PA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB
     CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE
-    IB PB
+    IB IBP PB
 }
 
 array set channel_nets {}
@@ -679,7 +681,7 @@ foreach net $ports {
     port make $index
     incr index
 }
-foreach net {SA SB SR SN PA PB} {
+foreach net {SA SB SR SN PA PB IBP} {
     label_track $net
 }
 
