@@ -466,18 +466,18 @@ C {lab_pin.sym} 2420 1030 0 0 {name=l165 lab=REF}
 C {lab_pin.sym} 2420 1000 0 0 {name=l166 lab=VSS}
 T {POR charges C1 to REF through the closed hold
 switch: 0.3 V on 41 pF within the reset} 2360 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=MUI W=0.42 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MUI W=0.42 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 400 0 0 {name=l167 lab=EN}
 C {lab_pin.sym} 2420 430 0 0 {name=l168 lab=IBP}
 C {lab_pin.sym} 2420 370 0 0 {name=l169 lab=VDDA}
 C {lab_pin.sym} 2420 400 0 0 {name=l170 lab=VDDA}
 T {parks the pair gates at VDDA in sleep, so MA, MB
-and MSN stop at once and z does not rise. Standard Vt,
-because an lvt device leaked 0.56 nA into IBP in
-mission at ff, 70 C} 2360 450 0 0 0.2 0.2 {}
+and MSN stop at once and z does not rise. L = 4: at
+L = 1 its leakage in mission, 0.56 nA at ff, 70 C,
+dropped 21 mV across the gate switch} 2360 450 0 0 0.2 0.2 {}
 T {resistor node clamps} 160 2190 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 200 2300 0 0 {name=DGSA model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
 C {lab_pin.sym} 200 2330 0 0 {name=l171 lab=VSS}
@@ -582,7 +582,7 @@ T {gate switch from MR to the pair. Open in sleep,
 so MR is no longer fed from MUI past the header
 (0.68 nA at ff, 70 C). lvt nfet for IB near VSS
 at ss} 2880 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3180 1000 0 0 {name=MGP W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3180 1000 0 0 {name=MGP W=1 L=0.25 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -591,7 +591,9 @@ C {lab_pin.sym} 3200 970 0 0 {name=l378 lab=IBP}
 C {lab_pin.sym} 3200 1030 0 0 {name=l379 lab=IB}
 C {lab_pin.sym} 3200 1000 0 0 {name=l380 lab=VDDA}
 T {pfet half for IB near VDDA at ff. Standard Vt,
-so it leaks only pA with IBP at VDDA in sleep} 3140 1050 0 0 0.2 0.2 {}
+so it leaks only pA with IBP at VDDA in sleep. A
+standard-Vt MUI was tried instead, and the ac bench
+at slow_lowrc, 0.65 V then found no operating point} 3140 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1600 0 0 {name=MS5 W=3 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
