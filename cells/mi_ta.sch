@@ -570,7 +570,7 @@ C {lab_pin.sym} 2680 1000 0 0 {name=l356 lab=VSS}
 T {holds ZREF with z, so the drains of MDMA
 and MDMB keep equal levels in both wells
 through sleep} 2620 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 1000 0 0 {name=MGN W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 1000 0 0 {name=MGN W=10 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -580,8 +580,10 @@ C {lab_pin.sym} 2940 1030 0 0 {name=l375 lab=IBP}
 C {lab_pin.sym} 2940 1000 0 0 {name=l376 lab=VSS}
 T {gate switch from MR to the pair. Open in sleep,
 so MR is no longer fed from MUI past the header
-(0.68 nA at ff, 70 C). lvt nfet for IB near VSS
-at ss} 2880 1050 0 0 0.2 0.2 {}
+(0.68 nA at ff, 70 C). Wide lvt nfet, so IBP follows
+IB within tens of us at wake; W 1 um, L 0.5 um left
+z 100 mV low at the hold and the wake bench at tt
+read 1398 us} 2880 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3180 1000 0 0 {name=MGP W=1 L=0.25 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"

@@ -295,7 +295,7 @@ set row3 {
     {nmoslvt MNAC  10   2    CA   NB   ZREF}
     {nmos    MFA   2    0.5  VSS  EN   FA}
     {nmos    MFB   2    0.5  VSS  EN   FB}
-    {nmoslvt MGN   1    0.5  IB   EN   IBP}
+    {nmoslvt MGN   10   0.15 IB   EN   IBP}
     {tap}
     {nmoslvt MPRE  4    0.15 Z    PRE  ZREF}
     {nmoslvt MZCL  4    0.15 Z    ENB  REF}
