@@ -466,7 +466,7 @@ C {lab_pin.sym} 2420 1030 0 0 {name=l165 lab=REF}
 C {lab_pin.sym} 2420 1000 0 0 {name=l166 lab=VSS}
 T {POR charges C1 to REF through the closed hold
 switch: 0.3 V on 41 pF within the reset} 2360 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MUI W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MUI W=0.42 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -475,9 +475,10 @@ C {lab_pin.sym} 2420 430 0 0 {name=l168 lab=IBP}
 C {lab_pin.sym} 2420 370 0 0 {name=l169 lab=VDDA}
 C {lab_pin.sym} 2420 400 0 0 {name=l170 lab=VDDA}
 T {parks the pair gates at VDDA in sleep, so MA, MB
-and MSN stop at once and z does not rise. L = 4: at
-L = 1 its leakage in mission, 0.56 nA at ff, 70 C,
-dropped 21 mV across the gate switch} 2360 450 0 0 0.2 0.2 {}
+and MSN stop at once and z does not rise. Its leakage
+in mission crosses the gate switch: 0.56 nA at ff,
+70 C for L = 1. At L = 4 the solver lost the operating
+point at slow_lowrc, 0.65 V} 2360 450 0 0 0.2 0.2 {}
 T {resistor node clamps} 160 2190 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 200 2300 0 0 {name=DGSA model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
 C {lab_pin.sym} 200 2330 0 0 {name=l171 lab=VSS}

@@ -272,7 +272,7 @@ set row2 [list \
     {well VDDA} $pair_dummy \
         {pmoslvt MQ    16   0.5  QS   Q    Q} \
         {pmoslvt MQS   2    0.5  VDDA POR  QS} \
-        {pmoslvt MUI   0.42 4    VDDA EN   IBP} \
+        {pmoslvt MUI   0.42 2    VDDA EN   IBP} \
         {pmos    MGP   1    0.25 IBP  ENB  IB} \
         {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
         {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
@@ -695,11 +695,6 @@ puts $hints "* mi_ta_joints.spice, written by layout/mi_ta.tcl"
 foreach node $chain_nodes {
     puts $hints ".nodeset v(xdut.xta.[string tolower $node])=\{vdd - 0.015\}"
 }
-
-# The gate switch leaves the pair gates on a node of their own, and with
-# both at 0 V the solver found a state with NB at VSS and z at VDDA at
-# slow, 0.65 V. IB lies between 0.09 and 0.52 V over the corners.
-puts $hints ".nodeset v(xdut.ibta)=\{vdd / 2\} v(xdut.xta.ibp)=\{vdd / 2\}"
 close $hints
 
 
