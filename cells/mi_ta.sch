@@ -172,11 +172,12 @@ C {lab_pin.sym} 2040 -200 0 0 {name=l40 lab=BB}
 T {matched to MPA2} 1980 -150 0 0 0.2 0.2 {}
 T {bulk-driven pair} 160 310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 400 0 0 {name=RR L=87.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 370 0 0 {name=l45 lab=HA}
+C {lab_pin.sym} 200 370 0 0 {name=l45 lab=HR}
 C {lab_pin.sym} 200 430 0 0 {name=l46 lab=SR}
 C {lab_pin.sym} 180 400 0 0 {name=l47 lab=VSS}
 T {half of RA: the reference runs
-at twice the pair current} 160 450 0 0 0.2 0.2 {}
+at twice the pair current. Fed from
+its own header MHR} 160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=MRA W=32 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -204,7 +205,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 400 0 0 {name=MA W=32 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 400 0 0 {name=l58 lab=IBP}
+C {lab_pin.sym} 1220 400 0 0 {name=l58 lab=IB}
 C {lab_pin.sym} 1260 430 0 0 {name=l59 lab=ZREF}
 C {lab_pin.sym} 1260 370 0 0 {name=l60 lab=SA}
 C {lab_pin.sym} 1260 400 0 0 {name=l61 lab=BA}
@@ -214,7 +215,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MB W=32 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 400 0 0 {name=l62 lab=IBP}
+C {lab_pin.sym} 1480 400 0 0 {name=l62 lab=IB}
 C {lab_pin.sym} 1520 430 0 0 {name=l63 lab=Z}
 C {lab_pin.sym} 1520 370 0 0 {name=l64 lab=SB}
 C {lab_pin.sym} 1520 400 0 0 {name=l65 lab=BB}
@@ -336,7 +337,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1300 0 0 {name=MSNA W=4 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1300 0 0 {name=l109 lab=IBP}
+C {lab_pin.sym} 440 1300 0 0 {name=l109 lab=IB}
 C {lab_pin.sym} 480 1330 0 0 {name=l110 lab=NB}
 C {lab_pin.sym} 480 1270 0 0 {name=l111 lab=SN}
 C {lab_pin.sym} 480 1300 0 0 {name=l112 lab=BA}
@@ -466,19 +467,17 @@ C {lab_pin.sym} 2420 1030 0 0 {name=l165 lab=REF}
 C {lab_pin.sym} 2420 1000 0 0 {name=l166 lab=VSS}
 T {POR charges C1 to REF through the closed hold
 switch: 0.3 V on 41 pF within the reset} 2360 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MUI W=0.42 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MUI W=0.42 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 400 0 0 {name=l167 lab=EN}
-C {lab_pin.sym} 2420 430 0 0 {name=l168 lab=IBP}
+C {lab_pin.sym} 2420 430 0 0 {name=l168 lab=IB}
 C {lab_pin.sym} 2420 370 0 0 {name=l169 lab=VDDA}
 C {lab_pin.sym} 2420 400 0 0 {name=l170 lab=VDDA}
-T {parks the pair gates at VDDA in sleep, so MA, MB
-and MSN stop at once and z does not rise. Its leakage
-in mission crosses the gate switch: 0.56 nA at ff,
-70 C for L = 1. At L = 4 the solver lost the operating
-point at slow_lowrc, 0.65 V} 2360 450 0 0 0.2 0.2 {}
+T {parks IB at VDDA in sleep, so MA, MB and MSN stop
+at once and z does not rise while IB decays; minimum
+width, it only has to outrun the diode MR} 2360 450 0 0 0.2 0.2 {}
 T {resistor node clamps} 160 2190 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 200 2300 0 0 {name=DGSA model=diode_pw2nd_05v5 area=0.25 perim=2 spiceprefix=X}
 C {lab_pin.sym} 200 2330 0 0 {name=l171 lab=VSS}
@@ -548,7 +547,7 @@ C {lab_pin.sym} 3460 -230 0 0 {name=l346 lab=XB}
 C {lab_pin.sym} 3460 -170 0 0 {name=l347 lab=VRB}
 C {lab_pin.sym} 3460 -200 0 0 {name=l348 lab=VDDA}
 T {matched to MSWA2} 3400 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 400 0 0 {name=MHA W=16 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 400 0 0 {name=MHA W=8 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -556,10 +555,23 @@ C {lab_pin.sym} 2640 400 0 0 {name=l349 lab=ENB}
 C {lab_pin.sym} 2680 370 0 0 {name=l350 lab=VDDA}
 C {lab_pin.sym} 2680 430 0 0 {name=l351 lab=HA}
 C {lab_pin.sym} 2680 400 0 0 {name=l352 lab=VDDA}
-T {header over MR and the pair, lvt W/L 8 as MHD in
-the DDCC: 8 mV drop at ss, 0 C, 0.55 V. In sleep
-it lowers the sources only a few mV at ff, 70 C,
-where lvt at zero gate drive still conducts} 2620 450 0 0 0.2 0.2 {}
+T {header over the pair. MR has its own header MHR
+of the same size and current, so both drops match
+(8 mV at ss, 0 C, 0.55 V). In sleep IB sits at VDDA,
+and through one shared header MR fed the pair from
+MUI, 0.68 nA at ff, 70 C. Now the pair draws only
+what this header leaks} 2620 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 400 0 0 {name=MHR W=8 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3160 400 0 0 {name=l373 lab=ENB}
+C {lab_pin.sym} 3200 370 0 0 {name=l374 lab=VDDA}
+C {lab_pin.sym} 3200 430 0 0 {name=l375 lab=HR}
+C {lab_pin.sym} 3200 400 0 0 {name=l376 lab=VDDA}
+T {header of the reference, matched to MHA. In sleep
+RR and MR have no path to the pair, so HR rises
+to VDDA and MR stops} 3140 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 1000 0 0 {name=MZRCL W=4 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -571,32 +583,6 @@ C {lab_pin.sym} 2680 1000 0 0 {name=l356 lab=VSS}
 T {holds ZREF with z, so the drains of MDMA
 and MDMB keep equal levels in both wells
 through sleep} 2620 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 1000 0 0 {name=MGN W=10 L=0.15 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2900 1000 0 0 {name=l373 lab=EN}
-C {lab_pin.sym} 2940 970 0 0 {name=l374 lab=IB}
-C {lab_pin.sym} 2940 1030 0 0 {name=l375 lab=IBP}
-C {lab_pin.sym} 2940 1000 0 0 {name=l376 lab=VSS}
-T {gate switch from MR to the pair. Open in sleep,
-so MR is no longer fed from MUI past the header
-(0.68 nA at ff, 70 C). Wide lvt nfet, so IBP follows
-IB within tens of us at wake; W 1 um, L 0.5 um left
-z 100 mV low at the hold and the wake bench at tt
-read 1398 us} 2880 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3180 1000 0 0 {name=MGP W=1 L=0.25 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3160 1000 0 0 {name=l377 lab=ENB}
-C {lab_pin.sym} 3200 970 0 0 {name=l378 lab=IBP}
-C {lab_pin.sym} 3200 1030 0 0 {name=l379 lab=IB}
-C {lab_pin.sym} 3200 1000 0 0 {name=l380 lab=VDDA}
-T {pfet half for IB near VDDA at ff. Standard Vt,
-so it leaks only pA with IBP at VDDA in sleep. A
-standard-Vt MUI was tried instead, and the ac bench
-at slow_lowrc, 0.65 V then found no operating point} 3140 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1600 0 0 {name=MS5 W=3 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -630,7 +616,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 1300 0 0 {name=MSNB W=4 L=8 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2640 1300 0 0 {name=l369 lab=IBP}
+C {lab_pin.sym} 2640 1300 0 0 {name=l369 lab=IB}
 C {lab_pin.sym} 2680 1270 0 0 {name=l370 lab=SN}
 C {lab_pin.sym} 2680 1330 0 0 {name=l371 lab=NB}
 C {lab_pin.sym} 2680 1300 0 0 {name=l372 lab=BB}

@@ -242,18 +242,18 @@ proc place_row {row x items} {
 set pair_dummy {pmoslvt XD 16 8 VDDA VDDA VDDA}
 
 set well_a {
-    {pmoslvt MA    16   8    SA   IBP  ZREF}
+    {pmoslvt MA    16   8    SA   IB   ZREF}
     {pmoslvt MRA   16   8    SR   IB   IB}
     {tap}
     {pmoslvt MDMA  16   0.35 Z    VDDA Z}
-    {pmoslvt MSNA  2    8    SN   IBP  NB}
+    {pmoslvt MSNA  2    8    SN   IB   NB}
 }
 set well_b {
-    {pmoslvt MB    16   8    SB   IBP  Z}
+    {pmoslvt MB    16   8    SB   IB   Z}
     {pmoslvt MRB   16   8    SR   IB   IB}
     {tap}
     {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
-    {pmoslvt MSNB  2    8    SN   IBP  NB}
+    {pmoslvt MSNB  2    8    SN   IB   NB}
 }
 
 set row1 [list \
@@ -262,7 +262,8 @@ set row1 [list \
     {well BB 16} {*}$well_b {pmoslvt MPB1 0.42 10 BB Q  PB} \
     {well VDDA} $pair_dummy \
         {pmoslvt MQ    16   0.5  QS   Q    Q} \
-        {pmoslvt MHA   16   2    HA   ENB  VDDA} \
+        {pmoslvt MHA   8    2    HA   ENB  VDDA} \
+        {pmoslvt MHR   8    2    HR   ENB  VDDA} \
 ]
 
 set row2 [list \
@@ -272,8 +273,7 @@ set row2 [list \
     {well VDDA} $pair_dummy \
         {pmoslvt MQ    16   0.5  QS   Q    Q} \
         {pmoslvt MQS   2    0.5  VDDA POR  QS} \
-        {pmoslvt MUI   0.42 2    VDDA EN   IBP} \
-        {pmos    MGP   1    0.25 IBP  ENB  IB} \
+        {pmoslvt MUI   0.42 1    VDDA EN   IB} \
         {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
         {pmos    MSWA  0.42 0.35 VRA  ENB  XA} \
         {pmos    MSWB  0.42 0.35 VRB  ENB  XB} \
@@ -295,7 +295,6 @@ set row3 {
     {nmoslvt MNAC  10   2    CA   NB   ZREF}
     {nmos    MFA   2    0.5  VSS  EN   FA}
     {nmos    MFB   2    0.5  VSS  EN   FB}
-    {nmoslvt MGN   10   0.15 IB   EN   IBP}
     {tap}
     {nmoslvt MPRE  4    0.15 Z    PRE  ZREF}
     {nmoslvt MZCL  4    0.15 Z    ENB  REF}
@@ -344,7 +343,7 @@ foreach row {1 2 3} {
 set resistors {
     RL1 {VDDA VRA 20} RL2 {VDDA VRB 20}
     RA  {HA SA 2}     RB  {HA SB 2}
-    RN  {VDDA SN 4}   RR  {HA SR 1}
+    RN  {VDDA SN 4}   RR  {HR SR 1}
 }
 set strip_order {}
 for {set i 0} {$i < 10} {incr i} {
@@ -376,9 +375,9 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # both wells carry the same load and the same coupling to their inputs.
 # The return midpoints take the two ends in the same way.
 set net_order {
-    PA TSEL IN BA VDDA BB OUT REF VSS HA SA SB SR SN VRA VRB XA XB
+    PA TSEL IN BA VDDA BB OUT REF VSS HA HR SA SB SR SN VRA VRB XA XB
     CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE
-    IB IBP PB
+    IB PB
 }
 
 array set channel_nets {}
@@ -681,7 +680,7 @@ foreach net $ports {
     port make $index
     incr index
 }
-foreach net {SA SB SR SN PA PB IBP} {
+foreach net {SA SB SR SN PA PB} {
     label_track $net
 }
 
