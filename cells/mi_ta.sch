@@ -547,7 +547,7 @@ C {lab_pin.sym} 3460 -230 0 0 {name=l346 lab=XB}
 C {lab_pin.sym} 3460 -170 0 0 {name=l347 lab=VRB}
 C {lab_pin.sym} 3460 -200 0 0 {name=l348 lab=VDDA}
 T {matched to MSWA2} 3400 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 400 0 0 {name=MHA W=8 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 400 0 0 {name=MHA W=12 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -561,7 +561,7 @@ of the same size and current, so both drops match
 and through one shared header MR fed the pair from
 MUI, 0.68 nA at ff, 70 C. Now the pair draws only
 what this header leaks} 2620 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 400 0 0 {name=MHR W=8 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 400 0 0 {name=MHR W=12 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

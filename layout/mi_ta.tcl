@@ -262,8 +262,8 @@ set row1 [list \
     {well BB 16} {*}$well_b {pmoslvt MPB1 0.42 10 BB Q  PB} \
     {well VDDA} $pair_dummy \
         {pmoslvt MQ    16   0.5  QS   Q    Q} \
-        {pmoslvt MHA   8    2    HA   ENB  VDDA} \
-        {pmoslvt MHR   8    2    HR   ENB  VDDA} \
+        {pmoslvt MHA   12   2    HA   ENB  VDDA} \
+        {pmoslvt MHR   12   2    HR   ENB  VDDA} \
 ]
 
 set row2 [list \
