@@ -556,11 +556,11 @@ C {lab_pin.sym} 2680 370 0 0 {name=l350 lab=VDDA}
 C {lab_pin.sym} 2680 430 0 0 {name=l351 lab=HA}
 C {lab_pin.sym} 2680 400 0 0 {name=l352 lab=VDDA}
 T {header over the pair. MR has its own header MHR
-of the same size and current, so both drops match
-(8 mV at ss, 0 C, 0.55 V). In sleep IB sits at VDDA,
-and through one shared header MR fed the pair from
-MUI, 0.68 nA at ff, 70 C. Now the pair draws only
-what this header leaks} 2620 450 0 0 0.2 0.2 {}
+of the same size and current, so both drop 5.5 mV
+at ss, 0 C, 0.55 V. With one shared header, MR fed
+the pair from MUI in sleep (0.68 nA at ff, 70 C).
+W 8 and 10 um left the solver in a false state at
+slow_lowrc in the channel ac bench} 2620 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 400 0 0 {name=MHR W=12 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
