@@ -2656,3 +2656,212 @@ further. The channel configuration therefore keeps mi_ta's schematic,
 with the wire loads of z, ZREF, IBTA and PRE back in the top level, and
 the case stands in ``signoff/pending`` (mi_ta-layout).
 
+
+15. Sleep current of the extracted core
+=======================================
+
+The reference MR now has a header of its own. MHR (lvt, W 12 um, L 2 um,
+gate on ENB) feeds RR, and MHA, of the same size, feeds only RA and RB.
+Each carries about 25 nA in mission and drops 5.5 mV at ss, 0 C and
+0.55 V, against 8.4 mV for the former shared W 16 um header (sleep
+bench before sleep, schematic). In sleep MUI parks
+IB at VDDA as before. HR then rises to VDDA, MR carries no current, and
+the pair draws only what MHA leaks. The table below gives the sleep row
+before and after (sleep bench, nominal, limit 5 nA).
+
+===========  ====================  ====================  ==================
+Corner       Before, extracted     Now, extracted        Now, schematic
+===========  ====================  ====================  ==================
+fast         5.007 nA              4.443 nA              4.400 nA
+fast_highrc  5.100 nA              4.439 nA              4.398 nA
+===========  ====================  ====================  ==================
+
+15.1 Where the current went
+---------------------------
+
+The sleep bench at fast was run with and without ``--schematic`` on the
+core of section 14. A copy of each deck printed the drain and junction
+currents of every transistor and the node levels at 6.49 ms, in steady
+sleep. The table below lists the branches of the transconductor. Every
+device outside mi_ta carried the same current in both runs, and the
+largest of them are the DDCC's header path (MHD, MP8 and MXS, 2.23 nA)
+and the output clamp MOCL (0.79 nA).
+
+================================  ============  ============
+Branch at fast, in sleep          Schematic     Extracted
+================================  ============  ============
+MUI, VDDA into IB                 0.709 nA      0.831 nA
+MHA, VDDA into HA                 0.521 nA      0.541 nA
+MRA and MRB, IB into SR           0.676 nA      0.798 nA
+MA and MB, into ZREF and z        1.197 nA      1.336 nA
+MZCL and MZRCL, into REF          1.155 nA      1.298 nA
+BA, BB                            0.636 V       0.616 V
+HA                                0.637 V       0.637 V
+================================  ============  ============
+
+With IB at VDDA, MRA and MRB conduct at zero gate drive from IB into SR
+and reach HA through RR, past the header. The header therefore limited
+only its own 0.52 nA, which is why MHA at L 4 um (14.7) gained only
+0.05 nA. MR and the pair are bulk-driven in BA and BB, so wells 20 mV
+lower in the extracted core raised their leakage by 12 %, the 0.14 nA
+between the two runs.
+
+The junction areas and perimeters of the extraction were compared with
+the schematic device by device. The pair, MR, MSN, the mirror, the
+clamps MZCL, MZRCL and MZCP, MPRE, the returns, the return switches,
+the footers and MHA all extract with their drawn ad, as, pd and ps. The
+res_xhigh_po bodies have no DC path to the substrate in the kit's model,
+and the resistor-node diodes extract at their drawn 0.25 um2. The drain
+dummies do not. Magic lists a transistor whose source and drain share a
+net with a single terminal, and ext2spice then writes the whole p+ area
+of that net as the source of the first such finger. One MDMA finger
+carries as = 27.84 um2 and ps = 195.48 um, which is the p+ of z in both
+pair rows (four dummy stripes and the two drains of MB), on top of the
+4.64 um2 drain of each finger. z thus sees 37.1 um2 of junction in BA
+against 18.56 um2 drawn, and ZREF the same in BB. This extra junction
+pulls the sleeping wells down. The pair dummies on VDDA are lumped in
+the same way (42.5 um2) at zero bias, where they leak nothing.
+
+15.2 Attempts
+-------------
+
+1. MR's drains were led to IB through an lvt nfet (W 4 um, L 0.5 um,
+   gate on EN). A copy of the sleep deck at fast read 4.52 nA
+   (schematic). At ff the mission level of IB is 0.515 V, so the nfet
+   has only 0.135 V of gate drive. In the schematic of attempt 2, which
+   also held this switch, MR's drain sat 0.30 V above IB before sleep at
+   fast, MR left saturation and each half of the pair ran at 86 nA
+   instead of 13 nA. Not kept.
+2. The drain dummies were replaced by p+ diodes (diode_pd2nw_05v5,
+   9.28 um2 and 33.16 um in each pair well), which extract as drawn.
+   Together with attempt 1 the sleep bench read 4.74 nA at fast and
+   4.72 nA at fast_highrc (nominal, schematic). At slow the channel
+   settled before sleep with z at 2 mV and BA and BB 38 mV apart (copy
+   of the sleep deck, schematic). A DC sweep of one diode of 9.28 um2
+   at ff and 70 C gave 5.5 pA at 0.4 V reverse bias, where a pfet with
+   twice that junction area leaked 0.8 pA. Not kept, so the dummies
+   remain MOS.
+3. The pair gates were moved to a node of their own (IBP), parked at
+   VDDA by MUI and joined to IB in mission by an lvt nfet (gate on EN)
+   and a standard-Vt pfet (gate on ENB). The sleep bench read 4.58 nA
+   at fast and 4.59 nA at fast_highrc (nominal, extracted). With a
+   standard-Vt MUI the ac bench of ``signoff/mi_ta.toml`` found no
+   operating point at slow_lowrc and 0.65 V. With an lvt MUI at L 1 um
+   its mission leakage of 0.56 nA dropped 21 mV across the pfet
+   (W 1 um, L 0.5 um) at fast. With the nfet at W 1 um and L 0.5 um,
+   IBP followed IB at wake with a time constant near 75 us, z was
+   100 mV low when HOLD closed and the wake bench at tt read 1398 us
+   (nominal, schematic). Widened to W 10 um and L 0.15 um the nfet gave
+   55.06 us (nominal, extracted). The operating point then depended on
+   the length of MUI. The channel ac bench at slow_lowrc and 0.65 V
+   failed for L 4 um, and the noise bench at tt found a false state
+   for L 2 um (59 mA through a joint of RA at -7.5e10 V). Operating-point
+   copies of 30 channel decks (ac at every corner and supply, noise,
+   mita, power, sleep, wake and wake_input), run with the extracted
+   netlist of the L 2 um core and MUI's length edited in it, failed at
+   one deck each for L 1, 2 and 3 um. Not kept.
+4. A transmission gate (lvt nfet W 10 um, L 0.15 um and standard-Vt
+   pfet W 2 um, L 0.15 um) was placed in MR's drain path instead. A
+   copy of the sleep deck at fast read 4.63 nA (schematic), but at tt
+   each half had about 0.3 V of drive. The gate dropped 186 mV (MR's
+   drain at 0.475 V with IB at 0.289 V) and left MR 108 mV of drain
+   voltage. Not kept.
+5. RR was given its own header MHR, as described above. With both
+   headers at W 8 um and L 2 um the sleep bench read 4.26 nA at fast
+   (nominal, extracted), but the operating-point copy of the channel ac
+   bench at slow_lowrc and 0.65 V settled with both transconductor wells
+   forward-biased. W 9 um and W 10 um failed at one slow_lowrc ac deck
+   each, and W 12 um passed all 30 copies. W 12 um, L 2 um is kept.
+
+The operating point of the channel with the extracted core is therefore
+sensitive to small changes in the core. The failures came from states
+that the channel hints are meant to avoid (forward-biased wells,
+runaway resistor joints). The joints of the drawn resistor chains have
+hints only in ``signoff/mi_ta.toml``, through
+``build/layout/mi_ta_joints.spice``. The channel benches include
+``benches/channel_hints.spice``, which has none, and a global include
+would break the mita bench, whose core sits at another path.
+
+15.3 Figures
+------------
+
+The table below gives the channel benches with the core of this section
+extracted and every other block as schematic (``signoff sim``, nominal
+devices). The column before is the core of section 14, run the same way.
+
+==============================  ================  ================  ==========
+Figure                          Now               Before            Limit
+==============================  ================  ================  ==========
+sleep, fast                     4.443 nA          5.007 nA          5 nA
+sleep, fast_highrc              4.439 nA          5.100 nA          5 nA
+ac pole, tt, 0.55 / 0.65 V      214.75 /          214.71 /          162.5 to
+                                222.68 Hz         222.71 Hz         337.5 Hz
+ac pole, slow                   179.83 /          179.00 /          162.5 to
+                                194.05 Hz         193.98 Hz         337.5 Hz
+ac pole, fast                   249.17 /          249.23 /          162.5 to
+                                255.75 Hz         255.81 Hz         337.5 Hz
+ac pole, slow_lowrc             223.63 /          222.55 /          162.5 to
+                                240.84 Hz         240.74 Hz         337.5 Hz
+ac pole, fast_highrc            196.74 /          196.76 /          162.5 to
+                                201.67 Hz         201.70 Hz         337.5 Hz
+ac pole_0v5, slow (stretch)     150.48 Hz         144.12 Hz         162.5 Hz
+noise, tt                       459.7 uVrms       459.7 uVrms       500 uVrms
+power, tt                       0.700 uW          0.700 uW          1.5 uW
+mita Gm, tt / fast              15.69 / 28.37 nS  15.70 / 28.41 nS  10 nS
+mita loop gain, tt / fast       105.3 / 124.2     105.6 / 124.4     100
+mita thd, tt / fast             0.69 / 1.83 %     0.69 / 1.82 %     2.5 %
+wake, tt                        56.02 us          56.02 us          300 us
+wake, fast                      3398 us           3398 us           300 us
+wake s_exc_mv, tt / fast        0.68 / 9.98 mV    0.68 / 10.02 mV
+wake_input excess, tt           773.7 us          759.8 us          300 us
+wake_input excess, fast         2958 us           2917 us           300 us
+==============================  ================  ================  ==========
+
+Every gain, high-pass and peaking row of the ac bench is met at the five
+corners. ``signoff run signoff/mi_ta.toml`` ends SIGNOFF PASS (DRC, LVS,
+extracted pole 179.8 Hz at slow and 0.55 V up to 255.8 Hz at fast and
+0.65 V), and the fault ``mim_unit_wrong_well`` is still caught. Its
+patch was moved to the new line numbers. The wake_input excess is
+14 us longer at tt and 41 us longer at fast, in a row that misses at
+both by a wide margin.
+
+The other channel benches were run once on the new core (nominal,
+extracted), with the figures in the table below. The start-up row is
+judged on ten samples, so its nominal figure at slow only shows that
+the run completes.
+
+==============================  ================  ==========
+Figure                          Now               Limit
+==============================  ================  ==========
+thd, tt / fast / slow_lowrc     0.18 / 0.58 /     1 %
+                                0.16 %
+step, tt / fast                 99.58 / 100.77 %  97 to 103 %
+DDCC phase margin, tt           82.3 deg          45 deg
+start-up, tt / slow             154.9 / 154.6 us  1000 us
+OUT - REF at 1 ms, slow         +39.7 mV          50 mV
+self-test code error, tt        2.11 %            10 %
+adc_sample error, tt            0.011 mV          1 mV
+==============================  ================  ==========
+
+15.4 z in sleep
+---------------
+
+A schematic copy with the gates of MZCL and MZRCL on VSS was run
+through the wake bench (nominal). At tt it read 55.67 us, but at fast
+it read 5500 us, with s moving 125.9 mV in sleep, against 3398 us and
+10.24 mV for the same schematic with the clamps. In sleep at fast MHA
+still leaks 0.73 nA into HA (schematic), and the pair passes it on into
+z and ZREF, where only the clamps take it away. For z to float, the leakage into it would have to fall below that
+of the mirror and the junctions on z, a few pA, and no lvt header does
+that without the drop of 8.5. The clamps are kept, and the open item
+r16 stands.
+
+15.5 Open items
+---------------
+
+The extraction still lumps the p+ of z and ZREF onto one dummy finger,
+which leaves the wells 20 mV lower in sleep and adds 0.04 nA at fast.
+The channel benches have no hints for the resistor joints of the drawn
+core, so their operating point remains sensitive to small changes in
+it (15.2). Rows with samples were run nominal only, and the wake and
+wake_input rows still miss at the fast corners as before.
