@@ -324,9 +324,9 @@ C {lab_pin.sym} 2040 970 0 0 {name=l103 lab=Z}
 C {lab_pin.sym} 2040 1030 0 0 {name=l104 lab=REF}
 C {lab_pin.sym} 2040 1000 0 0 {name=l105 lab=VSS}
 T {holds z on REF in sleep. Even behind MHA the lvt pair
-leaks about 1 nA into z at ff, 70 C, and z left
-floating rose to 0.46 V and dragged s through the
-hold gate} 1980 1050 0 0 0.2 0.2 {}
+leaks 0.7 nA into z and ZREF at ff, 70 C. Without the
+clamps s moved 126 mV through the hold gate in the
+wake bench at fast} 1980 1050 0 0 0.2 0.2 {}
 T {cascode bias} 160 1210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1300 0 0 {name=RN L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1270 0 0 {name=l106 lab=VDDA}
