@@ -2812,6 +2812,8 @@ mita loop gain, tt / fast       105.3 / 124.2     105.6 / 124.4     100
 mita thd, tt / fast             0.69 / 1.83 %     0.69 / 1.82 %     2.5 %
 wake, tt                        56.02 us          56.02 us          300 us
 wake, fast                      3398 us           3398 us           300 us
+wake, tt, ten samples           53.35 to          53.54 to          300 us
+                                126.15 us         380.13 us
 wake s_exc_mv, tt / fast        0.68 / 9.98 mV    0.68 / 10.02 mV
 wake_input excess, tt           773.7 us          759.8 us          300 us
 wake_input excess, fast         2958 us           2917 us           300 us
@@ -2841,6 +2843,7 @@ start-up, tt / slow             154.9 / 154.6 us  1000 us
 OUT - REF at 1 ms, slow         +39.7 mV          50 mV
 self-test code error, tt        2.11 %            10 %
 adc_sample error, tt            0.011 mV          1 mV
+thd, tt, ten samples            0.15 to 0.30 %    1 %
 ==============================  ================  ==========
 
 15.4 z in sleep
@@ -2863,5 +2866,6 @@ The extraction still lumps the p+ of z and ZREF onto one dummy finger,
 which leaves the wells 20 mV lower in sleep and adds 0.04 nA at fast.
 The channel benches have no hints for the resistor joints of the drawn
 core, so their operating point remains sensitive to small changes in
-it (15.2). Rows with samples were run nominal only, and the wake and
+it (15.2). Of the rows with samples only wake and thd at tt were run
+with their ten samples, the others nominal only. The wake and
 wake_input rows still miss at the fast corners as before.
