@@ -227,6 +227,26 @@ if thold >= sentinel
 end
 let hold_delay_us = (thold - tw) / 1u
 
+* s across the sleep, and its steps where HOLD opens and closes
+let s_sleep = sentinel
+let s_open = sentinel
+let s_before_close = sentinel
+let s_after_close = sentinel
+let tbefore = thold - 1u
+let tafter = thold + 3u
+meas tran s_sleep find v(xdut.s) at=13.99m
+meas tran s_open find v(xdut.s) at=4.02m
+meas tran s_before_close find v(xdut.s) at=$&tbefore
+meas tran s_after_close find v(xdut.s) at=$&tafter
+if s_sleep >= sentinel or s_open >= sentinel or s_before_close >= sentinel or s_after_close >= sentinel
+  echo "wake: s was not read around the sleep"
+  quit 1
+end
+let s_sleep_mv = 1000 * (s_sleep - s_pre)
+let s_open_mv = 1000 * (s_open - s_pre)
+let s_close_mv = 1000 * (s_after_close - s_before_close)
+let kick_max_mv = 1000 * kick_max
+
 let s_exc_mv = 1000 * s_exc
 let out_exc_mv = 1000 * out_exc
 let ta_ba_exc_mv = 1000 * ba_exc
@@ -238,6 +258,10 @@ echo "settle_us = $&settle_us"
 echo "kick_recovery_us = $&kick_recovery_us"
 echo "hold_delay_us = $&hold_delay_us"
 echo "s_exc_mv = $&s_exc_mv"
+echo "s_sleep_mv = $&s_sleep_mv"
+echo "s_open_mv = $&s_open_mv"
+echo "s_close_mv = $&s_close_mv"
+echo "kick_max_mv = $&kick_max_mv"
 echo "out_exc_mv = $&out_exc_mv"
 echo "ta_ba_exc_mv = $&ta_ba_exc_mv"
 echo "ta_bb_exc_mv = $&ta_bb_exc_mv"

@@ -32,10 +32,35 @@ XHOLDN  z hold s VSS   sky130_fd_pr__nfet_01v8_lvt  W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 XHOLDP  z holdb s VDDA  sky130_fd_pr__pfet_01v8_lvt  W=10 L=0.35 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-XHINVP  holdb hold VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 nf=1
+
+* hold gate driver, boosted in sleep
+* With its gate at VDDA the lvt pfet leaks tens of pA from z (held on REF)
+* into s at ff and 70 C. In sleep its gate is lifted about 0.45 V above
+* VDDA, which cuts that leakage below 0.5 pA. BOOST is precharged to VDDA
+* while HOLD is high, and CBOOST lifts it once BOOSTDRIVE rises after HOLD
+* has fallen. The inverter pfet sits in the well of BOOST, so no junction
+* opens when BOOST rises above VDDA. It has a standard threshold, so that
+* with HOLD high it lets little current from BOOST to VSS.
+XHINVP  holdb hold boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XHINVN  holdb hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
+* L 4 because its drain holds about 1.1 V in sleep, where a short device
+* leaks through drain-induced barrier lowering.
+XHINVN  holdb hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=4 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* Precharge of BOOST. Standard threshold and gate on HOLDB, so it is off
+* at zero gate drive once BOOST is lifted (0.2 pA at ff, 70 C).
+XBPRE   VDDA holdb boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=1 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* BOOSTDRIVE rises through a long pfet, so the lift comes after HOLDB has
+* reached VDDA, and falls through a short nfet, so BOOST drops back as
+* soon as HOLD rises at wake. The nfet has a standard threshold because
+* it holds off VDDA through the sleep, where an lvt device leaked 40 pA.
+XBDRVP  boostdrive hold VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=8 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XBDRVN  boostdrive hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* Four times the gate and junctions on BOOST and HOLDB
+XCBOOST boost boostdrive  sky130_fd_pr__cap_mim_m3_1  W=10 L=10 MF=1
 
 * C1, 42 units of 1 pF
 XC1_01  s VSS  sky130_fd_pr__cap_mim_m3_1  W=22.1 L=22.1 MF=1
