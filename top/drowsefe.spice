@@ -43,23 +43,30 @@ XHOLDP  z holdb s VDDA  sky130_fd_pr__pfet_01v8_lvt  W=10 L=0.35 nf=1
 * with HOLD high it lets little current from BOOST to VSS.
 XHINVP  holdb hold boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* L 4 because its drain holds about 1.1 V in sleep, where a short device
-* leaks through drain-induced barrier lowering.
-XHINVN  holdb hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=4 nf=1
+* L 2 because its drain holds about 1.1 V in sleep, where a short device
+* leaks through drain-induced barrier lowering. Longer would load HOLD.
+XHINVN  holdb hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=2 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 * Precharge of BOOST. Standard threshold and gate on HOLDB, so it is off
 * at zero gate drive once BOOST is lifted (0.2 pA at ff, 70 C).
 XBPRE   VDDA holdb boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=1 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* BOOSTDRIVE rises through a long pfet, so the lift comes after HOLDB has
-* reached VDDA, and falls through a short nfet, so BOOST drops back as
-* soon as HOLD rises at wake. The nfet has a standard threshold because
-* it holds off VDDA through the sleep, where an lvt device leaked 40 pA.
-XBDRVP  boostdrive hold VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=8 nf=1
+* BOOSTDRIVE is HOLD nor EN. It rises through two long pfets, so the lift
+* comes after HOLDB has reached VDDA. It falls with EN at wake, about
+* 100 us before HOLD rises, so the inverter switches from a plain VDDA.
+* Letting HOLD pull HOLDB down against the lifted BOOST sent the
+* degeneration resistors to a spurious solution in the wake bench at fast.
+* Standard-threshold nfets, because they hold off VDDA through the sleep,
+* where an lvt device leaked 40 pA.
+XBDRVP1 bdmid hold VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=2 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XBDRVN  boostdrive hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
+XBDRVP2 boostdrive en bdmid VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=2 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* Four times the gate and junctions on BOOST and HOLDB
+XBDRVN1 boostdrive hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=1 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XBDRVN2 boostdrive en VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=1 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* About four times the rest of BOOST and HOLDB, for a lift near 0.8 VDDA
 XCBOOST boost boostdrive  sky130_fd_pr__cap_mim_m3_1  W=10 L=10 MF=1
 
 * C1, 42 units of 1 pF
