@@ -51,20 +51,20 @@ XHINVN  holdb hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=2 nf=1
 * at zero gate drive once BOOST is lifted (0.2 pA at ff, 70 C).
 XBPRE   VDDA holdb boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=1 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* BOOSTDRIVE is HOLD nor EN. It rises through two long pfets, so the lift
-* comes after HOLDB has reached VDDA. It falls with EN at wake, about
-* 100 us before HOLD rises, so the inverter switches from a plain VDDA.
-* Letting HOLD pull HOLDB down against the lifted BOOST sent the
-* degeneration resistors to a spurious solution in the wake bench at fast.
-* Standard-threshold nfets, because they hold off VDDA through the sleep,
-* where an lvt device leaked 40 pA.
+* BOOSTDRIVE rises through two long pfets once both HOLD and EN are low,
+* so the lift comes after HOLDB has reached VDDA. It falls with EN at
+* wake, about 100 us before HOLD rises, so the inverter switches from a
+* plain VDDA. Letting HOLD pull HOLDB down against the lifted BOOST sent
+* the degeneration resistors to a spurious solution in the wake bench at
+* fast. HOLD is never high while EN is low, so one nfet on EN pulls
+* BOOSTDRIVE down. It is a long standard-threshold device because it
+* holds off VDDA through the sleep, where an lvt nfet of W 1 um, L 0.15 um
+* leaked 40 pA, and it has 100 us to act.
 XBDRVP1 bdmid hold VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=2 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 XBDRVP2 boostdrive en bdmid VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=2 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XBDRVN1 boostdrive hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=1 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XBDRVN2 boostdrive en VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=1 nf=1
+XBDRVN  boostdrive en VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=4 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 * About four times the rest of BOOST and HOLDB, for a lift near 0.8 VDDA
 XCBOOST boost boostdrive  sky130_fd_pr__cap_mim_m3_1  W=10 L=10 MF=1
