@@ -2656,3 +2656,276 @@ further. The channel configuration therefore keeps mi_ta's schematic,
 with the wire loads of z, ZREF, IBTA and PRE back in the top level, and
 the case stands in ``signoff/pending`` (mi_ta-layout).
 
+
+17. Hold switch and the moved input
+===================================
+
+The hold switch is the transmission gate of section 2 (XHOLDN, XHOLDP).
+In sleep the gate of its lvt pfet, HOLDB, is lifted above VDDA, so the
+pfet no longer leaks from z, which mi_ta clamps to REF, into s. HOLDB is
+driven by an inverter on HOLD whose supply is BOOST, a node precharged to
+VDDA by XBPRE while HOLDB is low. Once HOLD and EN are both low,
+BOOSTDRIVE rises through two long pfets and CBOOST (10 x 10 um of MIM,
+about four times the rest of BOOST and HOLDB) lifts BOOST and HOLDB. At
+wake BOOSTDRIVE falls with EN, so BOOST is back near VDDA before HOLD
+rises. No device draws static current in sleep. The table below gives
+the levels of BOOST in mV in the wake bench (nominal, mi_ta extracted).
+
+===========  ======  ==========  ===========  ===========  ============
+Corner       VDDA    Mission     Sleep entry  End of       End of PRE
+                                              sleep
+===========  ======  ==========  ===========  ===========  ============
+fast         650     650         1202         1110         509
+fast_highrc  550     550         1034         965          447
+===========  ======  ==========  ===========  ===========  ============
+
+BOOST thus stays 0.41 to 0.55 V above VDDA through the sleep. At wake it
+drops to 100 to 140 mV below VDDA, which keeps the pfet off while PRE
+holds z on ZREF, and XBPRE recharges it to VDDA once HOLD has closed.
+
+The lvt pfet of the hold gate was probed alone at ff, 70 C and 0.65 V
+with z on REF (0.325 V) and s at 0.237 V, the levels of the fast corner.
+It carries 14.4 pA with its gate at VDDA, 4.2 pA at 0.70 V, 1.3 pA at
+0.75 V and about 0.1 pA from 0.80 V up, where the junctions set the
+floor.
+
+The wake bench now also prints s at the end of the sleep less its level
+before (s_sleep_mv), the step of s where HOLD opens (s_open_mv, read at
+4.02 ms) and where it closes (s_close_mv, 1 us before to 3 us after the
+HOLD edge), and the largest error of OUT at the first sample after wake
+(kick_max_mv). s_exc_mv also counts the motion of s after HOLD has
+closed, while the loop moves s to correct OUT, so it does not show the
+hold alone.
+
+17.1 Where s moved in sleep
+---------------------------
+
+A copy of the wake deck at fast (nominal, mi_ta extracted) was run with
+z, HOLDB and the wells saved. During the sleep s rose 5.70 mV (236.96 to
+242.66 mV) while z sat on REF at 325.9 mV (REF 325.1 mV). With XHOLDP
+taken out of the copy, s rose 1.85 mV. WP rose 40.4 mV over the same
+time, and four units of s (XCS1 to XCS4 in the DDCC, about 2 pF against
+the 42 pF of C1) carry that into s, which accounts for the 1.85 mV. The
+hold pfet therefore carried the other 3.85 mV, about 16 pA on average.
+
+17.2 Lifted gate, first form
+----------------------------
+
+HOLDB was first lifted with an lvt inverter pfet and with BOOSTDRIVE an
+inverter on HOLD (lvt pfet W 0.42 um, L 8 um, lvt nfet W 1 um, L 0.15
+um). In copies of the wake deck (nominal, mi_ta extracted) s moved 1.88
+mV during the sleep at fast and 2.04 mV at fast_highrc, which is the
+coupling of WP alone (17.1), and settle_us read 3398 us at both corners.
+Three faults were found.
+
+- In mission BOOST sat at 507 mV at fast and 356 mV at fast_highrc,
+  because the lvt inverter pfet, at zero gate drive, let more current
+  to VSS than XBPRE supplied. The inverter pfet was made standard
+  threshold, and BOOST now sits at VDDA.
+- The sleep bench at fast read 5.051 nA against 5.007 nA before (nominal,
+  mi_ta extracted). The lvt nfet of BOOSTDRIVE held off VDDA through the
+  sleep and leaked about 40 pA. A standard nfet of W 0.42 um, L 0.5 um
+  brought the figure to 5.0078 nA.
+- In a copy of the wake deck at slow, HOLDB reached VSS about 5 us later
+  than before (14.176 against 14.170 ms), because HOLD drove the larger
+  gates of XHINVN (then L 4 um) and of the L 8 um pfet, and HOLDB was
+  pulled down against the lifted BOOST until BOOSTDRIVE fell.
+
+17.3 Shorter drive devices
+--------------------------
+
+With XHINVN and the BOOSTDRIVE pfet at L 2 um, HOLDB fell at slow as
+before (12 mV at 14.1702 ms, hold_delay_us 166.57 against 165.99 us),
+but the copy of the wake deck at fast stopped with OUT not read at a
+check. At the HOLD edge (14.1067 ms) BA jumped to 13 V and OUT to 1.42 V,
+the spurious solution of the degeneration resistors described in 5.5.
+HOLD was pulling HOLDB down against a BOOST still 0.45 V above VDDA, so
+HOLD, HOLDB, BOOST and z moved within one time step. BOOSTDRIVE now
+rises only once HOLD and EN are both low and falls with EN at wake,
+about 100 us before HOLD rises, so HOLD switches the inverter from a
+BOOST near VDDA as before the change. HOLD is never high while EN is
+low, so one nfet on EN pulls BOOSTDRIVE down. At L 1 um it read
+5.00831 nA in the sleep bench at fast, and at L 4 um 5.00745 nA.
+
+17.4 Wake bench with the lifted gate
+------------------------------------
+
+The table below compares the wake bench before the change (commit
+c139305) and with the driver of 17.3 (nominal, mi_ta extracted, every
+other block as schematic). The figures before the change come from
+copies of the deck with the earlier top level, so that the new figures
+are printed for both.
+
+===========  ====================  ===========  ===========  ===========
+Corner       Figure                Before       After        Limit
+===========  ====================  ===========  ===========  ===========
+tt           settle_us             56.02        56.01        300
+             s_sleep_mv            -0.519       -0.519
+             s_open_mv             -0.610       -0.607
+             s_close_mv            +0.018       +0.019
+             kick_max_mv           85.02        85.03
+             kick_recovery_us      9.82         9.81
+             hold_delay_us         121.80       121.85
+slow         settle_us             119.96       121.15       300
+             s_sleep_mv            -0.046       -0.033
+             s_open_mv             -0.198       -0.184
+             s_close_mv            +0.336       +0.207
+             kick_max_mv           82.78        82.76
+             kick_recovery_us      47.88        48.18
+             hold_delay_us         165.99       167.19
+slow_lowrc   settle_us             351.15       361.16       300
+             s_sleep_mv            -0.057       -0.040
+             s_open_mv             -0.257       -0.239
+             s_close_mv            +0.533       +0.394
+             kick_max_mv           73.53        73.43
+             kick_recovery_us      41.57        42.08
+             hold_delay_us         141.04       142.28
+fast         settle_us             3398         3398         300
+             s_sleep_mv            5.696        1.884
+             s_exc_mv              10.02        6.90
+             s_open_mv             -0.673       -0.691
+             s_close_mv            -0.123       -0.096
+             kick_max_mv           104.63       108.12
+             kick_recovery_us      900          900
+             hold_delay_us         107.77       107.81
+fast_highrc  settle_us             4398         3398         300
+             s_sleep_mv            10.362       2.029
+             s_exc_mv              11.48        4.49
+             s_open_mv             -0.502       -0.511
+             s_close_mv            -0.127       -0.076
+             kick_max_mv           86.30        96.25
+             kick_recovery_us      900          900
+             hold_delay_us         107.47       107.51
+===========  ====================  ===========  ===========  ===========
+
+The step of s where HOLD opens changes by at most 0.02 mV, and the step
+where it closes is equal at tt and smaller at the other corners.
+HOLD rises 1.2 us later at the slow corners, where it now also drives
+the gate of a BOOSTDRIVE pfet and the longer XHINVN. A copy with both at
+L 0.5 um read 166.82 us at slow, so most of that delay is not their
+gate load, and it was not traced further. At fast and fast_highrc the
+peak error at the first sample grew by 3.5 and 10 mV. s no longer gains
+the 4 to 8 mV of leakage that had offset part of OUT's dip after the
+restart of the DDCC (8.5), so OUT is lower when the sample pulls it
+down. The wake row still misses at fast and
+fast_highrc (3398 us) and at slow_lowrc.
+
+What is left of s_sleep_mv at fast and fast_highrc is the coupling of WP
+through XCS1 to XCS4 (17.1), which WP's own drift in sleep sets (40.4 mV
+at fast). s therefore moves 1.9 and 2.0 mV, against the target of 1 mV,
+and the hold switch now adds less than 0.05 mV of it.
+
+The other rows that the switch touches were run with the change
+(nominal, mi_ta extracted). The sleep bench at fast reads 5.00745 nA
+against 5.007 nA before, still over the 5 nA limit as in 14.7. The
+step bench reads 99.588 % at tt and 97.159 % at slow, equal to the
+earlier top level in copies of the same decks. The adc_sample bench
+reads an error of 0.0111 mV and a recovery of 0.793 us at tt, and
+0.5996 mV and 4.016 us at slow.
+
+17.5 Input moved in sleep
+-------------------------
+
+The own row wake_input_excess misses at every corner. To separate its
+causes, copies of the wake_input deck were run with IN stepped by the
+same 50 mV at 14 ms with no sleep at all, and at tt and fast with the
+sampler held off (nominal, mi_ta extracted, driver of 17.3, the run
+at tt without the sampler with that of 17.2 against 759.3 us with it). The last
+column is the error of OUT at 19.5 ms in the sleep run less that of the
+run without sleep. The table below gives the figures.
+
+===========  ==============  ==============  ===========  ============
+Corner       Row, final      No sleep,       No sampler   Error from
+             error           final error                  the sleep
+===========  ==============  ==============  ===========  ============
+tt           759.8 us,       -105.6 us,      757.7 us     -1.43 mV
+                                             (17.2)
+             -1.07 mV        +0.36 mV
+slow         504.7 us,       117.0 us,       not run      -0.51 mV
+             -0.69 mV        -0.19 mV
+slow_lowrc   415.4 us,       62.6 us,        not run      -0.69 mV
+             -0.74 mV        -0.05 mV
+fast         2859.5 us,      -252.8 us,      2856.5 us    -2.27 mV
+             -1.40 mV        +0.86 mV
+fast_highrc  2795.6 us,      -274.4 us,      not run      -4.43 mV
+             -3.66 mV        +0.77 mV
+===========  ==============  ==============  ===========  ============
+
+The channel's gain and offset 50 mV away from REF leave 0.05 to 0.86 mV
+at 19.5 ms, and without the sleep the row is met at every corner, so
+neither is the cause. Without the sampler the row changes by 1.6 us at
+tt and 3.0 us at fast, so neither the kicks nor the way the bench skips
+them is a cause.
+The hold switch's leakage into s was a small one. With the lifted gate
+the row moved from 2917 to 2860 us at fast, from 501 to 505 us at slow,
+from 430 to 415 us at slow_lowrc, and stayed at 760 us at tt and 2796
+us at fast_highrc. The error the sleep leaves is held in the wells of
+mi_ta and of the DDCC, as follows.
+
+- At tt, slow and slow_lowrc the loop is at rest at 19.5 ms (s moves
+  less than 0.05 mV/ms), the DDCC's wells are within 0.5 mV of the run
+  without sleep, and BA and BB sit 0.6 to 0.85 mV lower. The error is
+  a charge that the sleep left on the transconductor's wells, and it
+  decays with the returns (about 0.1 mV/ms at tt). With IN moved, BA
+  sat 13 mV above BB through the sleep (640.4 against 627.2 mV at tt),
+  and the returns, whose far ends rise to VDDA in sleep (5.7), most
+  likely charged the two wells by different amounts. The currents of
+  the returns were not probed. With the first-order response the
+  row is met only if less than about 0.7 mV is left at tt.
+- At fast and fast_highrc WP and WN are still 37 to 42 mV above the run
+  without sleep at 19.5 ms and fall at 3.4 to 4.6 mV/ms. s has to ramp
+  at 0.8 to 1.0 mV/ms to hold OUT, and the loop lags that ramp by about
+  4 tau ds/dt, 2.6 mV at both corners. The rest at fast_highrc, about
+  1.8 mV, was not traced.
+
+Neither the top level nor the timing of HOLD and PRE acts on the wells,
+and no change to them was tried for this row. The cure lies in the
+returns of mi_ta and of the DDCC, whose far ends must float in sleep
+(R15).
+
+17.6 z and ZREF in sleep
+------------------------
+
+With the clamps MZCL and MZRCL, z and ZREF sit on REF through the sleep,
+0.8 mV above it at fast (325.9 mV) and 2.3 mV above it at fast_highrc
+(277.4 mV), carrying MB's leakage into REF. s sits 88 mV below z at
+fast, 42 mV at fast_highrc and 24 mV at tt, and 33 mV above it at slow.
+Copies of the extracted netlist with the gates of MZCL and MZRCL on VSS
+were run in the wake bench with the lifted gate (nominal). The table
+below gives the figures.
+
+===========  ====================  ===============  =============
+Corner       z and ZREF in sleep   s_sleep_mv       ta_ba_exc_mv
+             without clamps        (with clamps)    (with clamps)
+===========  ====================  ===============  =============
+tt           z 182 mV at 6 ms,     -0.513 (-0.519)  97.4 (97.5)
+             247 mV at 14 ms,
+             ZREF up to 364 mV
+fast         both 649 mV (VDDA)    3.01 (1.88)      53.4 (42.1)
+             from 6 ms
+fast_highrc  both 549 mV (VDDA)    4.43 (2.03)      54.2 (36.2)
+             from 6 ms
+===========  ====================  ===============  =============
+
+Without the clamps MB's leakage takes z and ZREF to VDDA within 2 ms at
+the fast corners. The lifted gate then holds off 0.41 V (fast) and
+0.31 V (fast_highrc) instead of 88 and 42 mV, and s moves 1.1 and 2.4 mV
+more. Probed alone at ff, 70 C with z at VDDA, s at 0.239 V and its
+gate at 1.11 V, the hold pfet still carries 9.8 pA, because 0.41 V of
+drain bias lowers its barrier. BA moves 11 to 18 mV more as well. The wake row reads 3398 us at
+fast and fast_highrc and 55.97 us at tt either way. Removing the clamps
+therefore needs the header of 8.5 to keep z near s, as R16 asks, and
+the clamps cost s nothing now that the hold pfet is lifted.
+
+17.7 Open items
+---------------
+
+s still moves 1.9 mV at fast and 2.0 mV at fast_highrc in sleep,
+against a target of 1 mV, through WP's coupling (17.1). The wake row
+misses at fast and fast_highrc (3398 us, one attempt here, 17.2 to 17.4,
+on a cause not tried before) and at slow_lowrc (361.2 us), and the row
+wake_input_excess misses at every corner (17.5). HOLD rises 1.2 us later
+at the slow corners. The sleep row reads 5.00745 nA at fast. Only
+nominal devices were run. The ac, thd, noise, selftest and startup
+benches were not run with the change, which leaves HOLDB, BOOST and the
+hold switch as before while HOLD is high.
