@@ -34,13 +34,15 @@ XHOLDP  z holdb s VDDA  sky130_fd_pr__pfet_01v8_lvt  W=10 L=0.35 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 
 * hold gate driver, boosted in sleep
-* With its gate at VDDA the lvt pfet leaks tens of pA from z (held on REF)
-* into s at ff and 70 C. In sleep its gate is lifted about 0.45 V above
-* VDDA, which cuts that leakage below 0.5 pA. BOOST is precharged to VDDA
-* while HOLD is high, and CBOOST lifts it once BOOSTDRIVE rises after HOLD
-* has fallen. The inverter pfet sits in the well of BOOST, so no junction
-* opens when BOOST rises above VDDA. It has a standard threshold, so that
-* with HOLD high it lets little current from BOOST to VSS.
+* With its gate at VDDA the lvt pfet leaks 10 to 50 pA from z (held on
+* REF) into s at ff and 70 C. In sleep its gate is lifted 0.4 to 0.55 V
+* above VDDA, which cuts that to about 0.1 pA. XBPRE precharges BOOST to
+* VDDA while HOLDB is low, and CBOOST lifts it when ENB rises at sleep
+* entry, together with the fall of HOLD. ENB falls at wake about 100 us
+* before HOLD rises, so HOLD switches the inverter from a BOOST near VDDA.
+* The inverter pfet sits in the well of BOOST, so no junction opens when
+* BOOST rises above VDDA. It has a standard threshold, so that with HOLD
+* high it lets little current from BOOST to VSS.
 XHINVP  holdb hold boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 * L 2 because its drain holds about 1.1 V in sleep, where a short device
@@ -51,23 +53,8 @@ XHINVN  holdb hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=2 nf=1
 * at zero gate drive once BOOST is lifted (0.2 pA at ff, 70 C).
 XBPRE   VDDA holdb boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=1 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* BOOSTDRIVE rises through two long pfets once both HOLD and EN are low,
-* so the lift comes after HOLDB has reached VDDA. It falls with EN at
-* wake, about 100 us before HOLD rises, so the inverter switches from a
-* plain VDDA. Letting HOLD pull HOLDB down against the lifted BOOST sent
-* the degeneration resistors to a spurious solution in the wake bench at
-* fast. HOLD is never high while EN is low, so one nfet on EN pulls
-* BOOSTDRIVE down. It is a long standard-threshold device because it
-* holds off VDDA through the sleep, where an lvt nfet of W 1 um, L 0.15 um
-* leaked 40 pA, and it has 100 us to act.
-XBDRVP1 bdmid hold VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=2 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XBDRVP2 boostdrive en bdmid VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=2 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XBDRVN  boostdrive en VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=4 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 * About four times the rest of BOOST and HOLDB, for a lift near 0.8 VDDA
-XCBOOST boost boostdrive  sky130_fd_pr__cap_mim_m3_1  W=10 L=10 MF=1
+XCBOOST boost enb  sky130_fd_pr__cap_mim_m3_1  W=10 L=10 MF=1
 
 * C1, 42 units of 1 pF
 XC1_01  s VSS  sky130_fd_pr__cap_mim_m3_1  W=22.1 L=22.1 MF=1
@@ -139,5 +126,6 @@ CWENB   enb    VSS  20f
 CWPOR   por    VSS  30f
 CWHOLD  hold   VSS  10f
 CWHOLDB holdb  VSS  5f
+CWBOOST boost  VSS  5f
 
 .ends drowsefe
