@@ -2664,22 +2664,23 @@ The hold switch is the transmission gate of section 2 (XHOLDN, XHOLDP).
 In sleep the gate of its lvt pfet, HOLDB, is lifted above VDDA, so the
 pfet no longer leaks from z, which mi_ta clamps to REF, into s. HOLDB is
 driven by an inverter on HOLD whose supply is BOOST, a node precharged to
-VDDA by XBPRE while HOLDB is low. Once HOLD and EN are both low,
-BOOSTDRIVE rises through two long pfets and CBOOST (10 x 10 um of MIM,
-about four times the rest of BOOST and HOLDB) lifts BOOST and HOLDB. At
-wake BOOSTDRIVE falls with EN, so BOOST is back near VDDA before HOLD
-rises. No device draws static current in sleep. The table below gives
-the levels of BOOST in mV in the wake bench (nominal, mi_ta extracted).
+VDDA by XBPRE while HOLDB is low. When ENB rises at sleep entry, together
+with the fall of HOLD, CBOOST (10 x 10 um of MIM, about four times the
+rest of BOOST and HOLDB) lifts BOOST and HOLDB. ENB falls at wake about
+100 us before HOLD rises, so BOOST is back near VDDA when HOLD switches
+the inverter. Nothing in the driver draws current from VDDA in sleep.
+The table below gives the levels of BOOST in mV in the wake bench
+(nominal, mi_ta extracted).
 
 ===========  ======  ==========  ===========  ===========  ============
 Corner       VDDA    Mission     Sleep entry  End of       End of PRE
                                               sleep
 ===========  ======  ==========  ===========  ===========  ============
-fast         650     650         1202         1110         509
-fast_highrc  550     550         1034         965          447
+fast         650     650         1185         1095         508
+fast_highrc  550     550         1023         956          447
 ===========  ======  ==========  ===========  ===========  ============
 
-BOOST thus stays 0.41 to 0.55 V above VDDA through the sleep. At wake it
+BOOST thus stays 0.41 to 0.54 V above VDDA through the sleep. At wake it
 drops to 100 to 140 mV below VDDA, which keeps the pfet off while PRE
 holds z on ZREF, and XBPRE recharges it to VDDA once HOLD has closed.
 
@@ -2747,11 +2748,26 @@ BOOST near VDDA as before the change. HOLD is never high while EN is
 low, so one nfet on EN pulls BOOSTDRIVE down. At L 1 um it read
 5.00831 nA in the sleep bench at fast, and at L 4 um 5.00745 nA.
 
-17.4 Wake bench with the lifted gate
+17.4 Boost from ENB
+-------------------
+
+With the drive stage of 17.3, HOLD rose 1.2 us later than before at
+slow and slow_lowrc (hold_delay_us 167.19 against 165.99 us and 142.28
+against 141.04 us, wake bench, nominal, mi_ta extracted). Copies of the
+slow deck located the cause. With XHINVN and the pfet on HOLD at L 0.5
+um the figure read 166.82 us, and without the pfet on HOLD 166.96 us,
+while the earlier top level with only its inverter pfet made standard
+threshold read 165.98 us. The delay therefore came from the gates that
+the drive stage put on EN, which starts the wake timer through a weak
+pull-up in the bias cell. CBOOST now hangs on ENB, which rises with the
+fall of HOLD at sleep entry and falls with the rise of EN at wake, and
+the drive stage is gone. The copy read 166.17 us at slow.
+
+17.5 Wake bench with the lifted gate
 ------------------------------------
 
 The table below compares the wake bench before the change (commit
-c139305) and with the driver of 17.3 (nominal, mi_ta extracted, every
+c139305) and with the driver of 17.4 (nominal, mi_ta extracted, every
 other block as schematic). The figures before the change come from
 copies of the deck with the earlier top level, so that the new figures
 are printed for both.
@@ -2759,56 +2775,54 @@ are printed for both.
 ===========  ====================  ===========  ===========  ===========
 Corner       Figure                Before       After        Limit
 ===========  ====================  ===========  ===========  ===========
-tt           settle_us             56.02        56.01        300
-             s_sleep_mv            -0.519       -0.519
-             s_open_mv             -0.610       -0.607
+tt           settle_us             56.02        56.05        300
+             s_sleep_mv            -0.519       -0.513
+             s_open_mv             -0.610       -0.600
              s_close_mv            +0.018       +0.019
-             kick_max_mv           85.02        85.03
-             kick_recovery_us      9.82         9.81
-             hold_delay_us         121.80       121.85
-slow         settle_us             119.96       121.15       300
-             s_sleep_mv            -0.046       -0.033
-             s_open_mv             -0.198       -0.184
-             s_close_mv            +0.336       +0.207
-             kick_max_mv           82.78        82.76
-             kick_recovery_us      47.88        48.18
-             hold_delay_us         165.99       167.19
-slow_lowrc   settle_us             351.15       361.16       300
-             s_sleep_mv            -0.057       -0.040
-             s_open_mv             -0.257       -0.239
-             s_close_mv            +0.533       +0.394
+             kick_max_mv           85.02        85.02
+             kick_recovery_us      9.82         9.83
+             hold_delay_us         121.80       121.81
+slow         settle_us             119.96       120.14       300
+             s_sleep_mv            -0.046       -0.035
+             s_open_mv             -0.198       -0.185
+             s_close_mv            +0.336       +0.300
+             kick_max_mv           82.78        82.69
+             kick_recovery_us      47.88        48.23
+             hold_delay_us         165.99       166.16
+slow_lowrc   settle_us             351.15       360.58       300
+             s_sleep_mv            -0.057       -0.043
+             s_open_mv             -0.257       -0.241
+             s_close_mv            +0.533       +0.516
              kick_max_mv           73.53        73.43
-             kick_recovery_us      41.57        42.08
-             hold_delay_us         141.04       142.28
+             kick_recovery_us      41.57        42.06
+             hold_delay_us         141.04       141.19
 fast         settle_us             3398         3398         300
-             s_sleep_mv            5.696        1.884
+             s_sleep_mv            5.696        1.886
              s_exc_mv              10.02        6.90
-             s_open_mv             -0.673       -0.691
-             s_close_mv            -0.123       -0.096
-             kick_max_mv           104.63       108.12
+             s_open_mv             -0.673       -0.687
+             s_close_mv            -0.123       -0.095
+             kick_max_mv           104.63       108.11
              kick_recovery_us      900          900
-             hold_delay_us         107.77       107.81
+             hold_delay_us         107.77       107.78
 fast_highrc  settle_us             4398         3398         300
-             s_sleep_mv            10.362       2.029
-             s_exc_mv              11.48        4.49
-             s_open_mv             -0.502       -0.511
+             s_sleep_mv            10.362       2.038
+             s_exc_mv              11.48        4.50
+             s_open_mv             -0.502       -0.502
              s_close_mv            -0.127       -0.076
-             kick_max_mv           86.30        96.25
+             kick_max_mv           86.30        96.20
              kick_recovery_us      900          900
-             hold_delay_us         107.47       107.51
+             hold_delay_us         107.47       107.48
 ===========  ====================  ===========  ===========  ===========
 
-The step of s where HOLD opens changes by at most 0.02 mV, and the step
-where it closes is equal at tt and smaller at the other corners.
-HOLD rises 1.2 us later at the slow corners, where it now also drives
-the gate of a BOOSTDRIVE pfet and the longer XHINVN. A copy with both at
-L 0.5 um read 166.82 us at slow, so most of that delay is not their
-gate load, and it was not traced further. At fast and fast_highrc the
-peak error at the first sample grew by 3.5 and 10 mV. s no longer gains
-the 4 to 8 mV of leakage that had offset part of OUT's dip after the
-restart of the DDCC (8.5), so OUT is lower when the sample pulls it
-down. The wake row still misses at fast and
-fast_highrc (3398 us) and at slow_lowrc.
+The step of s where HOLD opens changes by at most 0.02 mV, the step
+where it closes is equal at tt and smaller at the other corners, and
+HOLD rises within 0.17 us of its earlier time. At fast and fast_highrc
+the peak error at the first sample grew by 3.5 and 9.9 mV. s no longer
+gains the 4 to 8 mV of leakage that had offset part of OUT's dip after
+the restart of the DDCC (8.5), so OUT is lower when the sample pulls it
+down. At slow_lowrc settle_us rose by 9.4 us with s within 0.02 mV of
+its earlier levels, which was not traced. The wake row still misses at
+fast and fast_highrc (3398 us) and at slow_lowrc (360.6 us).
 
 What is left of s_sleep_mv at fast and fast_highrc is the coupling of WP
 through XCS1 to XCS4 (17.1), which WP's own drift in sleep sets (40.4 mV
@@ -2816,21 +2830,23 @@ at fast). s therefore moves 1.9 and 2.0 mV, against the target of 1 mV,
 and the hold switch now adds less than 0.05 mV of it.
 
 The other rows that the switch touches were run with the change
-(nominal, mi_ta extracted). The sleep bench at fast reads 5.00745 nA
+(nominal, mi_ta extracted). The sleep bench at fast reads 5.00666 nA
 against 5.007 nA before, still over the 5 nA limit as in 14.7. The
 step bench reads 99.588 % at tt and 97.159 % at slow, equal to the
 earlier top level in copies of the same decks. The adc_sample bench
-reads an error of 0.0111 mV and a recovery of 0.793 us at tt, and
+reads an error of 0.011 mV and a recovery of 0.793 us at tt, and
 0.5996 mV and 4.016 us at slow.
 
-17.5 Input moved in sleep
+17.6 Input moved in sleep
 -------------------------
 
 The own row wake_input_excess misses at every corner. To separate its
 causes, copies of the wake_input deck were run with IN stepped by the
 same 50 mV at 14 ms with no sleep at all, and at tt and fast with the
-sampler held off (nominal, mi_ta extracted, driver of 17.3, the run
-at tt without the sampler with that of 17.2 against 759.3 us with it). The last
+sampler held off (nominal, mi_ta extracted). The row is given with the
+driver of 17.4. The copies ran with that of 17.3, where the row read
+759.8, 504.7, 415.4, 2859.5 and 2795.6 us, and the one at tt without
+the sampler with that of 17.2, against 759.3 us with it. The last
 column is the error of OUT at 19.5 ms in the sleep run less that of the
 run without sleep. The table below gives the figures.
 
@@ -2838,14 +2854,13 @@ run without sleep. The table below gives the figures.
 Corner       Row, final      No sleep,       No sampler   Error from
              error           final error                  the sleep
 ===========  ==============  ==============  ===========  ============
-tt           759.8 us,       -105.6 us,      757.7 us     -1.43 mV
-                                             (17.2)
-             -1.07 mV        +0.36 mV
-slow         504.7 us,       117.0 us,       not run      -0.51 mV
-             -0.69 mV        -0.19 mV
-slow_lowrc   415.4 us,       62.6 us,        not run      -0.69 mV
-             -0.74 mV        -0.05 mV
-fast         2859.5 us,      -252.8 us,      2856.5 us    -2.27 mV
+tt           760.0 us,       -105.6 us,      757.7 us     -1.43 mV
+             -1.07 mV        +0.36 mV        (17.2)
+slow         490.3 us,       117.0 us,       not run      -0.51 mV
+             -0.67 mV        -0.19 mV
+slow_lowrc   419.2 us,       62.6 us,        not run      -0.69 mV
+             -0.75 mV        -0.05 mV
+fast         2861.8 us,      -252.8 us,      2856.5 us    -2.27 mV
              -1.40 mV        +0.86 mV
 fast_highrc  2795.6 us,      -274.4 us,      not run      -4.43 mV
              -3.66 mV        +0.77 mV
@@ -2855,11 +2870,10 @@ The channel's gain and offset 50 mV away from REF leave 0.05 to 0.86 mV
 at 19.5 ms, and without the sleep the row is met at every corner, so
 neither is the cause. Without the sampler the row changes by 1.6 us at
 tt and 3.0 us at fast, so neither the kicks nor the way the bench skips
-them is a cause.
-The hold switch's leakage into s was a small one. With the lifted gate
-the row moved from 2917 to 2860 us at fast, from 501 to 505 us at slow,
-from 430 to 415 us at slow_lowrc, and stayed at 760 us at tt and 2796
-us at fast_highrc. The error the sleep leaves is held in the wells of
+them is a cause. The hold switch's leakage into s was a small one. With the lifted gate
+the row moved from 2917 to 2862 us at fast, from 501 to 490 us at slow
+and from 430 to 419 us at slow_lowrc, and stayed at 760 us at tt and
+2796 us at fast_highrc. The error the sleep leaves is held in the wells of
 mi_ta and of the DDCC, as follows.
 
 - At tt, slow and slow_lowrc the loop is at rest at 19.5 ms (s moves
@@ -2883,7 +2897,7 @@ and no change to them was tried for this row. The cure lies in the
 returns of mi_ta and of the DDCC, whose far ends must float in sleep
 (R15).
 
-17.6 z and ZREF in sleep
+17.7 z and ZREF in sleep
 ------------------------
 
 With the clamps MZCL and MZRCL, z and ZREF sit on REF through the sleep,
@@ -2891,7 +2905,7 @@ With the clamps MZCL and MZRCL, z and ZREF sit on REF through the sleep,
 (277.4 mV), carrying MB's leakage into REF. s sits 88 mV below z at
 fast, 42 mV at fast_highrc and 24 mV at tt, and 33 mV above it at slow.
 Copies of the extracted netlist with the gates of MZCL and MZRCL on VSS
-were run in the wake bench with the lifted gate (nominal). The table
+were run in the wake bench with the driver of 17.3 (nominal). The table
 below gives the figures.
 
 ===========  ====================  ===============  =============
@@ -2912,20 +2926,21 @@ the fast corners. The lifted gate then holds off 0.41 V (fast) and
 0.31 V (fast_highrc) instead of 88 and 42 mV, and s moves 1.1 and 2.4 mV
 more. Probed alone at ff, 70 C with z at VDDA, s at 0.239 V and its
 gate at 1.11 V, the hold pfet still carries 9.8 pA, because 0.41 V of
-drain bias lowers its barrier. BA moves 11 to 18 mV more as well. The wake row reads 3398 us at
-fast and fast_highrc and 55.97 us at tt either way. Removing the clamps
-therefore needs the header of 8.5 to keep z near s, as R16 asks, and
-the clamps cost s nothing now that the hold pfet is lifted.
+drain bias lowers its barrier. BA moves 11 to 18 mV more as well. The
+wake row reads 3398 us at fast and fast_highrc and 55.97 us at tt
+either way. Removing the clamps therefore needs the header of 8.5 to
+keep z near s, as finding R16 of the design review asks, and the
+clamps cost s nothing now that the hold pfet is lifted.
 
-17.7 Open items
+17.8 Open items
 ---------------
 
 s still moves 1.9 mV at fast and 2.0 mV at fast_highrc in sleep,
 against a target of 1 mV, through WP's coupling (17.1). The wake row
 misses at fast and fast_highrc (3398 us, one attempt here, 17.2 to 17.4,
-on a cause not tried before) and at slow_lowrc (361.2 us), and the row
-wake_input_excess misses at every corner (17.5). HOLD rises 1.2 us later
-at the slow corners. The sleep row reads 5.00745 nA at fast. Only
-nominal devices were run. The ac, thd, noise, selftest and startup
-benches were not run with the change, which leaves HOLDB, BOOST and the
-hold switch as before while HOLD is high.
+on a cause not tried before) and at slow_lowrc (360.6 us), and the row
+wake_input_excess misses at every corner (17.6). The sleep row reads
+5.00666 nA at fast. Only nominal devices were run, and no mismatch
+samples. The thd, noise and selftest benches were not run with the
+change, which leaves HOLDB, BOOST and the hold switch as before while
+HOLD is high.
