@@ -2741,8 +2741,8 @@ but the copy of the wake deck at fast stopped with OUT not read at a
 check. At the HOLD edge (14.1067 ms) BA jumped to 13 V and OUT to 1.42 V,
 the spurious solution of the degeneration resistors described in 5.5.
 HOLD was pulling HOLDB down against a BOOST still 0.45 V above VDDA, so
-HOLD, HOLDB, BOOST and z moved within one time step. BOOSTDRIVE now
-rises only once HOLD and EN are both low and falls with EN at wake,
+HOLD, HOLDB, BOOST and z moved within one time step. BOOSTDRIVE was
+then made to rise only once HOLD and EN are both low and falls with EN at wake,
 about 100 us before HOLD rises, so HOLD switches the inverter from a
 BOOST near VDDA as before the change. HOLD is never high while EN is
 low, so one nfet on EN pulls BOOSTDRIVE down. At L 1 um it read
@@ -2757,8 +2757,8 @@ against 141.04 us, wake bench, nominal, mi_ta extracted). Copies of the
 slow deck located the cause. With XHINVN and the pfet on HOLD at L 0.5
 um the figure read 166.82 us, and without the pfet on HOLD 166.96 us,
 while the earlier top level with only its inverter pfet made standard
-threshold read 165.98 us. The delay therefore came from the gates that
-the drive stage put on EN, which starts the wake timer through a weak
+threshold read 165.98 us. The delay therefore most likely came from the
+gates that the drive stage put on EN, which starts the wake timer through a weak
 pull-up in the bias cell. CBOOST now hangs on ENB, which rises with the
 fall of HOLD at sleep entry and falls with the rise of EN at wake, and
 the drive stage is gone. The copy read 166.17 us at slow.
@@ -2835,7 +2835,10 @@ against 5.007 nA before, still over the 5 nA limit as in 14.7. The
 step bench reads 99.588 % at tt and 97.159 % at slow, equal to the
 earlier top level in copies of the same decks. The adc_sample bench
 reads an error of 0.011 mV and a recovery of 0.793 us at tt, and
-0.5996 mV and 4.016 us at slow.
+0.5996 mV and 4.016 us at slow. The ac bench at tt reads a pole of
+214.71 and 222.71 Hz at 0.55 and 0.65 V, as in 14.7. The start-up bench
+at tt reads 154.87 us with OUT - REF of +2.74 mV at 1 ms, against
+155.30 us and +2.78 mV for the earlier top level.
 
 17.6 Input moved in sleep
 -------------------------
