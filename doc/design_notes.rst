@@ -2836,7 +2836,8 @@ step bench reads 99.588 % at tt and 97.159 % at slow, equal to the
 earlier top level in copies of the same decks. The adc_sample bench
 reads an error of 0.011 mV and a recovery of 0.793 us at tt, and
 0.5996 mV and 4.016 us at slow. The ac bench at tt reads a pole of
-214.71 and 222.71 Hz at 0.55 and 0.65 V, as in 14.7. The start-up bench
+214.71 and 222.71 Hz at 0.55 and 0.65 V, the figures of the mi_ta
+configuration at tt. The start-up bench
 at tt reads 154.87 us with OUT - REF of +2.74 mV at 1 ms, against
 155.30 us and +2.78 mV for the earlier top level.
 
