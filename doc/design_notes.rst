@@ -2824,6 +2824,14 @@ down. At slow_lowrc settle_us rose by 9.4 us with s within 0.02 mV of
 its earlier levels, which was not traced. The wake row still misses at
 fast and fast_highrc (3398 us) and at slow_lowrc (360.6 us).
 
+Ten mismatch samples at tt (wake bench, mi_ta extracted) read 53.71 to
+130.09 us against the limit of 300 us, with s_sleep_mv from -0.49 to
+-0.53 mV. Copies of the same sample decks with the earlier top level
+read 53.54 to 129.84 us in nine samples. In sample 8 their operating
+point had OUT at 598.7 mV, near VDDA, from the start of the run, so
+that sample read 380.13 us. The new top level did not reach that state
+in any sample, and it was not traced further.
+
 What is left of s_sleep_mv at fast and fast_highrc is the coupling of WP
 through XCS1 to XCS4 (17.1), which WP's own drift in sleep sets (40.4 mV
 at fast). s therefore moves 1.9 and 2.0 mV, against the target of 1 mV,
@@ -2944,7 +2952,7 @@ against a target of 1 mV, through WP's coupling (17.1). The wake row
 misses at fast and fast_highrc (3398 us, one attempt here, 17.2 to 17.4,
 on a cause not tried before) and at slow_lowrc (360.6 us), and the row
 wake_input_excess misses at every corner (17.6). The sleep row reads
-5.00666 nA at fast. Only nominal devices were run, and no mismatch
+5.00666 nA at fast. Only the wake bench at tt was run with its mismatch
 samples. The thd, noise and selftest benches were not run with the
 change, which leaves HOLDB, BOOST and the hold switch as before while
 HOLD is high.
