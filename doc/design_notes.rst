@@ -2847,7 +2847,9 @@ reads an error of 0.011 mV and a recovery of 0.793 us at tt, and
 214.71 and 222.71 Hz at 0.55 and 0.65 V, the figures of the mi_ta
 configuration at tt. The start-up bench
 at tt reads 154.87 us with OUT - REF of +2.74 mV at 1 ms, against
-155.30 us and +2.78 mV for the earlier top level.
+155.30 us and +2.78 mV for the earlier top level. At tt the thd bench
+reads 0.1762 % and the selftest bench a code error of 2.12 %, equal to
+the earlier top level in copies of the same decks.
 
 17.6 Input moved in sleep
 -------------------------
@@ -2953,6 +2955,6 @@ misses at fast and fast_highrc (3398 us, one attempt here, 17.2 to 17.4,
 on a cause not tried before) and at slow_lowrc (360.6 us), and the row
 wake_input_excess misses at every corner (17.6). The sleep row reads
 5.00666 nA at fast. Only the wake bench at tt was run with its mismatch
-samples. The thd, noise and selftest benches were not run with the
-change, which leaves HOLDB, BOOST and the hold switch as before while
-HOLD is high.
+samples. The noise bench was not run with the change, and the thd and
+selftest benches only at tt. The change leaves HOLDB and the hold
+switch as before while HOLD is high.
