@@ -2834,8 +2834,10 @@ in any sample, and it was not traced further.
 
 What is left of s_sleep_mv at fast and fast_highrc is the coupling of WP
 through XCS1 to XCS4 (17.1), which WP's own drift in sleep sets (40.4 mV
-at fast). s therefore moves 1.9 and 2.0 mV, against the target of 1 mV,
-and the hold switch now adds less than 0.05 mV of it.
+at fast, 43.5 mV at fast_highrc). s therefore moves 1.9 and 2.0 mV,
+against the target of 1 mV. At fast the hold switch now adds 0.04 mV of
+it (1.89 against 1.85 mV without XHOLDP), and at fast_highrc WP's rise
+alone accounts for about 2.0 mV.
 
 The other rows that the switch touches were run with the change
 (nominal, mi_ta extracted). The sleep bench at fast reads 5.00666 nA
@@ -2845,9 +2847,9 @@ earlier top level in copies of the same decks. The adc_sample bench
 reads an error of 0.011 mV and a recovery of 0.793 us at tt, and
 0.5996 mV and 4.016 us at slow. The ac bench at tt reads a pole of
 214.71 and 222.71 Hz at 0.55 and 0.65 V, the figures of the mi_ta
-configuration at tt. The start-up bench
-at tt reads 154.87 us with OUT - REF of +2.74 mV at 1 ms, against
-155.30 us and +2.78 mV for the earlier top level. At tt the thd bench
+configuration at tt. The start-up bench at tt reads 154.87 us with
+OUT - REF of +2.74 mV at 1 ms, against 155.30 us and +2.78 mV for the
+earlier top level. At tt the thd bench
 reads 0.1762 % and the selftest bench a code error of 2.12 %, equal to
 the earlier top level in copies of the same decks.
 
