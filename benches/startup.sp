@@ -48,6 +48,17 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 * one a power-up reaches. The ramp itself starts from 0 V (uic).
 .include "$ROOT/benches/channel_hints.spice"
 
+* ---------------------------------------------------------------- power-up state
+
+* With uic the simulator takes the .nodeset hints as the initial state,
+* which would start the wells near VDDA and OUT on REF. Every hinted node
+* is set to 0 V here instead, and a new hint needs its entry here too.
+.ic v(xdut.ba)=0 v(xdut.bb)=0 v(xdut.xta.pa)=0 v(xdut.xta.pb)=0
++ v(xdut.xdd.wp)=0 v(xdut.xdd.wn)=0 v(xdut.xdd.pp)=0 v(xdut.xdd.pn)=0
++ v(xdut.z)=0 v(xdut.zref)=0 v(xdut.s)=0 v(out)=0
++ v(xdut.xta.sa)=0 v(xdut.xta.sb)=0 v(xdut.xta.sr)=0 v(xdut.xta.sn)=0
++ v(xdut.xdd.sdp)=0 v(xdut.xdd.sdn)=0 v(xdut.xdd.sr)=0 v(xdut.xdd.hd)=0
+
 .control
 set num_threads=1
 
@@ -79,6 +90,15 @@ tran 1u 2m 0 1u uic
 
 let iop = $iop_text
 let error = abs(-i(vdda) - iop) / iop
+
+* A hint that reached the transient shows as a node far from 0 V at the
+* first time point (the hints are 0.275 V or more).
+let start_sum = abs(v(out)[0]) + abs(v(xdut.ba)[0]) + abs(v(xdut.bb)[0])
+let start_sum = start_sum + abs(v(xdut.xdd.wp)[0]) + abs(v(xdut.xdd.wn)[0])
+if start_sum > 0.05
+  echo "startup: the transient did not start from 0 V"
+  quit 1
+end
 
 * Every figure starts at a sentinel, because a failed meas keeps it.
 let missing = 0
