@@ -568,7 +568,7 @@ C {lab_pin.sym} 480 3250 0 0 {name=l318 lab=F7}
 C {lab_pin.sym} 480 3310 0 0 {name=l319 lab=VSS}
 C {lab_pin.sym} 480 3280 0 0 {name=l320 lab=VSS}
 T {as MF5} 420 3330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3280 0 0 {name=MP7 W=64 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 3280 0 0 {name=MP7 W=128 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -576,9 +576,11 @@ C {lab_pin.sym} 700 3280 0 0 {name=l321 lab=Y}
 C {lab_pin.sym} 740 3250 0 0 {name=l322 lab=HD}
 C {lab_pin.sym} 740 3310 0 0 {name=l323 lab=Y}
 C {lab_pin.sym} 740 3280 0 0 {name=l324 lab=HD}
-T {on HD with its own well: MHD cuts it
+T {L 4 so that Y and X, far apart at
+slow and fast, unbalance the mirror less.
+On HD with its own well: MHD cuts it
 in sleep, and it has no body bias at slow} 680 3330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 3280 0 0 {name=MP8 W=64 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 3280 0 0 {name=MP8 W=128 L=4 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
