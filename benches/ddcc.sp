@@ -143,6 +143,15 @@ if points < 101
   echo "ddcc: servo sweep incomplete"
   quit 1
 end
+
+* A sweep point can land on the runaway of the res_xhigh_po model, with HD
+* hundreds of volts off the rails. No circuit state does that, so such a
+* sweep fails rather than reading as a servo that is not monotonic.
+let rail_hi = vecmax(v(vdda)) + 0.1
+if vecmax(v(xsv.hd)) > rail_hi or vecmin(v(xsv.hd)) < -0.1 or vecmax(abs(servo)) > rail_hi
+  echo "ddcc: the servo sweep with s on its level found a spurious solution"
+  quit 1
+end
 let servo_monotonic = 1
 let index = 1
 while index < points
@@ -163,6 +172,11 @@ let servo_monotonic = $monotonic_text
 let points = length(servo_low)
 if points < 101
   echo "ddcc: servo sweep incomplete"
+  quit 1
+end
+let rail_hi = vecmax(v(vdda)) + 0.1
+if vecmax(v(xsv.hd)) > rail_hi or vecmin(v(xsv.hd)) < -0.1 or vecmax(abs(servo_low)) > rail_hi
+  echo "ddcc: the servo sweep with s low found a spurious solution"
   quit 1
 end
 let index = 1
