@@ -2656,3 +2656,263 @@ further. The channel configuration therefore keeps mi_ta's schematic,
 with the wire loads of z, ZREF, IBTA and PRE back in the top level, and
 the case stands in ``signoff/pending`` (mi_ta-layout).
 
+
+16. DDCC wells in sleep and at power-up
+=======================================
+
+MP7 and MP8 of the DDCC's second stage are now W 128 um, L 4 um (16.4),
+and the start-up bench starts its transient from 0 V (16.3). The far
+ends of the DDCC's returns still rise to VDDA in sleep, because no
+attempt of 16.2 both held the wells and let the power-on reset charge
+them. The channel benches below ran through ``signoff sim`` or copies of
+its decks with mi_ta extracted and every other block as schematic. The
+ddcc and stability figures are schematic. Devices are nominal unless
+samples are stated.
+
+16.1 DDCC share of the wake error at fast
+-----------------------------------------
+
+A copy of the wake deck at fast saved the wells, the servo nodes, the
+return gates Q and the drain currents of MPP2 and MPN2. HOLD closes
+108 us after SLEEP falls, so OUT at 14.1 ms is set by the DDCC with s
+still isolated. The DDCC weighs s by four, so its own share of the error
+is the change of OUT less four times the change of s. The table below
+lists the levels.
+
+============  ===============  ===============  ===============
+Node          3.9 ms           13.99 ms         14.1 ms
+============  ===============  ===============  ===============
+WP            592.14 mV        633.94 mV        653.80 mV
+WN            581.44 mV        629.11 mV        641.55 mV
+VRP, VRN      588.8, 571.4 mV  649.6, 649.7 mV  595.7, 564.8 mV
+s             236.96 mV        242.66 mV        243.41 mV
+OUT           324.50 mV        326.03 mV        285.69 mV
+============  ===============  ===============  ===============
+
+In sleep the servo tails are cut, VRP, VRN and Q rise to VDDA, and each
+return conducts with no gate drive. MPP2 carried 23 pA into WP and MPN2
+27 pA into WN at sleep entry, falling to 8 and 10 pA by 13.99 ms, where
+the wells stood 42 and 48 mV above their levels before sleep. Before
+sleep the same devices carried 0.6 and 1.4 pA out of the wells. At
+14.1 ms, with the coupling of s into WP and of OUT into WN taken out,
+the charge on WP had risen by 56 mV and that on WN by 68 mV, so the
+DDCC needs OUT 5 times the 11.5 mV difference away from its level. The DDCC's share at 14.1 ms
+is -64.6 mV, against +25.8 mV from s. OUT then returns with the
+filter's time constant as the transconductor moves s, reading 296.9 mV
+at 14.39 ms and 323.1 mV at 17.3 ms, hence 3398 us.
+
+The same copy with the sleep shortened to 0.5 ms reads a DDCC share of
+-3.5 mV, so the restart itself adds little. The error is the charge that
+the returns move in sleep. Junction leakage is the smaller term. With
+the far ends held near VSS (16.2, note 1) the wells stood 36 and 35 mV
+low at the end of the 10 ms sleep and 29 and 28 mV low at the end of a
+0.5 ms sleep, a step at sleep entry that the wake undoes, so leakage
+moved them about 7 mV. At 5 ms the source and drain junctions of MDP
+carried 0.79 pA each.
+
+16.2 Failures met
+-----------------
+
+1. Headers on the servo loads. RL1 and RL2 were fed through a standard
+   pfet of W 0.42 um, L 0.35 um each, gate on ENB, so that VRP and VRN
+   float in sleep. In the wake copy at fast the far ends fell to 4 mV,
+   because the servo pairs' tails (MT1 and MFT1 carried 2.6 pA) leak more
+   than the header's 0.24 pA. The wells fell 36 and 35 mV by 13.99 ms,
+   and the DDCC's share at 14.1 ms read -8.6 mV. The ddcc bench's
+   operating point then lost the DDCC at tt and slow, because the header
+   passes far less than the servo's few nA there (its drain at 68 mV at tt
+   and 13 mV at slow, OUT at 577 and 545 mV). Not kept.
+2. Loads on HD, the DDCC's existing header node, which falls to about
+   13 mV in sleep. At slow HD drops 84 mV under the first stage, so VRP
+   and VRN fell to 398 and 409 mV, the wells to 280 and 296 mV, and OUT
+   went to 545 mV (ddcc bench operating point, slow). Not kept.
+3. One lvt header of W 0.42 um, L 8 um over both loads, with a standard
+   nfet pulling its drain to VSS in sleep. It dropped 111 mV at slow and
+   the DDCC was lost again (OUT 543 mV, ddcc bench operating point). An
+   lvt header that passes the servo's nA with a few mV at slow leaks some
+   tenths of a nA at fast (on-current at ss, 0 C is 30 to 100 times the
+   leakage at ff, 70 C, 8.5), past what the sleep row allows. Not tried
+   further.
+4. A transmission gate between each servo node and the far end of its
+   return: sixteen standard pfets of W 0.42 um, L 0.5 um (gate on ENB)
+   and one lvt nfet of W 0.42 um, L 0.5 um (gate on EN). The far end then
+   floats with the well, and in the wake copy at fast the wells moved
+   +0.3 and -2.1 mV over the sleep after the entry step, stood within
+   0.9 mV of their levels before sleep at 14.1 ms, and the DDCC's share
+   read -0.6 mV (+0.4 mV with four pfets). OUT was then 14.0 mV off at
+   14.1 ms, all of it from s (+3.66 mV). The gate is in series with the
+   return when the reset charges the wells, and copies of the start-up
+   deck starting from 0 V (16.3) read 2000 us at tt (wells 64 mV short at
+   1 ms, 12 mV before) and at fast_highrc (36 mV short, 16 mV before),
+   and 212 and 185 mV short at slow_lowrc (66 and 62 mV before). Not
+   kept. The switch that the wake needs must also carry the charge of the
+   power-on reset, and no standard pfet does that within the reset at tt
+   and slow.
+5. A native nfet (nfet_03v3_nvt) was probed as the reset path beside the
+   gate of note 4. With its gate at VDDA it passed 0.67 nA at slow with
+   its source at 0.3 V and 1.6 pA at 0.45 V, because of its body effect.
+   Not used.
+6. MP7 and MP8 of W 256 um, L 8 um (16.4). The wake bench read 2398 us at
+   fast and 1398 us at fast_highrc, but it read 148 us at tt (56 us
+   before), and at slow_lowrc the transient stopped with a time step too
+   small in the transconductor, 136 us after SLEEP fell. The gates of
+   MP7 and MP8 have 16 times their earlier area on Y, the mirror
+   restarts more slowly, and at tt OUT moved up to 301 mV at wake
+   (213 mV before). Not kept.
+
+16.3 Start-up bench from 0 V
+----------------------------
+
+With ``uic`` the simulator took the ``.nodeset`` hints of the channel
+benches as the initial state, so the start-up transient began with the
+wells near VDDA, OUT and s on VDDA/2 and the degeneration nodes near
+VDDA, although the deck meant to start from 0 V. The deck now gives
+every hinted node an initial value of 0 V and fails when OUT or a well
+starts away from it. The operating point that sets the reference current
+is unchanged. The table below compares both starts on the design before
+16.4 (start-up bench, nominal). The columns give the start-up time, OUT
+minus REF, the DDCC wells and the transconductor wells against their
+operating points, all at 1 ms.
+
+===========  =========  ========  ==========  ============  =========  ========  ==========  ============
+Corner       From hints                                     From 0 V
+-----------  ---------------------------------------------  ---------------------------------------------
+             Start-up   OUT-REF   WP          BA            Start-up   OUT-REF   WP          BA
+===========  =========  ========  ==========  ============  =========  ========  ==========  ============
+tt           155.3 us   +2.8 mV   +7.8 mV     +25.3 mV      384.4 us   -47.6 mV  -12.1 mV    -156.8 mV
+slow         154.6 us   +39.8 mV  +29.9 mV    +52.1 mV      620.9 us   -19.2 mV  -74.4 mV    -267.5 mV
+fast         292.6 us   +19.6 mV  +13.1 mV    +33.7 mV      292.6 us   +16.0 mV  +10.9 mV    +19.2 mV
+slow_lowrc   492.9 us   +49.5 mV  +21.8 mV    +48.0 mV      523.7 us   -3.9 mV   -65.8 mV    -277.9 mV
+fast_highrc  311.5 us   +12.3 mV  +1.7 mV     +41.8 mV      317.1 us   -5.6 mV   -15.6 mV    -35.2 mV
+===========  =========  ========  ==========  ============  =========  ========  ==========  ============
+
+From 0 V the power-on reset does not charge the wells at tt and the slow
+corners. In a copy of the slow deck the DDCC's wells were still 123 and
+102 mV below their servo nodes when POR fell, although the return gates
+were at VSS, and the transconductor's wells, charged through its far-end
+switches (8.2), stood 267 and 279 mV low at 1 ms. OUT was still moving
+(256 mV at 1 ms and 289 mV at 2 ms, REF at 275 mV). The start-up time
+stays within the specification's 1000 us at every corner.
+
+16.4 Second-stage mirror and the systematic offset
+--------------------------------------------------
+
+The DDCC's offset with s on ZREF comes from its second stage. At
+balance X sits at the gate voltage of M10, while Y sits one source-gate
+voltage of MP7 below HD. The ddcc bench's operating point reads Y at
+72 mV and X at 307 mV at slow, where MN7 is near triode and MP7 has
+394 mV across it against 159 mV for MP8. At fast Y is 529 mV and X
+269 mV, so MP7 has 116 mV across it and MP8 376 mV. The mismatch of
+drain voltages takes the opposite sign at the two corners, which no
+ratio of the devices can cancel, so the offset changes sign as well.
+
+Copies of the ddcc bench's operating point tried the forms listed in
+the table below (nominal, schematic). Each row is one attempt, and the
+figure is OUT minus REF with s on ZREF.
+
+==========================================================  ========  ========  ========
+Second stage                                                slow      fast      tt
+==========================================================  ========  ========  ========
+MP7, MP8 W 64 um, L 2 um (before)                           +67.0 mV  -81.7 mV  +2.1 mV
+nfet cascodes on MN7 and MN8, gates on DN (W 48, L 1)       +79.5 mV  -91.4 mV  +0.6 mV
+the cascodes with MP7, MP8 W 128 um, L 4 um                 +52.8 mV  -70.9 mV  -0.6 mV
+MN7, MN8 W 48 um, L 8 um                                    +76.4 mV  -77.0 mV  +3.2 mV
+MP7, MP8 W 64 um, L 4 um                                    +67.9 mV  -47.9 mV  +3.9 mV
+MP7, MP8 W 128 um, L 4 um (kept)                            +46.8 mV  -65.4 mV  +0.7 mV
+the same with MN7, MN8 W 48 um, L 8 um                      +52.5 mV  -61.1 mV  +1.4 mV
+MP7, MP8 W 192 um, L 6 um                                   +42.9 mV  -47.9 mV  +1.2 mV
+MP7, MP8 W 128 um, L 8 um                                   +73.9 mV  -31.5 mV  +3.8 mV
+MP7, MP8 W 256 um, L 8 um                                   +41.3 mV  -40.6 mV  +1.3 mV
+MP7, MP8 W 512 um, L 8 um                                   +31.0 mV  -56.4 mV  -1.1 mV
+MP7, MP8 W 256 um, L 16 um                                  +73.7 mV  -31.4 mV  +3.8 mV
+MP7, MP8 W 256 um, L 8 um with MN7, MN8 W 12 um, L 2 um     +41.0 mV  -68.2 mV  -0.6 mV
+==========================================================  ========  ========  ========
+
+The cascodes fix the drains of MN7 and MN8 but not Y, which MP7 alone
+sets, so they made the offset worse. A longer mirror helps at both
+corners, a wider one raises Y at slow and a narrower one lowers it at
+fast. The mirror pole at Y limits the length. At W 256 um, L 8 um the
+offset falls to about 41 mV at both corners, but the wake bench failed
+(16.2, note 6). W 192 um, L 6 um read a wake of 291 us at slow_lowrc
+in a copy of the wake deck, close to the 300 us row, and was not taken
+further. MP7 and MP8 are now W 128 um, L 4 um.
+
+16.5 Servo sweep at slow
+------------------------
+
+The own stretch row ddcc_servo_monotonic read 0 at slow. In a copy of
+the ddcc bench at slow, 100 of the 101 points of the sweep with s 51 mV
+low fall monotonically, and the point at FB 55 mV solved with HD at
+-1127 V and the servo output at 7.9 V, the runaway of the res_xhigh_po
+model (5.5). So the zero was a spurious solution and not a second state
+of the servo. With MP7 and MP8 of 16.4 every point solves, and the row
+reads 1 at all five corners. The deck now fails when a sweep point
+leaves the rails, and the copy of the earlier DDCC at slow then stops
+with that message instead of reading 0. Whether the crossings of 11.3
+that read 0 have the same cause was not checked.
+
+16.6 Rows after the change
+--------------------------
+
+The table below gives the rows that were run again with MP7 and MP8 of
+16.4 (nominal). The earlier figure is given where it was run on the same
+top level, from the tables at the head of this work or from copies of
+the same decks with the earlier DDCC.
+
+======================  =================  ============  ============  ==============  ============
+Figure                  tt                 slow          slow_lowrc    fast            fast_highrc
+======================  =================  ============  ============  ==============  ============
+DDCC offset, s on ZREF  +2.1, +0.7 mV      +67.0, +46.8  +85.8, +59.7  -81.7, -65.4    -70.0, -58.5
+alpha                   0.496              0.497         0.497         0.502           0.501
+positive loop gain      0.480              0.466         0.467         0.483           0.482
+ddcc_thd                0.009, 0.009 %     0.129, 0.099  0.116, 0.105  0.672, 0.541    0.411, 0.343
+ddcc_servo_monotonic    1, 1               0, 1          1, 1          1, 1            1, 1
+phase margin            80.1 deg           76.8, 73.9    69.9          81.4, 79.1      82.1
+wake settle_us          56.0, 127.7 us     120.0, 130.8  351.2, 114.7  3398, 3398      4398, 3398
+thd                     0.176 %            not run       not run       0.577, 0.532    0.424, 0.401
+ac pole at 0.6 V        219.1, 220.4 Hz    182.5         226.7         255.8, 257.2    197.7
+ac gain                 +0.056, +0.055 dB  -0.078        -0.051        +0.120, +0.125  +0.128
+======================  =================  ============  ============  ==============  ============
+
+The ddcc and stability figures are schematic, the others have mi_ta
+extracted. At tt the noise bench reads 456.7 uVrms, the power bench
+0.701 uW, the step bench 99.61 % and the selftest bench a code error of
+1.39 %. The adc_sample bench reads 0.364 mV at slow, and the sleep bench
+5.008 nA at fast (5.007 nA before). Over ten samples at tt the wake bench
+reads 56.7 to 133.4 us (wake_mismatch).
+
+The wake figure at tt rose from 56 to 128 us. OUT is back within 1 mV
+60 us after SLEEP falls in both forms, and the settling time is then set
+by the step that HOLD puts on s 122 us after wake. In copies of the
+wake deck at tt OUT moved 0.6 mV at that instant with the earlier DDCC
+and 1.3 mV with the longer mirror, and the larger move briefly leaves
+the band. At slow_lowrc the figure fell from 351 to 115 us, and the
+cause of that change was not traced.
+
+The start-up bench of 16.3 reads the own row startup_out_ref over ten
+samples as -78.7 to +10.6 mV at tt (four outside 50 mV), -88.1 to
++23.9 mV at slow (three outside) and -60.9 to +43.1 mV at slow_lowrc
+(two outside). It was not run with samples at fast and fast_highrc.
+Three samples at tt read a start-up time of 2000 us, and sample 10 at
+slow found an operating point with 7.87 uA of supply current and the
+DDCC's wells at 220 and 275 mV, a state that the earlier DDCC did not
+reach in the same sample. The start-up row itself runs on nominal
+devices and reads 384.3 us at tt, 622.2 us at slow and 523.2 us at
+slow_lowrc.
+
+16.7 Open items
+---------------
+
+- The wake row misses at fast and fast_highrc (3398 us, nominal, mi_ta
+  extracted). The DDCC's share of it is the charge that its returns move
+  in sleep (16.1). The transmission gates of 16.2, note 4, remove that
+  share, and the remaining error is the drift of s. They need a path
+  that charges the wells during the power-on reset at tt and slow and is
+  off in sleep, which no device of the kit gave at these supplies.
+- From 0 V the power-on reset leaves the wells of both amplifiers short
+  at 1 ms at tt and at the slow corners (16.3), which now decides the
+  row startup_out_ref. The transconductor's wells are 144 to 286 mV
+  short on nominal devices, more than the DDCC's 11 to 71 mV, and its
+  reset path was not changed here.
+- The DDCC's systematic offset is lower but still 47 to 65 mV at the
+  slow and fast corners, and ddcc_thd still misses at fast (0.54 %).
