@@ -2890,15 +2890,25 @@ the band. At slow_lowrc the figure fell from 351 to 115 us, and the
 cause of that change was not traced.
 
 The start-up bench of 16.3 reads the own row startup_out_ref over ten
-samples as -78.7 to +10.6 mV at tt (four outside 50 mV), -88.1 to
-+23.9 mV at slow (three outside) and -60.9 to +43.1 mV at slow_lowrc
-(two outside). It was not run with samples at fast and fast_highrc.
-Three samples at tt read a start-up time of 2000 us, and sample 10 at
-slow found an operating point with 7.87 uA of supply current and the
-DDCC's wells at 220 and 275 mV, a state that the earlier DDCC did not
-reach in the same sample. The start-up row itself runs on nominal
-devices and reads 384.3 us at tt, 622.2 us at slow and 523.2 us at
-slow_lowrc.
+samples as listed in the table below, with the nominal run beside it.
+
+===========  ======================  ========  ==============  ===============
+Corner       OUT - REF at 1 ms       Outside   Nominal         Start-up time
+===========  ======================  ========  ==============  ===============
+tt           -78.7 to +10.6 mV       4         -44.3 mV        384.3 us
+slow         -88.1 to +23.9 mV       3         -36.1 mV        622.2 us
+fast         -30.8 to +33.5 mV       0         +13.8 mV        292.6 us
+slow_lowrc   -60.9 to +43.1 mV       2         -17.1 mV        523.2 us
+fast_highrc  -58.8 to +30.2 mV       1         -9.0 mV         317.0 us
+===========  ======================  ========  ==============  ===============
+
+The start-up row itself runs on nominal devices. Among the samples, the
+start-up time reads 2000 us in three samples at tt, one at fast and two
+at fast_highrc, where the supply current is still outside its band at
+2 ms. Sample 10 at slow found an operating point with 7.87 uA of supply
+current and the DDCC's wells at 220 and 275 mV, a state that the
+earlier DDCC did not reach in the same sample, so its start-up time
+is judged against a wrong reference.
 
 16.7 Open items
 ---------------
