@@ -2915,7 +2915,9 @@ is judged against a wrong reference.
 
 - The wake row misses at fast and fast_highrc (3398 us, nominal, mi_ta
   extracted). The DDCC's share of it is the charge that its returns move
-  in sleep (16.1). The transmission gates of 16.2, note 4, remove that
+  in sleep (16.1). With the mirror of 16.4 that share at 14.1 ms reads
+  -55.1 mV at fast (-64.6 mV before) and -47.9 mV at fast_highrc, against
+  +26.4 and +45.4 mV from s (copies of the wake deck). The transmission gates of 16.2, note 4, remove that
   share, and the remaining error is the drift of s. They need a path
   that charges the wells during the power-on reset at tt and slow and is
   off in sleep, which no device of the kit gave at these supplies.
