@@ -373,11 +373,13 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # Track order within each channel, bottom to top. VDDA runs between BA
 # and BB, and each well has its own main input on its other side, so that
 # both wells carry the same load and the same coupling to their inputs.
-# The return midpoints take the two ends in the same way.
+# Each return midpoint lies between its own well and VDDA. A midpoint
+# next to IB took a kick of about 90 mV at wake, which its return then
+# drew out of the well over several ms.
 set net_order {
-    PA TSEL IN BA VDDA BB OUT REF VSS HA HR SA SB SR SN VRA VRB XA XB
+    TSEL IN BA PA VDDA PB BB OUT REF VSS HA HR SA SB SR SN VRA VRB XA XB
     CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE
-    IB PB
+    IB
 }
 
 array set channel_nets {}
