@@ -3173,3 +3173,131 @@ wake_input_excess misses at every corner (17.6). The sleep row reads
 samples. The noise bench was not run with the change, and the thd and
 selftest benches only at tt. The change leaves HOLDB and the hold
 switch as before while HOLD is high.
+
+18. Transconductor wells after the moved input
+==============================================
+
+The midpoints of the well returns, PA and PB, now run in the pfet
+channels between their own well and VDDA (track order BA PA VDDA PB BB).
+Before, PA lay next to BA and PB next to IB, so the two midpoints saw
+different neighbours. The table below gives the wiring capacitance of
+each midpoint in the extraction of ``build/layout/mi_ta.gds``.
+
+==============  ==========  ==========
+Coupling        Before      Now
+==============  ==========  ==========
+PA to BA        13.38 fF    16.85 fF
+PB to BB        0.85 fF     16.91 fF
+PA to IB        1.98 fF     0.23 fF
+PB to IB        18.46 fF    0.17 fF
+PA to VDDA      0.69 fF     16.14 fF
+PB to VDDA      1.03 fF     16.53 fF
+==============  ==========  ==========
+
+IB is parked at VDDA in sleep and falls by about 310 mV at wake at tt, so
+the coupling of PB to IB lifted PB at sleep entry and threw it down at
+wake. The return then carried that charge between PB and BB over several
+milliseconds, which no other part of the channel undid.
+
+18.1 Where the wells' error came from
+-------------------------------------
+
+Copies of the wake_input deck at tt were run with a zero-volt source in
+series with every terminal that mi_ta places on BA or BB, and with XDA
+and XDB. Each copy was run once as the bench stands and once without the
+sleep (ISET and SLEEP held at their mission levels, IN stepped at 9 ms as
+before), and the current of each source was integrated over three
+windows: the sleep (3.99 to 14 ms), the first 300 us after wake and the
+rest of the run (14.3 to 19.5 ms). The difference between the two runs
+is the charge that the sleep moved. The tables below give it as the
+charge leaving BA less the charge leaving BB (nominal, every other block
+as schematic). The figures include the capacitive currents of each
+device's bulk, which cancel over the whole run except for the small
+differences in the final node levels.
+
+The table below gives the core as it stood before this section
+(extracted). OUT ended 1.40 mV below the run without sleep at 19.5 ms.
+
+=================================  =========  ===========  ===========  =========
+Path, extracted                    Sleep      14 to        14.3 to      Net
+                                              14.3 ms      19.5 ms
+=================================  =========  ===========  ===========  =========
+returns MPA1, MPB1                 +4.365 fC  -0.724 fC    -2.221 fC    +1.421 fC
+drain dummies MDMA, MDMB           +1.784 fC  +0.085 fC    -1.301 fC    +0.568 fC
+pair MA, MB                        +7.003 fC  -1.751 fC    -5.328 fC    -0.075 fC
+reference MRA, MRB                 +7.278 fC  -1.692 fC    -5.483 fC    +0.103 fC
+MSNA, MSNB                         +0.905 fC  -0.204 fC    -0.685 fC    +0.017 fC
+well diodes XDA, XDB               +2.575 fC  -0.376 fC    -2.163 fC    +0.036 fC
+bulks of MPA2, MPB2                +0.109 fC  -0.057 fC    -0.053 fC    -0.001 fC
+total                                                                   +2.069 fC
+=================================  =========  ===========  ===========  =========
+
+The returns thus carried 69 % of the net differential charge and the
+drain dummies 27 %. The latter is the lumped p+
+of z and ZREF (15.1), which puts the drains of each pair half into the
+other half's well. The pair, the reference MR and MSN, through which the
+leakage of the headers reaches the wells, leave 0.05 fC together, and
+the junctions of the wells 0.04 fC. The return switches MSWA and MSWB act
+on XA and XB and reach the wells only through the returns, and the whole
+movement of the returns in the 300 us after wake, switch charge and the
+fall of PB together, is -0.72 fC against +4.37 fC in sleep. The node
+levels showed the mechanism. At 14.3 ms PB sat 85.9 mV and XB 15.1 mV
+below the run without sleep, and PA 12.7 mV and XA 15.9 mV above it. At
+19.5 ms BA sat 0.51 mV and BB 0.52 mV below that run and OUT 1.40 mV.
+
+The same copies of the schematic deck moved a net differential charge
+of +0.152 fC, with -0.029 fC in the returns, and OUT at 19.5 ms was
+0.007 mV from the run without sleep. The drain dummies (-0.995 fC) and
+the pair (+0.778 fC) largely cancel there.
+
+18.2 Attempts
+-------------
+
+1. The track order of the channels was changed so that PA and PB lie
+   between their own well and VDDA (table above). The wake_input bench
+   at tt read a wake excess of 71.5 us with a final error of +0.160 mV
+   (nominal, extracted), against 773.7 us and -1.082 mV before. The same
+   copies as in 18.1 then gave a net differential charge of +0.736 fC,
+   of which +0.042 fC in the returns (+0.912 fC in sleep) and +0.573 fC
+   in the drain dummies, and OUT ended 0.100 mV below the run without
+   sleep. At 14.3 ms PB sat 7.2 mV and PA 18.4 mV above that run. Kept.
+
+The drain dummies still leave their share. It is an artefact of the
+extraction (15.1) and was not changed, because the error at tt is now
+within the row with a wide margin.
+
+18.3 Figures
+------------
+
+The table below gives the rows that the change touches (``signoff sim``,
+nominal, mi_ta extracted, every other block as schematic). The column
+before is taken from sections 15.3 and 17.5, and the wake_input row at tt
+from a run of the same deck on the core before the change.
+
+==========================  ================  ================  ============
+Figure                      Now               Before            Limit
+==========================  ================  ================  ============
+wake_input excess, tt       71.5 us           773.7 us          300 us
+wake_input excess, slow     159.5 us          490.3 us          300 us
+wake_input excess,          92.8 us           419.2 us          300 us
+slow_lowrc
+wake_input excess, fast     2650.8 us         2861.8 us         300 us
+wake_input excess,          2807.3 us         2795.6 us         300 us
+fast_highrc
+wake_input final error, tt  +0.160 mV         -1.082 mV
+wake, tt                    56.06 us          56.05 us          300 us
+sleep, fast                 4.443 nA          4.443 nA          5 nA
+noise, tt                   457.9 uVrms       459.7 uVrms       500 uVrms
+thd, tt / fast              0.177 / 0.596 %   0.176 / 0.58 %    1 %
+ac pole, slow, 0.55 V       180.7 Hz          179.8 Hz          162.5 Hz
+ac pole, fast, 0.65 V       256.8 Hz          255.8 Hz          337.5 Hz
+==========================  ================  ================  ============
+
+The pole is that of ``signoff run signoff/mi_ta.toml``, which ends
+SIGNOFF PASS (DRC, LVS, the ac bench at the five corners and both
+supplies from 180.7 to 256.8 Hz, a cell of 26710 um2), and the fault
+``mim_unit_wrong_well`` is still caught. Its patch applies unchanged.
+The schematic of mi_ta reads a wake excess of 280.2 us at tt in the same
+bench, with a final error of -0.228 mV, so the drawn core now follows
+the input better than its schematic. The thd_stretch row of 0.3 % still
+misses at fast (0.596 %), as before.
