@@ -3260,19 +3260,41 @@ the pair (+0.778 fC) largely cancel there.
    copies as in 18.1 then gave a net differential charge of +0.736 fC,
    of which +0.042 fC in the returns (+0.912 fC in sleep) and +0.573 fC
    in the drain dummies, and OUT ended 0.100 mV below the run without
-   sleep. At 14.3 ms PB sat 7.2 mV and PA 18.4 mV above that run. Kept.
-
-The drain dummies still leave their share. It is an artefact of the
-extraction (15.1) and was not changed, because the error at tt is now
-within the row with a wide margin.
+   sleep. At 14.3 ms PB sat 7.2 mV and PA 18.4 mV above that run. Kept,
+   although it costs the wake row at slow (note 3).
+2. In the pfet channels VDDA was moved to the top, so that PA and PB lay
+   side by side between BA and BB (PA to PB 9.2 fF, each to its own
+   well 16.9 fF, each to VDDA 3.2 fF). The wake_input bench at tt read
+   67.4 us with a final error of +0.177 mV, and the wake bench at slow
+   324.1 us (nominal, extracted). Not kept, because it did no better
+   than attempt 1 on the wake row and changes the router for two
+   channels only.
+3. The wake bench at slow read 315.7 us with attempt 1 (largest error
+   at the checks 1.90 mV, kick recovery 62.7 us) against 120.3 us (1.39
+   mV, 48.2 us) for the core before this section (nominal, extracted,
+   both run now). At slow_lowrc it read 1398 us with attempts 1 and 2,
+   while the core before this section stopped with a time step too
+   small, so that corner has no figure before the change. Both layouts
+   of the midpoints that remove the coupling to IB give the same loss at
+   slow, so the kick of PB had been offsetting another error of about
+   0.5 mV at that corner rather than adding one.
+4. To find that error, the source junctions of the drain dummies were
+   set to their drawn values (as 4.64 um2, ps 32.58 um on each finger,
+   in place of the lumped 27.84 um2 and 0 of 15.1) in copies of the
+   extracted decks. The wake bench at slow with attempt 2 then read
+   120.4 us (largest error at the checks 1.53 mV), and the wake_input
+   bench at tt with attempt 1 read 209.7 us with a final error of
+   -0.122 mV (nominal). The loss at slow therefore comes from the
+   lumped p+ of z and ZREF, which the extraction places in the wrong
+   well, and not from the returns. The layout was not changed for it.
 
 18.3 Figures
 ------------
 
 The table below gives the rows that the change touches (``signoff sim``,
 nominal, mi_ta extracted, every other block as schematic). The column
-before is taken from sections 15.3 and 17.5, and the wake_input row at tt
-from a run of the same deck on the core before the change.
+before is taken from sections 15.3, 17.5 and 17.6, and the wake_input
+row at tt from a run of the same deck on the core before the change.
 
 ==========================  ================  ================  ============
 Figure                      Now               Before            Limit
@@ -3301,3 +3323,18 @@ The schematic of mi_ta reads a wake excess of 280.2 us at tt in the same
 bench, with a final error of -0.228 mV, so the drawn core now follows
 the input better than its schematic. The thd_stretch row of 0.3 % still
 misses at fast (0.596 %), as before.
+
+18.4 Open items
+---------------
+
+The wake_input row is met at tt, slow and slow_lowrc and misses at fast
+(2650.8 us) and fast_highrc (2807.3 us), where the DDCC's wells still
+drift after wake (17.6). A copy of the wake_input deck at fast with the
+zero-volt sources of 18.1 gave a net differential charge of -0.22 fC
+on the transconductor wells, against +2.07 fC at tt before the change,
+so the miss there does not lie in mi_ta. The wake row now misses at slow
+(315.7 us), which it met before, and at slow_lowrc (1398 us). Both
+follow from the lumped junction of the drain dummies (18.2, note 4),
+which the layout must draw so that the extraction keeps each drain in
+its own well. Every figure of this section is nominal, and the copies
+of 18.1 were run at tt and fast only.
