@@ -3320,8 +3320,9 @@ SIGNOFF PASS (DRC, LVS, the ac bench at the five corners and both
 supplies from 180.7 to 256.8 Hz, a cell of 26710 um2), and the fault
 ``mim_unit_wrong_well`` is still caught. Its patch applies unchanged.
 The schematic of mi_ta reads a wake excess of 280.2 us at tt in the same
-bench, with a final error of -0.228 mV, so the drawn core now follows
-the input better than its schematic. The thd_stretch row of 0.3 % still
+bench, with a final error of -0.228 mV. The lower figure of the drawn
+core owes part of its margin to the lumped junction of the drain
+dummies (18.2, note 4). The thd_stretch row of 0.3 % still
 misses at fast (0.596 %), as before.
 
 18.4 Open items
@@ -3332,7 +3333,7 @@ The wake_input row is met at tt, slow and slow_lowrc and misses at fast
 drift after wake (17.6). A copy of the wake_input deck at fast with the
 zero-volt sources of 18.1 gave a net differential charge of -0.22 fC
 on the transconductor wells, against +2.07 fC at tt before the change,
-so the miss there does not lie in mi_ta. The wake row now misses at slow
+so the charge that the sleep leaves on them does not set the miss there. The wake row now misses at slow
 (315.7 us), which it met before, and at slow_lowrc (1398 us). Both
 follow from the lumped junction of the drain dummies (18.2, note 4),
 which the layout must draw so that the extraction keeps each drain in
