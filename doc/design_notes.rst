@@ -3293,20 +3293,24 @@ the pair (+0.778 fC) largely cancel there.
 
 The table below gives the rows that the change touches (``signoff sim``,
 nominal, mi_ta extracted, every other block as schematic). The column
-before is taken from sections 15.3, 17.5 and 17.6, and the wake_input
-row at tt from a run of the same deck on the core before the change.
+before is taken from sections 15.3 and 17.5, and the wake_input rows
+from runs of the same deck on the core before the change.
 
 ==========================  ================  ================  ============
 Figure                      Now               Before            Limit
 ==========================  ================  ================  ============
 wake_input excess, tt       71.5 us           773.7 us          300 us
-wake_input excess, slow     159.5 us          490.3 us          300 us
-wake_input excess,          92.8 us           419.2 us          300 us
+wake_input excess, slow     159.5 us          484.7 us          300 us
+wake_input excess,          92.8 us           407.3 us          300 us
 slow_lowrc
-wake_input excess, fast     2650.8 us         2861.8 us         300 us
-wake_input excess,          2807.3 us         2795.6 us         300 us
+wake_input excess, fast     2650.8 us         2902.7 us         300 us
+wake_input excess,          2807.3 us         2795.3 us         300 us
 fast_highrc
 wake_input final error, tt  +0.160 mV         -1.082 mV
+wake_input final error,     -0.201 mV         -0.659 mV
+slow
+wake, slow                  315.7 us          120.3 us          300 us
+wake, slow_lowrc            1398 us           no figure         300 us
 wake, tt                    56.06 us          56.05 us          300 us
 sleep, fast                 4.443 nA          4.443 nA          5 nA
 noise, tt                   457.9 uVrms       459.7 uVrms       500 uVrms
