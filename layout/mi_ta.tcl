@@ -245,14 +245,14 @@ set well_a {
     {pmoslvt MA    16   8    SA   IB   ZREF}
     {pmoslvt MRA   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMA  16   0.35 Z    VDDA Z}
+    {pmoslvt MDMA  16   0.35 Z    VDDA ZDA  2}
     {pmoslvt MSNA  2    8    SN   IB   NB}
 }
 set well_b {
     {pmoslvt MB    16   8    SB   IB   Z}
     {pmoslvt MRB   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
+    {pmoslvt MDMB  16   0.35 ZREF VDDA ZDB  2}
     {pmoslvt MSNB  2    8    SN   IB   NB}
 }
 
@@ -378,7 +378,7 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # drew out of the well over several ms.
 set net_order {
     TSEL IN BA PA VDDA PB BB OUT REF VSS HA HR SA SB SR SN VRA VRB XA XB
-    CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE
+    CA CB FA FB FQ FN FT1 FT2 TS1 TS2 ZDA Z ZREF ZDB NB Q QS EN ENB POR PRE
     IB
 }
 
