@@ -229,9 +229,10 @@ C {lab_pin.sym} 180 700 0 0 {name=l66 lab=VDDA}
 C {lab_pin.sym} 220 730 0 0 {name=l67 lab=Z}
 C {lab_pin.sym} 220 670 0 0 {name=l68 lab=ZDA}
 C {lab_pin.sym} 220 700 0 0 {name=l69 lab=BA}
-T {off device, z outside and ZREF in the
-middle of two fingers a well: each well
-holds equal z and ZREF junction} 160 750 0 0 0.2 0.2 {}
+T {off device, two fingers a well with z
+outside: z reaches BA through two junctions
+of MB's width. The middle stripe floats,
+so Magic keeps each junction at its size} 160 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 700 0 0 {name=MDMB W=64 L=0.35 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * W + 8 * 0.29'"
 as="'W * 0.145'" ps="'W + 4 * 0.29'"
@@ -240,7 +241,9 @@ C {lab_pin.sym} 440 700 0 0 {name=l70 lab=VDDA}
 C {lab_pin.sym} 480 730 0 0 {name=l71 lab=ZREF}
 C {lab_pin.sym} 480 670 0 0 {name=l72 lab=ZDB}
 C {lab_pin.sym} 480 700 0 0 {name=l73 lab=BB}
-T {twin on BB with ZREF outside} 420 750 0 0 0.2 0.2 {}
+T {twin on BB, drain on the
+quiet ZREF, so both wells
+carry the same capacitance} 420 750 0 0 0.2 0.2 {}
 T {cascoded mirror} 160 910 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MNAC W=20 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"

@@ -3343,3 +3343,111 @@ follow from the lumped junction of the drain dummies (18.2, note 4),
 which the layout must draw so that the extraction keeps each drain in
 its own well. Every figure of this section is nominal, and the copies
 of 18.1 were run at tt and fast only.
+
+18.5 Drain dummies drawn apart
+------------------------------
+
+Each drain dummy now has two fingers in each pair well (W 16 um,
+L 0.35 um each), with z on both outer stripes and a floating middle
+stripe (ZDA for MDMA, ZDB for MDMB). In the schematic MDMA is W 64 um
+with ad of 18.56 um2 on z and as of 9.28 um2 on ZDA, and MDMB the same
+on ZREF and ZDB. Because the two stripes of every finger are now on
+different nets, Magic gives each terminal its own area. The extraction
+of ``build/layout/mi_ta.gds`` lists every dummy finger with 4.64 um2 on
+z (or ZREF) and 2.32 um2 on the middle stripe, so z sees 18.56 um2 in
+BA and ZREF 18.56 um2 in BB, as in the schematic, and no finger carries
+the lumped p+ of 15.1. The gate area of the dummies doubles, and the
+cell grows from 26710 um2 to 27577 um2.
+
+The fault ``mim_unit_wrong_well`` moved by four lines, and its patch was
+moved with it.
+
+18.6 Attempts
+-------------
+
+The table below gives the mita bench for each form of the dummies
+(nominal, mi_ta extracted, limit of the loop gain 100). The first column
+is the core of 18.3, run again now.
+
+=================  ==============  ==============  ==============  ==============  ==============
+Figure             Lumped (18.3)   Note 1          Note 2          Note 3          Note 4, kept
+=================  ==============  ==============  ==============  ==============  ==============
+loop gain, tt      105.86          74.14           75.10           93.85           108.78
+loop gain, fast    124.45          85.31           128.44          118.40          118.30
+rout, tt           1.678 Gohm      not read        1.201 Gohm      1.479 Gohm      1.733 Gohm
+Gm, fast           28.43 nS        not read        29.47 nS        27.10 nS        27.02 nS
+thd, fast          1.94 %          2.27 %          1.53 %          2.32 %          2.27 %
+=================  ==============  ==============  ==============  ==============  ==============
+
+1. Two lvt fingers a well with z outside and ZREF in the middle (MDMA
+   between z and ZREF, MDMB between ZREF and z). This extracts at the
+   drawn size, and ``signoff run signoff/mi_ta.toml`` ended SIGNOFF PASS
+   with the pole from 181.0 to 273.2 Hz (fast, 0.55 V, against 249.2 Hz
+   before). The wake bench at slow read 217.6 us and the wake_input
+   bench at tt 262.3 us (nominal, extracted), but the mita loop gain
+   fell to 74.1 at tt. Not kept.
+2. The same with standard-Vt pfets, to cut the channel leakage between
+   z and ZREF. The loop gain at tt stayed at 75.1, so the loss follows
+   the ZREF junction in BA and the z junction in BB, which undo the
+   share of z that the schematic puts in BA, and not the channel. Not
+   kept.
+3. One lvt finger a well between z and a floating stripe, with the
+   schematic's W 32 um. z then has only 9.28 um2 in BA, and the loop
+   gain at tt read 93.9. Not kept.
+4. Two lvt fingers a well with z outside and the floating stripe in the
+   middle, as described in 18.5. Kept. The mita thd at fast rises from
+   1.94 % to 2.27 % (limit 2.5 %) and Gm at fast falls by 5 %. The
+   extraction differs from the lumped core only in the dummies, whose
+   z junction in BA drops from 37.1 um2 to 18.56 um2 and whose gates
+   and floating stripes are new. The level of ZDA and ZDB was not
+   probed.
+
+18.7 Figures
+------------
+
+The table below gives the channel benches with the kept form (``signoff
+sim``, nominal, mi_ta extracted, every other block as schematic). The
+column before is that of 18.3.
+
+==========================  ================  ================  ============
+Figure                      Now               Before            Limit
+==========================  ================  ================  ============
+wake, slow                  120.68 us         315.7 us          300 us
+wake, slow_lowrc            1398 us           1398 us           300 us
+wake, tt                    56.09 us          56.06 us          300 us
+wake, fast                  3398 us           3398 us           300 us
+wake_input excess, tt       70.3 us           71.5 us           300 us
+wake_input excess, slow     164.0 us          159.5 us          300 us
+wake_input excess,          104.8 us          92.8 us           300 us
+slow_lowrc
+wake_input final error, tt  +0.172 mV         +0.160 mV
+sleep, fast                 4.423 nA          4.443 nA          5 nA
+noise, tt                   460.1 uVrms       457.9 uVrms       500 uVrms
+thd, tt                     0.177 %           0.177 %           1 %
+ac pole, slow, 0.55 /       180.57 /          180.7 /           162.5 to
+0.65 V                      195.05 Hz         no figure         337.5 Hz
+ac pole, fast, 0.55 /       247.13 /          no figure /       162.5 to
+0.65 V                      253.06 Hz         256.8 Hz          337.5 Hz
+ac pole_0v5, slow,          151.16 Hz         no figure         162.5 Hz
+0.5 V (stretch)
+==========================  ================  ================  ============
+
+Every gain, high-pass, peaking, z_level and out_offset row of the ac
+bench is met at slow and fast. ``signoff run signoff/mi_ta.toml`` ends
+SIGNOFF PASS (DRC, LVS, the ac bench at the five corners and both
+supplies from 180.6 to 253.1 Hz), and the fault ``mim_unit_wrong_well``
+is still caught. The wake row at slow is met again, close to the 120.4 us
+that the copies with the drawn junctions gave (18.2, note 4), and the
+wake_input rows stay met at tt, slow and slow_lowrc.
+
+18.8 Open items
+---------------
+
+The wake row still misses at slow_lowrc. OUT is 2.28 mV from its level
+before sleep at the first check (398 us after wake, band 2 mV) and
+inside the band at every later check, with a kick recovery of 182.7 us
+(nominal, extracted). The copies of 18.2 did not cover that corner, so
+the lumped junction was not its only cause. The wake row at fast
+(3398 us) lies in the DDCC (17.6). The mita thd at fast is 2.27 %
+against the 2.5 % limit. Of the rows with samples none was run with its
+samples in this section.

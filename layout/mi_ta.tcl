@@ -239,6 +239,10 @@ proc place_row {row x items} {
 # wells' end taps run the full height of the pair, and the short devices
 # sit last, because Magic measures the 15 um to a tap (LU.3) inside the
 # shaped well.
+#
+# Each drain dummy has its middle stripe on a floating net (ZDA, ZDB).
+# With both stripes on z, Magic lists the finger with one terminal and
+# ext2spice puts the whole p+ of z on its source.
 set pair_dummy {pmoslvt XD 16 8 VDDA VDDA VDDA}
 
 set well_a {
