@@ -3446,8 +3446,11 @@ wake_input rows stay met at tt, slow and slow_lowrc.
 The wake row still misses at slow_lowrc. OUT is 2.28 mV from its level
 before sleep at the first check (398 us after wake, band 2 mV) and
 inside the band at every later check, with a kick recovery of 182.7 us
-(nominal, extracted). The copies of 18.2 did not cover that corner, so
-the lumped junction was not its only cause. The wake row at fast
+(nominal, extracted). With mi_ta as schematic the same bench reads
+164.6 us, with the checks between 1.43 and 1.74 mV and a kick recovery
+of 40.4 us (nominal). The lumped junction was therefore not the only
+difference between the drawn core and the schematic at that corner, and
+the remaining one was not traced. The wake row at fast
 (3398 us) lies in the DDCC (17.6). The mita thd at fast is 2.27 %
 against the 2.5 % limit. Of the rows with samples none was run with its
 samples in this section.
