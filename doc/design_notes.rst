@@ -3445,3 +3445,284 @@ wake_input_excess misses at every corner (17.6). The sleep row reads
 samples. The noise bench was not run with the change, and the thd and
 selftest benches only at tt. The change leaves HOLDB and the hold
 switch as before while HOLD is high.
+
+18. Transconductor wells after the moved input
+==============================================
+
+The midpoints of the well returns, PA and PB, now run in the pfet
+channels between their own well and VDDA (track order BA PA VDDA PB BB).
+Before, PA lay next to BA and PB next to IB, so the two midpoints saw
+different neighbours. The table below gives the wiring capacitance of
+each midpoint in the extraction of ``build/layout/mi_ta.gds``.
+
+==============  ==========  ==========
+Coupling        Before      Now
+==============  ==========  ==========
+PA to BA        13.38 fF    16.85 fF
+PB to BB        0.85 fF     16.91 fF
+PA to IB        1.98 fF     0.23 fF
+PB to IB        18.46 fF    0.17 fF
+PA to VDDA      0.69 fF     16.14 fF
+PB to VDDA      1.03 fF     16.53 fF
+==============  ==========  ==========
+
+IB is parked at VDDA in sleep and falls by about 310 mV at wake at tt, so
+the coupling of PB to IB lifted PB at sleep entry and threw it down at
+wake. The return then carried that charge between PB and BB over several
+milliseconds, which no other part of the channel undid.
+
+18.1 Where the wells' error came from
+-------------------------------------
+
+Copies of the wake_input deck at tt were run with a zero-volt source in
+series with every terminal that mi_ta places on BA or BB, and with XDA
+and XDB. Each copy was run once as the bench stands and once without the
+sleep (ISET and SLEEP held at their mission levels, IN stepped at 9 ms as
+before), and the current of each source was integrated over three
+windows: the sleep (3.99 to 14 ms), the first 300 us after wake and the
+rest of the run (14.3 to 19.5 ms). The difference between the two runs
+is the charge that the sleep moved. The tables below give it as the
+charge leaving BA less the charge leaving BB (nominal, every other block
+as schematic). The figures include the capacitive currents of each
+device's bulk, which cancel over the whole run except for the small
+differences in the final node levels.
+
+The table below gives the core as it stood before this section
+(extracted). OUT ended 1.40 mV below the run without sleep at 19.5 ms.
+
+=================================  =========  ===========  ===========  =========
+Path, extracted                    Sleep      14 to        14.3 to      Net
+                                              14.3 ms      19.5 ms
+=================================  =========  ===========  ===========  =========
+returns MPA1, MPB1                 +4.365 fC  -0.724 fC    -2.221 fC    +1.421 fC
+drain dummies MDMA, MDMB           +1.784 fC  +0.085 fC    -1.301 fC    +0.568 fC
+pair MA, MB                        +7.003 fC  -1.751 fC    -5.328 fC    -0.075 fC
+reference MRA, MRB                 +7.278 fC  -1.692 fC    -5.483 fC    +0.103 fC
+MSNA, MSNB                         +0.905 fC  -0.204 fC    -0.685 fC    +0.017 fC
+well diodes XDA, XDB               +2.575 fC  -0.376 fC    -2.163 fC    +0.036 fC
+bulks of MPA2, MPB2                +0.109 fC  -0.057 fC    -0.053 fC    -0.001 fC
+total                                                                   +2.069 fC
+=================================  =========  ===========  ===========  =========
+
+The returns thus carried 69 % of the net differential charge and the
+drain dummies 27 %. The latter is the lumped p+
+of z and ZREF (15.1), which puts the drains of each pair half into the
+other half's well. The pair, the reference MR and MSN, through which the
+leakage of the headers reaches the wells, leave 0.05 fC together, and
+the junctions of the wells 0.04 fC. The return switches MSWA and MSWB act
+on XA and XB and reach the wells only through the returns, and the whole
+movement of the returns in the 300 us after wake, switch charge and the
+fall of PB together, is -0.72 fC against +4.37 fC in sleep. The node
+levels showed the mechanism. At 14.3 ms PB sat 85.9 mV and XB 15.1 mV
+below the run without sleep, and PA 12.7 mV and XA 15.9 mV above it. At
+19.5 ms BA sat 0.51 mV and BB 0.52 mV below that run and OUT 1.40 mV.
+
+The same copies of the schematic deck moved a net differential charge
+of +0.152 fC, with -0.029 fC in the returns, and OUT at 19.5 ms was
+0.007 mV from the run without sleep. The drain dummies (-0.995 fC) and
+the pair (+0.778 fC) largely cancel there.
+
+18.2 Attempts
+-------------
+
+1. The track order of the channels was changed so that PA and PB lie
+   between their own well and VDDA (table above). The wake_input bench
+   at tt read a wake excess of 71.5 us with a final error of +0.160 mV
+   (nominal, extracted), against 773.7 us and -1.082 mV before. The same
+   copies as in 18.1 then gave a net differential charge of +0.736 fC,
+   of which +0.042 fC in the returns (+0.912 fC in sleep) and +0.573 fC
+   in the drain dummies, and OUT ended 0.100 mV below the run without
+   sleep. At 14.3 ms PB sat 7.2 mV and PA 18.4 mV above that run. Kept,
+   although it costs the wake row at slow (note 3).
+2. In the pfet channels VDDA was moved to the top, so that PA and PB lay
+   side by side between BA and BB (PA to PB 9.2 fF, each to its own
+   well 16.9 fF, each to VDDA 3.2 fF). The wake_input bench at tt read
+   67.4 us with a final error of +0.177 mV, and the wake bench at slow
+   324.1 us (nominal, extracted). Not kept, because it did no better
+   than attempt 1 on the wake row and changes the router for two
+   channels only.
+3. The wake bench at slow read 315.7 us with attempt 1 (largest error
+   at the checks 1.90 mV, kick recovery 62.7 us) against 120.3 us (1.39
+   mV, 48.2 us) for the core before this section (nominal, extracted,
+   both run now). At slow_lowrc it read 1398 us with attempts 1 and 2,
+   while the core before this section stopped with a time step too
+   small, so that corner has no figure before the change. Both layouts
+   of the midpoints that remove the coupling to IB give the same loss at
+   slow, so the kick of PB had been offsetting another error of about
+   0.5 mV at that corner rather than adding one.
+4. To find that error, the source junctions of the drain dummies were
+   set to their drawn values (as 4.64 um2, ps 32.58 um on each finger,
+   in place of the lumped 27.84 um2 and 0 of 15.1) in copies of the
+   extracted decks. The wake bench at slow with attempt 2 then read
+   120.4 us (largest error at the checks 1.53 mV), and the wake_input
+   bench at tt with attempt 1 read 209.7 us with a final error of
+   -0.122 mV (nominal). The loss at slow therefore comes from the
+   lumped p+ of z and ZREF, which the extraction places in the wrong
+   well, and not from the returns. The layout was not changed for it.
+
+18.3 Figures
+------------
+
+The table below gives the rows that the change touches (``signoff sim``,
+nominal, mi_ta extracted, every other block as schematic). The column
+before is taken from sections 15.3 and 17.5, and the wake_input rows
+from runs of the same deck on the core before the change.
+
+==========================  ================  ================  ============
+Figure                      Now               Before            Limit
+==========================  ================  ================  ============
+wake_input excess, tt       71.5 us           773.7 us          300 us
+wake_input excess, slow     159.5 us          484.7 us          300 us
+wake_input excess,          92.8 us           407.3 us          300 us
+slow_lowrc
+wake_input excess, fast     2650.8 us         2902.7 us         300 us
+wake_input excess,          2807.3 us         2795.3 us         300 us
+fast_highrc
+wake_input final error, tt  +0.160 mV         -1.082 mV
+wake_input final error,     -0.201 mV         -0.659 mV
+slow
+wake, slow                  315.7 us          120.3 us          300 us
+wake, slow_lowrc            1398 us           no figure         300 us
+wake, tt                    56.06 us          56.05 us          300 us
+sleep, fast                 4.443 nA          4.443 nA          5 nA
+noise, tt                   457.9 uVrms       459.7 uVrms       500 uVrms
+thd, tt / fast              0.177 / 0.596 %   0.176 / 0.58 %    1 %
+ac pole, slow, 0.55 V       180.7 Hz          179.8 Hz          162.5 Hz
+ac pole, fast, 0.65 V       256.8 Hz          255.8 Hz          337.5 Hz
+==========================  ================  ================  ============
+
+The pole is that of ``signoff run signoff/mi_ta.toml``, which ends
+SIGNOFF PASS (DRC, LVS, the ac bench at the five corners and both
+supplies from 180.7 to 256.8 Hz, a cell of 26710 um2), and the fault
+``mim_unit_wrong_well`` is still caught. Its patch applies unchanged.
+The schematic of mi_ta reads a wake excess of 280.2 us at tt in the same
+bench, with a final error of -0.228 mV. The lower figure of the drawn
+core owes part of its margin to the lumped junction of the drain
+dummies (18.2, note 4). The thd_stretch row of 0.3 % still
+misses at fast (0.596 %), as before.
+
+18.4 Open items
+---------------
+
+The wake_input row is met at tt, slow and slow_lowrc and misses at fast
+(2650.8 us) and fast_highrc (2807.3 us), where the DDCC's wells still
+drift after wake (17.6). A copy of the wake_input deck at fast with the
+zero-volt sources of 18.1 gave a net differential charge of -0.22 fC
+on the transconductor wells, against +2.07 fC at tt before the change,
+so the charge that the sleep leaves on them does not set the miss there. The wake row now misses at slow
+(315.7 us), which it met before, and at slow_lowrc (1398 us). Both
+follow from the lumped junction of the drain dummies (18.2, note 4),
+which the layout must draw so that the extraction keeps each drain in
+its own well. Every figure of this section is nominal, and the copies
+of 18.1 were run at tt and fast only.
+
+18.5 Drain dummies drawn apart
+------------------------------
+
+Each drain dummy now has two fingers in each pair well (W 16 um,
+L 0.35 um each), with z on both outer stripes and a floating middle
+stripe (ZDA for MDMA, ZDB for MDMB). In the schematic MDMA is W 64 um
+with ad of 18.56 um2 on z and as of 9.28 um2 on ZDA, and MDMB the same
+on ZREF and ZDB. Because the two stripes of every finger are now on
+different nets, Magic gives each terminal its own area. The extraction
+of ``build/layout/mi_ta.gds`` lists every dummy finger with 4.64 um2 on
+z (or ZREF) and 2.32 um2 on the middle stripe, so z sees 18.56 um2 in
+BA and ZREF 18.56 um2 in BB, as in the schematic, and no finger carries
+the lumped p+ of 15.1. The gate area of the dummies doubles, and the
+cell grows from 26710 um2 to 27577 um2.
+
+The fault ``mim_unit_wrong_well`` moved by four lines, and its patch was
+moved with it.
+
+18.6 Attempts
+-------------
+
+The table below gives the mita bench for each form of the dummies
+(nominal, mi_ta extracted, limit of the loop gain 100). The first column
+is the core of 18.3, run again now.
+
+=================  ==============  ==============  ==============  ==============  ==============
+Figure             Lumped (18.3)   Note 1          Note 2          Note 3          Note 4, kept
+=================  ==============  ==============  ==============  ==============  ==============
+loop gain, tt      105.86          74.14           75.10           93.85           108.78
+loop gain, fast    124.45          85.31           128.44          118.40          118.30
+rout, tt           1.678 Gohm      not read        1.201 Gohm      1.479 Gohm      1.733 Gohm
+Gm, fast           28.43 nS        not read        29.47 nS        27.10 nS        27.02 nS
+thd, fast          1.94 %          2.27 %          1.53 %          2.32 %          2.27 %
+=================  ==============  ==============  ==============  ==============  ==============
+
+1. Two lvt fingers a well with z outside and ZREF in the middle (MDMA
+   between z and ZREF, MDMB between ZREF and z). This extracts at the
+   drawn size, and ``signoff run signoff/mi_ta.toml`` ended SIGNOFF PASS
+   with the pole from 181.0 to 273.2 Hz (fast, 0.55 V, against 249.2 Hz
+   before). The wake bench at slow read 217.6 us and the wake_input
+   bench at tt 262.3 us (nominal, extracted), but the mita loop gain
+   fell to 74.1 at tt. Not kept.
+2. The same with standard-Vt pfets, to cut the channel leakage between
+   z and ZREF. The loop gain at tt stayed at 75.1, so the loss follows
+   the ZREF junction in BA and the z junction in BB, which undo the
+   share of z that the schematic puts in BA, and not the channel. Not
+   kept.
+3. One lvt finger a well between z and a floating stripe, with the
+   schematic's W 32 um. z then has only 9.28 um2 in BA, and the loop
+   gain at tt read 93.9. Not kept.
+4. Two lvt fingers a well with z outside and the floating stripe in the
+   middle, as described in 18.5. Kept. The mita thd at fast rises from
+   1.94 % to 2.27 % (limit 2.5 %) and Gm at fast falls by 5 %. The
+   extraction differs from the lumped core only in the dummies, whose
+   z junction in BA drops from 37.1 um2 to 18.56 um2 and whose gates
+   and floating stripes are new. The level of ZDA and ZDB was not
+   probed.
+
+18.7 Figures
+------------
+
+The table below gives the channel benches with the kept form (``signoff
+sim``, nominal, mi_ta extracted, every other block as schematic). The
+column before is that of 18.3.
+
+==========================  ================  ================  ============
+Figure                      Now               Before            Limit
+==========================  ================  ================  ============
+wake, slow                  120.68 us         315.7 us          300 us
+wake, slow_lowrc            1398 us           1398 us           300 us
+wake, tt                    56.09 us          56.06 us          300 us
+wake, fast                  3398 us           3398 us           300 us
+wake_input excess, tt       70.3 us           71.5 us           300 us
+wake_input excess, slow     164.0 us          159.5 us          300 us
+wake_input excess,          104.8 us          92.8 us           300 us
+slow_lowrc
+wake_input final error, tt  +0.172 mV         +0.160 mV
+sleep, fast                 4.423 nA          4.443 nA          5 nA
+noise, tt                   460.1 uVrms       457.9 uVrms       500 uVrms
+thd, tt                     0.177 %           0.177 %           1 %
+ac pole, slow, 0.55 /       180.57 /          180.7 /           162.5 to
+0.65 V                      195.05 Hz         no figure         337.5 Hz
+ac pole, fast, 0.55 /       247.13 /          no figure /       162.5 to
+0.65 V                      253.06 Hz         256.8 Hz          337.5 Hz
+ac pole_0v5, slow,          151.16 Hz         no figure         162.5 Hz
+0.5 V (stretch)
+==========================  ================  ================  ============
+
+Every gain, high-pass, peaking, z_level and out_offset row of the ac
+bench is met at slow and fast. ``signoff run signoff/mi_ta.toml`` ends
+SIGNOFF PASS (DRC, LVS, the ac bench at the five corners and both
+supplies from 180.6 to 253.1 Hz), and the fault ``mim_unit_wrong_well``
+is still caught. The wake row at slow is met again, close to the 120.4 us
+that the copies with the drawn junctions gave (18.2, note 4), and the
+wake_input rows stay met at tt, slow and slow_lowrc.
+
+18.8 Open items
+---------------
+
+The wake row still misses at slow_lowrc. OUT is 2.28 mV from its level
+before sleep at the first check (398 us after wake, band 2 mV) and
+inside the band at every later check, with a kick recovery of 182.7 us
+(nominal, extracted). With mi_ta as schematic the same bench reads
+164.6 us, with the checks between 1.43 and 1.74 mV and a kick recovery
+of 40.4 us (nominal). The lumped junction was therefore not the only
+difference between the drawn core and the schematic at that corner, and
+the remaining one was not traced. The wake row at fast
+(3398 us) lies in the DDCC (17.6). The mita thd at fast is 2.27 %
+against the 2.5 % limit. Of the rows with samples none was run with its
+samples in this section.

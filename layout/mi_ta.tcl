@@ -239,20 +239,24 @@ proc place_row {row x items} {
 # wells' end taps run the full height of the pair, and the short devices
 # sit last, because Magic measures the 15 um to a tap (LU.3) inside the
 # shaped well.
+#
+# Each drain dummy has its middle stripe on a floating net (ZDA, ZDB).
+# With both stripes on z, Magic lists the finger with one terminal and
+# ext2spice puts the whole p+ of z on its source.
 set pair_dummy {pmoslvt XD 16 8 VDDA VDDA VDDA}
 
 set well_a {
     {pmoslvt MA    16   8    SA   IB   ZREF}
     {pmoslvt MRA   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMA  16   0.35 Z    VDDA Z}
+    {pmoslvt MDMA  16   0.35 Z    VDDA ZDA  2}
     {pmoslvt MSNA  2    8    SN   IB   NB}
 }
 set well_b {
     {pmoslvt MB    16   8    SB   IB   Z}
     {pmoslvt MRB   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMB  16   0.35 ZREF VDDA ZREF}
+    {pmoslvt MDMB  16   0.35 ZREF VDDA ZDB  2}
     {pmoslvt MSNB  2    8    SN   IB   NB}
 }
 
@@ -373,11 +377,13 @@ set array_x [expr {max($rows_right, $mim_right) + 3.0}]
 # Track order within each channel, bottom to top. VDDA runs between BA
 # and BB, and each well has its own main input on its other side, so that
 # both wells carry the same load and the same coupling to their inputs.
-# The return midpoints take the two ends in the same way.
+# Each return midpoint lies between its own well and VDDA. A midpoint
+# next to IB took a kick of about 90 mV at wake, which its return then
+# drew out of the well over several ms.
 set net_order {
-    PA TSEL IN BA VDDA BB OUT REF VSS HA HR SA SB SR SN VRA VRB XA XB
-    CA CB FA FB FQ FN FT1 FT2 TS1 TS2 Z ZREF NB Q QS EN ENB POR PRE
-    IB PB
+    TSEL IN BA PA VDDA PB BB OUT REF VSS HA HR SA SB SR SN VRA VRB XA XB
+    CA CB FA FB FQ FN FT1 FT2 TS1 TS2 ZDA Z ZREF ZDB NB Q QS EN ENB POR PRE
+    IB
 }
 
 array set channel_nets {}
