@@ -117,7 +117,7 @@ as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 100 0 0 {name=l41 lab=Q}
 C {lab_pin.sym} 1520 130 0 0 {name=l42 lab=PP}
-C {lab_pin.sym} 1520 70 0 0 {name=l43 lab=VRP}
+C {lab_pin.sym} 1520 70 0 0 {name=l43 lab=RP}
 C {lab_pin.sym} 1520 100 0 0 {name=l44 lab=WP}
 T {second half} 1460 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 100 0 0 {name=MPN1 W=0.42 L=10 nf=1 mult=1
@@ -135,7 +135,7 @@ as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2000 100 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 2040 130 0 0 {name=l50 lab=PN}
-C {lab_pin.sym} 2040 70 0 0 {name=l51 lab=VRN}
+C {lab_pin.sym} 2040 70 0 0 {name=l51 lab=RN}
 C {lab_pin.sym} 2040 100 0 0 {name=l52 lab=WN}
 T {matched to MPP2} 1980 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 200 400 0 0 {name=DP model=model__parasitic__diode_pd2nw area=120 perim=44 spiceprefix=X}
@@ -652,3 +652,108 @@ C {sky130_fd_pr/diode.sym} 720 3580 0 0 {name=DGTF model=diode_pw2nd_05v5 area=0
 C {lab_pin.sym} 720 3610 0 0 {name=l356 lab=VSS}
 C {lab_pin.sym} 720 3550 0 0 {name=l357 lab=TF}
 T {as DGSDP} 680 3630 0 0 0.2 0.2 {}
+T {far ends of the returns, open in sleep} 160 4190 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 4300 0 0 {name=MTGP W=1.68 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 4300 0 0 {name=lw1 lab=ENB}
+C {lab_pin.sym} 220 4270 0 0 {name=lw2 lab=VRP}
+C {lab_pin.sym} 220 4330 0 0 {name=lw3 lab=RP}
+C {lab_pin.sym} 220 4300 0 0 {name=lw4 lab=VDDA}
+T {standard threshold, 0.2 pA off in sleep} 140 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 4300 0 0 {name=MTNP W=0.42 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 4300 0 0 {name=lw5 lab=EN}
+C {lab_pin.sym} 480 4270 0 0 {name=lw6 lab=RP}
+C {lab_pin.sym} 480 4330 0 0 {name=lw7 lab=VRP}
+C {lab_pin.sym} 480 4300 0 0 {name=lw8 lab=VSS}
+T {passes the servo's low levels} 400 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 4300 0 0 {name=MRP W=0.42 L=1 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 700 4300 0 0 {name=lw9 lab=GR}
+C {lab_pin.sym} 740 4270 0 0 {name=lw10 lab=VRP}
+C {lab_pin.sym} 740 4330 0 0 {name=lw11 lab=RP}
+C {lab_pin.sym} 740 4300 0 0 {name=lw12 lab=VDDA}
+T {reset path, gate lifted in sleep} 660 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 4300 0 0 {name=MTGN W=1.68 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 4300 0 0 {name=lw13 lab=ENB}
+C {lab_pin.sym} 1000 4270 0 0 {name=lw14 lab=VRN}
+C {lab_pin.sym} 1000 4330 0 0 {name=lw15 lab=RN}
+C {lab_pin.sym} 1000 4300 0 0 {name=lw16 lab=VDDA}
+T {standard threshold, 0.2 pA off in sleep} 920 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 4300 0 0 {name=MTNN W=0.42 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 4300 0 0 {name=lw17 lab=EN}
+C {lab_pin.sym} 1260 4270 0 0 {name=lw18 lab=RN}
+C {lab_pin.sym} 1260 4330 0 0 {name=lw19 lab=VRN}
+C {lab_pin.sym} 1260 4300 0 0 {name=lw20 lab=VSS}
+T {passes the servo's low levels} 1180 4350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4300 0 0 {name=MRN W=0.42 L=1 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 4300 0 0 {name=lw21 lab=GR}
+C {lab_pin.sym} 1520 4270 0 0 {name=lw22 lab=VRN}
+C {lab_pin.sym} 1520 4330 0 0 {name=lw23 lab=RN}
+C {lab_pin.sym} 1520 4300 0 0 {name=lw24 lab=VDDA}
+T {reset path, gate lifted in sleep} 1440 4350 0 0 0.2 0.2 {}
+T {reset gate drive, lifted in sleep} 160 4590 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 4700 0 0 {name=MGRP W=0.42 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 4700 0 0 {name=lw25 lab=POR}
+C {lab_pin.sym} 220 4670 0 0 {name=lw26 lab=BST}
+C {lab_pin.sym} 220 4730 0 0 {name=lw27 lab=GR}
+C {lab_pin.sym} 220 4700 0 0 {name=lw28 lab=BST}
+T {on except in reset} 140 4750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 4700 0 0 {name=MGRN W=0.42 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 4700 0 0 {name=lw29 lab=POR}
+C {lab_pin.sym} 480 4670 0 0 {name=lw30 lab=GR}
+C {lab_pin.sym} 480 4730 0 0 {name=lw31 lab=VSS}
+C {lab_pin.sym} 480 4700 0 0 {name=lw32 lab=VSS}
+T {L 2 for its leakage from the lifted GR} 400 4750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 4700 0 0 {name=MHBP W=0.42 L=0.35 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 4700 0 0 {name=lw33 lab=EN}
+C {lab_pin.sym} 740 4670 0 0 {name=lw34 lab=BST}
+C {lab_pin.sym} 740 4730 0 0 {name=lw35 lab=HB}
+C {lab_pin.sym} 740 4700 0 0 {name=lw36 lab=BST}
+T {standard threshold, little drain on BST} 660 4750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 4700 0 0 {name=MHBN W=0.42 L=2 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 4700 0 0 {name=lw37 lab=EN}
+C {lab_pin.sym} 1000 4670 0 0 {name=lw38 lab=HB}
+C {lab_pin.sym} 1000 4730 0 0 {name=lw39 lab=VSS}
+C {lab_pin.sym} 1000 4700 0 0 {name=lw40 lab=VSS}
+T {L 2 for its leakage from the lifted HB} 920 4750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 4700 0 0 {name=MBPRE W=1 L=0.5 nf=1 mult=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 4700 0 0 {name=lw41 lab=HB}
+C {lab_pin.sym} 1260 4670 0 0 {name=lw42 lab=VDDA}
+C {lab_pin.sym} 1260 4730 0 0 {name=lw43 lab=BST}
+C {lab_pin.sym} 1260 4700 0 0 {name=lw44 lab=BST}
+T {standard threshold, off once BST is lifted} 1180 4750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 4700 0 0 {name=CBST model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 4670 0 0 {name=lw45 lab=BST}
+C {lab_pin.sym} 1500 4730 0 0 {name=lw46 lab=ENB}
+T {about 0.4 pF, lifts BST by most of ENB's step} 1440 4750 0 0 0.2 0.2 {}
