@@ -671,7 +671,7 @@ C {lab_pin.sym} 480 4270 0 0 {name=lw6 lab=RP}
 C {lab_pin.sym} 480 4330 0 0 {name=lw7 lab=VRP}
 C {lab_pin.sym} 480 4300 0 0 {name=lw8 lab=VSS}
 T {passes the servo's low levels} 400 4350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 4300 0 0 {name=MRP W=0.42 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 4300 0 0 {name=MRP W=2 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -698,7 +698,7 @@ C {lab_pin.sym} 1260 4270 0 0 {name=lw18 lab=RN}
 C {lab_pin.sym} 1260 4330 0 0 {name=lw19 lab=VRN}
 C {lab_pin.sym} 1260 4300 0 0 {name=lw20 lab=VSS}
 T {passes the servo's low levels} 1180 4350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4300 0 0 {name=MRN W=0.42 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4300 0 0 {name=MRN W=2 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
