@@ -3445,3 +3445,75 @@ wake_input_excess misses at every corner (17.6). The sleep row reads
 samples. The noise bench was not run with the change, and the thd and
 selftest benches only at tt. The change leaves HOLDB and the hold
 switch as before while HOLD is high.
+
+20. DDCC wells held in sleep
+============================
+
+The far end of each DDCC return (RP for MPP2, RN for MPN2) is now
+joined to its servo node through the transmission gate of 16.2, note 4,
+so the far ends float with the wells in sleep instead of rising to
+VDDA. The wells are charged at power-up through a reset path of their
+own, an lvt pfet across each gate (MRP, MRN) whose gate GR is POR
+inverted. GR is driven from BST, a node that sits at VDDA in operation
+and is lifted above VDDA in sleep by CBST on ENB, so the lvt reset path
+is firmly off in sleep. The drive is the scheme of the hold gate
+(section 17) moved into the DDCC. The table below lists the added
+devices.
+
+========  =====================  ============  ======================================
+Device    Type                   W / L (um)    Role
+========  =====================  ============  ======================================
+MTGP/N    pfet_01v8              1.68 / 0.5    gate pfet, ENB, off at zero drive
+MTNP/N    nfet_01v8_lvt          0.42 / 0.5    gate nfet, EN
+MRP/N     pfet_01v8_lvt          2 / 0.5       reset path, gate GR
+MGRP      pfet_01v8_lvt          0.42 / 0.5    GR inverter on POR, supply BST
+MGRN      nfet_01v8              0.42 / 2      GR inverter on POR
+MHBP      pfet_01v8              0.42 / 0.35   HB inverter on EN, supply BST
+MHBN      nfet_01v8              0.42 / 2      HB inverter on EN
+MBPRE     pfet_01v8              1 / 0.5       precharge of BST, gate HB
+CBST      cap_mim_m3_1           14 x 14       lift of BST from ENB
+========  =====================  ============  ======================================
+
+The pfets on BST sit in the well of BST, so no junction opens when BST
+rises above VDDA. In reset GR is at VSS and MRP joins VRP to RP with the
+return gates Q at VSS, which is the path the wells had before the gates
+were added. In operation GR sits at BST, near VDDA, and MRP adds nothing
+to the gate that is on beside it. In sleep EN falls, HB and GR follow
+BST, and ENB's rise lifts all three. The figures below ran through
+``signoff sim`` with mi_ta extracted and every other block as schematic,
+on nominal devices unless samples are stated. The ddcc and stability
+benches are schematic.
+
+20.1 Reset path from VDDA
+-------------------------
+
+A pfet from VDDA to each well with its gate on PORB was judged first in
+a device deck outside the benches. A standard pfet of W 1 um, L 0.5 um
+carries 19 pA at ss, 0 C with 0.55 V of gate drive, and 0.13 pA at ff,
+70 C with zero gate drive and 50 mV across it. An lvt pfet of the same
+size carries 327 nA and 6.0 nA, and at L 4 um 14 nA and 133 pA. Every
+form thus has an on to off ratio of 100 to 150 between the reset at
+slow and the sleep at fast, while the reset needs some nA and the well
+moves 1 mV in a 10 ms sleep for 0.2 pA. A pfet to VDDA would also leave
+the wells at VDDA, 50 to 60 mV above their operating levels, with the
+returns too slow to pull them back within 1 ms. The reset path was
+therefore put across the gate, where it charges the wells toward the
+servo nodes as before, and its gate is lifted in sleep.
+
+20.2 Attempts
+-------------
+
+1. Reset path MRP and MRN of W 0.42 um, L 1 um. The wake bench read
+   116.49 us at fast, 118.44 us at fast_highrc, 127.96 us at tt,
+   131.68 us at slow and 115.54 us at slow_lowrc (nominal, mi_ta
+   extracted), so the row was met at every corner. s moved -1.24 mV in
+   sleep at fast and -0.91 mV at fast_highrc (+1.89 and +2.04 mV
+   before). The start-up bench read OUT - REF of -55.0 mV at slow
+   against the limit of 50 mV (-36.1 mV before), with WP 85 mV short at
+   1 ms. A copy of that deck located the cause. RP stayed 8 to 12 mV
+   below VRP while the reset charged the wells, so the returns, whose
+   gates are at VSS, had less gate drive, and WP reached 416 mV at 1 ms
+   against 431 mV on the earlier DDCC. Widened, see note 2.
+2. MRP and MRN of W 2 um, L 0.5 um (kept). The start-up bench reads
+   -37.5 mV at slow with WP 71 mV short, and the wake bench 116.56 us at
+   fast and 118.86 us at fast_highrc (s -1.22 and -0.86 mV in sleep).
