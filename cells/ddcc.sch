@@ -679,7 +679,7 @@ C {lab_pin.sym} 700 4300 0 0 {name=lw9 lab=GR}
 C {lab_pin.sym} 740 4270 0 0 {name=lw10 lab=VRP}
 C {lab_pin.sym} 740 4330 0 0 {name=lw11 lab=RP}
 C {lab_pin.sym} 740 4300 0 0 {name=lw12 lab=VDDA}
-T {reset path, gate lifted in sleep} 660 4350 0 0 0.2 0.2 {}
+T {reset path, wide so RP keeps up with VRP at slow} 660 4350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 4300 0 0 {name=MTGN W=1.68 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -706,7 +706,7 @@ C {lab_pin.sym} 1480 4300 0 0 {name=lw21 lab=GR}
 C {lab_pin.sym} 1520 4270 0 0 {name=lw22 lab=VRN}
 C {lab_pin.sym} 1520 4330 0 0 {name=lw23 lab=RN}
 C {lab_pin.sym} 1520 4300 0 0 {name=lw24 lab=VDDA}
-T {reset path, gate lifted in sleep} 1440 4350 0 0 0.2 0.2 {}
+T {reset path, wide so RP keeps up with VRP at slow} 1440 4350 0 0 0.2 0.2 {}
 T {reset gate drive, lifted in sleep} 160 4590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 4700 0 0 {name=MGRP W=0.42 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
@@ -716,7 +716,7 @@ C {lab_pin.sym} 180 4700 0 0 {name=lw25 lab=POR}
 C {lab_pin.sym} 220 4670 0 0 {name=lw26 lab=BST}
 C {lab_pin.sym} 220 4730 0 0 {name=lw27 lab=GR}
 C {lab_pin.sym} 220 4700 0 0 {name=lw28 lab=BST}
-T {on except in reset} 140 4750 0 0 0.2 0.2 {}
+T {lvt, so GR follows BST at slow} 140 4750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 4700 0 0 {name=MGRN W=0.42 L=2 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"

@@ -3517,3 +3517,32 @@ servo nodes as before, and its gate is lifted in sleep.
 2. MRP and MRN of W 2 um, L 0.5 um (kept). The start-up bench reads
    -37.5 mV at slow with WP 71 mV short, and the wake bench 116.56 us at
    fast and 118.86 us at fast_highrc (s -1.22 and -0.86 mV in sleep).
+3. Start-up samples at tt (-j 1, ten samples). Sample 9 stopped at the
+   operating point, which the solver placed with BA at 1.44 V and OUT
+   at VDDA, the spurious solution of the degeneration resistors (5.5)
+   in mi_ta. The DDCC's own nodes were at their levels there (BST and GR
+   at VDDA, RP within 0.1 mV of VRP). The added devices draw their own
+   mismatch, so sample 9 is not the same draw as sample 9 of 16.6. The
+   row startup_out_ref at tt therefore has no value, which counts as a
+   miss. Not traced further.
+
+20.3 Figures
+------------
+
+The table below gives the rows run with the reset path of note 2
+(nominal). The figure before the change is that of 16.6 or of the
+head of section 16.
+
+===========================  ==============  ==============  ==============  ==============  ==============
+Figure                       tt              slow            slow_lowrc      fast            fast_highrc
+===========================  ==============  ==============  ==============  ==============  ==============
+wake settle_us               WAKETT          WAKESL          WAKESLL         116.56 us       118.86 us
+wake settle_us before        127.6 us        131.1 us        114.9 us        3398 us         3398 us
+start-up time                384.5 us        623.4 us        524.5 us        292.9 us        319.2 us
+OUT - REF at 1 ms            -43.9 mV        -37.5 mV        -18.3 mV        +16.0 mV        +5.8 mV
+OUT - REF before             -44.3 mV        -36.1 mV        -17.1 mV        +13.8 mV        -9.0 mV
+WP against its level, 1 ms   -11.0 mV        -71.0 mV        -62.2 mV        +9.4 mV         -14.5 mV
+===========================  ==============  ==============  ==============  ==============  ==============
+
+The wake and start-up figures have mi_ta extracted. The sleep bench
+reads 4.418 nA at fast (4.44 nA before, limit 5 nA).
