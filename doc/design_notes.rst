@@ -3536,7 +3536,7 @@ head of section 16.
 ===========================  ==============  ==============  ==============  ==============  ==============
 Figure                       tt              slow            slow_lowrc      fast            fast_highrc
 ===========================  ==============  ==============  ==============  ==============  ==============
-wake settle_us               WAKETT          WAKESL          WAKESLL         116.56 us       118.86 us
+wake settle_us               127.87 us       131.70 us       115.55 us       116.56 us       118.86 us
 wake settle_us before        127.6 us        131.1 us        114.9 us        3398 us         3398 us
 start-up time                384.5 us        623.4 us        524.5 us        292.9 us        319.2 us
 OUT - REF at 1 ms            -43.9 mV        -37.5 mV        -18.3 mV        +16.0 mV        +5.8 mV
