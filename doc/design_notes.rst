@@ -3517,6 +3517,12 @@ servo nodes as before, and its gate is lifted in sleep.
 2. MRP and MRN of W 2 um, L 0.5 um (kept). The start-up bench reads
    -37.5 mV at slow with WP 71 mV short, and the wake bench 116.56 us at
    fast and 118.86 us at fast_highrc (s -1.22 and -0.86 mV in sleep).
+   A copy of the wake deck at fast saved the wells and BST. WP and WN
+   step down 27 and 26 mV at sleep entry, together, and then move
+   -1.1 and -0.9 mV over the rest of the sleep (42 and 48 mV up before).
+   At 14.1 ms they stand 6.8 and 6.7 mV below their levels before sleep,
+   and OUT 0.6 mV below its own. BST is lifted to 1.276 V at sleep entry
+   and is 1.178 V at the end of the sleep, 0.53 V above VDDA.
 3. Start-up samples at tt (-j 1, ten samples). Sample 9 stopped at the
    operating point, which the solver placed with BA at 1.44 V and OUT
    at VDDA, the spurious solution of the degeneration resistors (5.5)
@@ -3545,4 +3551,37 @@ WP against its level, 1 ms   -11.0 mV        -71.0 mV        -62.2 mV        +9.
 ===========================  ==============  ==============  ==============  ==============  ==============
 
 The wake and start-up figures have mi_ta extracted. The sleep bench
-reads 4.418 nA at fast (4.44 nA before, limit 5 nA).
+reads 4.418 nA at fast (4.44 nA before, limit 5 nA), and the thd bench
+0.1760 % at tt and 0.5328 % at fast, equal to the earlier figures. The
+ddcc bench (schematic) reads at every corner within 0.1 of its earlier
+figures, as the table below gives. ddcc_thd still misses at fast.
+
+===========================  ========  ========  ==========  ========  ===========
+Figure                       tt        slow      slow_lowrc  fast      fast_highrc
+===========================  ========  ========  ==========  ========  ===========
+alpha                        0.496     0.497     0.497       0.502     0.501
+positive loop gain           0.480     0.466     0.467       0.483     0.482
+servo_monotonic              1         1         1           1         1
+offset, s on ZREF            +0.7 mV   +45.7 mV  +58.6 mV    -65.5 mV  -58.6 mV
+ddcc_thd                     0.009 %   0.097 %   0.101 %     0.541 %   0.342 %
+===========================  ========  ========  ==========  ========  ===========
+
+Ten start-up samples (-j 1) read OUT - REF at 1 ms as follows. At tt
+nine samples read -93.6 to +41.3 mV with five outside 50 mV, and
+sample 9 gave no value (note 3). At slow the ten read -98.4 to
++19.0 mV with three outside (16.6 gave -78.7 to +10.6 mV with four
+outside at tt and -88.1 to +23.9 mV with three outside at slow). The
+start-up time reads 2000 us in six samples at tt and one at slow,
+where the supply current is still outside its band at 2 ms.
+
+20.4 Open items
+---------------
+
+- The start-up row startup_out_ref misses over the samples at tt and
+  slow, as on the earlier DDCC. The transconductor's wells stand 109 to
+  170 mV short at 1 ms at tt and 64 to 290 mV short at slow, against
+  -23 to +15 mV and -58 to -90 mV for the DDCC's wells, and the
+  transconductor's reset is not part of this change.
+- The slow corners keep the DDCC's wells 62 to 71 mV short at 1 ms on
+  nominal devices, set by the returns with their gates at VSS, as
+  before the change.
