@@ -3529,7 +3529,10 @@ servo nodes as before, and its gate is lifted in sleep.
    in mi_ta. The DDCC's own nodes were at their levels there (BST and GR
    at VDDA, RP within 0.1 mV of VRP). The added devices draw their own
    mismatch, so sample 9 is not the same draw as sample 9 of 16.6. The
-   row startup_out_ref at tt therefore has no value, which counts as a
+   same sample deck with the earlier DDCC put in its place found the
+   right operating point (BA at 532 mV, OUT at 303 mV, 1.05 uA), so the
+   added nodes change the solver's path to that state. The row
+   startup_out_ref at tt therefore has no value, which counts as a
    miss. Not traced further.
 
 20.3 Figures
@@ -3553,8 +3556,9 @@ WP against its level, 1 ms   -11.0 mV        -71.0 mV        -62.2 mV        +9.
 The wake and start-up figures have mi_ta extracted. The sleep bench
 reads 4.418 nA at fast (4.44 nA before, limit 5 nA), and the thd bench
 0.1760 % at tt and 0.5328 % at fast, equal to the earlier figures. The
-ddcc bench (schematic) reads at every corner within 0.1 of its earlier
-figures, as the table below gives. ddcc_thd still misses at fast.
+ddcc bench (schematic) reads the alpha, loop gain and servo_monotonic of
+16.6 and offsets within 1.2 mV of them, as the table below gives.
+ddcc_thd still misses at fast.
 
 ===========================  ========  ========  ==========  ========  ===========
 Figure                       tt        slow      slow_lowrc  fast      fast_highrc
