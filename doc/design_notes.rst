@@ -3558,7 +3558,9 @@ reads 4.418 nA at fast (4.44 nA before, limit 5 nA), and the thd bench
 0.1760 % at tt and 0.5328 % at fast, equal to the earlier figures. The
 ddcc bench (schematic) reads the alpha, loop gain and servo_monotonic of
 16.6 and offsets within 1.2 mV of them, as the table below gives.
-ddcc_thd still misses at fast.
+ddcc_thd still misses at fast. The stability bench (schematic) reads a
+phase margin of 80.07 deg at tt and 73.89 deg at slow, and the noise
+bench 456.69 uVrms at tt, equal to 16.6.
 
 ===========================  ========  ========  ==========  ========  ===========
 Figure                       tt        slow      slow_lowrc  fast      fast_highrc
