@@ -3531,9 +3531,14 @@ servo nodes as before, and its gate is lifted in sleep.
    mismatch, so sample 9 is not the same draw as sample 9 of 16.6. The
    same sample deck with the earlier DDCC put in its place found the
    right operating point (BA at 532 mV, OUT at 303 mV, 1.05 uA), so the
-   added nodes change the solver's path to that state. The row
-   startup_out_ref at tt therefore has no value, which counts as a
-   miss. Not traced further.
+   added nodes change the solver's path to that state. A copy of the
+   sample deck with RP and RN hinted at VDDA - 10 mV, as PP and PN are,
+   and started from 0 V like every hinted node, found the right
+   operating point and read OUT - REF of -117.8 mV at 1 ms with BA
+   165 mV and WP 26 mV short, and a start-up time of 2000 us. The hint
+   is not in the benches yet, because the start-up deck must give each
+   new hint its 0 V start. The row startup_out_ref at tt therefore has
+   no value from ``signoff sim``, which counts as a miss.
 
 20.3 Figures
 ------------
@@ -3588,6 +3593,8 @@ where the supply current is still outside its band at 2 ms.
   170 mV short at 1 ms at tt and 64 to 290 mV short at slow, against
   -23 to +15 mV and -58 to -90 mV for the DDCC's wells, and the
   transconductor's reset is not part of this change.
+- The channel hints need RP and RN at VDDA - 10 mV, with a 0 V start
+  for both in the start-up deck (note 3).
 - The slow corners keep the DDCC's wells 62 to 71 mV short at 1 ms on
   nominal devices, set by the returns with their gates at VSS, as
   before the change.
