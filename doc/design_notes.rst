@@ -3492,9 +3492,9 @@ a device deck outside the benches. A standard pfet of W 1 um, L 0.5 um
 carries 19 pA at ss, 0 C with 0.55 V of gate drive, and 0.13 pA at ff,
 70 C with zero gate drive and 50 mV across it. An lvt pfet of the same
 size carries 327 nA and 6.0 nA, and at L 4 um 14 nA and 133 pA. Every
-form thus has an on to off ratio of 100 to 150 between the reset at
+form thus has an on to off ratio of 50 to 150 between the reset at
 slow and the sleep at fast, while the reset needs some nA and the well
-moves 1 mV in a 10 ms sleep for 0.2 pA. A pfet to VDDA would also leave
+moves 1 mV in a 10 ms sleep for about 0.2 pA. A pfet to VDDA would also leave
 the wells at VDDA, 50 to 60 mV above their operating levels, with the
 returns too slow to pull them back within 1 ms. The reset path was
 therefore put across the gate, where it charges the wells toward the
@@ -3544,8 +3544,8 @@ servo nodes as before, and its gate is lifted in sleep.
 ------------
 
 The table below gives the rows run with the reset path of note 2
-(nominal). The figure before the change is that of 16.6 or of the
-head of section 16.
+(nominal). The figures before the change are those of the same benches
+on the earlier DDCC, for the start-up bench those of 16.6.
 
 ===========================  ==============  ==============  ==============  ==============  ==============
 Figure                       tt              slow            slow_lowrc      fast            fast_highrc
