@@ -706,7 +706,7 @@ C {lab_pin.sym} 1480 4300 0 0 {name=lw21 lab=GR}
 C {lab_pin.sym} 1520 4270 0 0 {name=lw22 lab=VRN}
 C {lab_pin.sym} 1520 4330 0 0 {name=lw23 lab=RN}
 C {lab_pin.sym} 1520 4300 0 0 {name=lw24 lab=VDDA}
-T {reset path, wide so RP keeps up with VRP at slow} 1440 4350 0 0 0.2 0.2 {}
+T {reset path, wide so RN keeps up with VRN at slow} 1440 4350 0 0 0.2 0.2 {}
 T {reset gate drive, lifted in sleep} 160 4590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 4700 0 0 {name=MGRP W=0.42 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
