@@ -3535,7 +3535,10 @@ servo nodes as before, and its gate is lifted in sleep.
    sample deck with RP and RN hinted at VDDA - 10 mV, as PP and PN are,
    and started from 0 V like every hinted node, found the right
    operating point and read OUT - REF of -117.8 mV at 1 ms with BA
-   165 mV and WP 26 mV short, and a start-up time of 2000 us. The hint
+   165 mV and WP 26 mV short, and a start-up time of 2000 us. The
+   other nine samples read the same figures with the hint as without
+   it, so with the hint the row would read -117.8 to +41.3 mV at tt with
+   six of ten samples outside 50 mV. The hint
    is not in the benches yet, because the start-up deck must give each
    new hint its 0 V start. The row startup_out_ref at tt therefore has
    no value from ``signoff sim``, which counts as a miss.
