@@ -3726,3 +3726,159 @@ the remaining one was not traced. The wake row at fast
 (3398 us) lies in the DDCC (17.6). The mita thd at fast is 2.27 %
 against the 2.5 % limit. Of the rows with samples none was run with its
 samples in this section.
+
+20. DDCC wells held in sleep
+============================
+
+The far end of each DDCC return (RP for MPP2, RN for MPN2) is now
+joined to its servo node through the transmission gate of 16.2, note 4,
+so the far ends float with the wells in sleep instead of rising to
+VDDA. The wells are charged at power-up through a reset path of their
+own, an lvt pfet across each gate (MRP, MRN) whose gate GR is POR
+inverted. GR is driven from BST, a node that sits at VDDA in operation
+and is lifted above VDDA in sleep by CBST on ENB, so the lvt reset path
+is firmly off in sleep. The drive is the scheme of the hold gate
+(section 17) moved into the DDCC. The table below lists the added
+devices.
+
+========  =====================  ============  ======================================
+Device    Type                   W / L (um)    Role
+========  =====================  ============  ======================================
+MTGP/N    pfet_01v8              1.68 / 0.5    gate pfet, ENB, off at zero drive
+MTNP/N    nfet_01v8_lvt          0.42 / 0.5    gate nfet, EN
+MRP/N     pfet_01v8_lvt          2 / 0.5       reset path, gate GR
+MGRP      pfet_01v8_lvt          0.42 / 0.5    GR inverter on POR, supply BST
+MGRN      nfet_01v8              0.42 / 2      GR inverter on POR
+MHBP      pfet_01v8              0.42 / 0.35   HB inverter on EN, supply BST
+MHBN      nfet_01v8              0.42 / 2      HB inverter on EN
+MBPRE     pfet_01v8              1 / 0.5       precharge of BST, gate HB
+CBST      cap_mim_m3_1           14 x 14       lift of BST from ENB
+========  =====================  ============  ======================================
+
+The pfets on BST sit in the well of BST, so no junction opens when BST
+rises above VDDA. In reset GR is at VSS and MRP joins VRP to RP with the
+return gates Q at VSS, which is the path the wells had before the gates
+were added. In operation GR sits at BST, near VDDA, and MRP adds nothing
+to the gate that is on beside it. In sleep EN falls, HB and GR follow
+BST, and ENB's rise lifts all three. The figures below ran through
+``signoff sim`` with mi_ta extracted and every other block as schematic,
+on nominal devices unless samples are stated. The ddcc and stability
+benches are schematic.
+
+20.1 Reset path from VDDA
+-------------------------
+
+A pfet from VDDA to each well with its gate on PORB was judged first in
+a device deck outside the benches. A standard pfet of W 1 um, L 0.5 um
+carries 19 pA at ss, 0 C with 0.55 V of gate drive, and 0.13 pA at ff,
+70 C with zero gate drive and 50 mV across it. An lvt pfet of the same
+size carries 327 nA and 6.0 nA, and at L 4 um 14 nA and 133 pA. Every
+form thus has an on to off ratio of 50 to 150 between the reset at
+slow and the sleep at fast, while the reset needs some nA and the well
+moves 1 mV in a 10 ms sleep for about 0.2 pA. A pfet to VDDA would also leave
+the wells at VDDA, 50 to 60 mV above their operating levels, with the
+returns too slow to pull them back within 1 ms. The reset path was
+therefore put across the gate, where it charges the wells toward the
+servo nodes as before, and its gate is lifted in sleep.
+
+20.2 Attempts
+-------------
+
+1. Reset path MRP and MRN of W 0.42 um, L 1 um. The wake bench read
+   116.49 us at fast, 118.44 us at fast_highrc, 127.96 us at tt,
+   131.68 us at slow and 115.54 us at slow_lowrc (nominal, mi_ta
+   extracted), so the row was met at every corner. s moved -1.24 mV in
+   sleep at fast and -0.91 mV at fast_highrc (+1.89 and +2.04 mV
+   before). The start-up bench read OUT - REF of -55.0 mV at slow
+   against the limit of 50 mV (-36.1 mV before), with WP 85 mV short at
+   1 ms. A copy of that deck located the cause. RP stayed 8 to 12 mV
+   below VRP while the reset charged the wells, so the returns, whose
+   gates are at VSS, had less gate drive, and WP reached 416 mV at 1 ms
+   against 431 mV on the earlier DDCC. Widened, see note 2.
+2. MRP and MRN of W 2 um, L 0.5 um (kept). The start-up bench reads
+   -37.5 mV at slow with WP 71 mV short, and the wake bench 116.56 us at
+   fast and 118.86 us at fast_highrc (s -1.22 and -0.86 mV in sleep).
+   A copy of the wake deck at fast saved the wells and BST. WP and WN
+   step down 27 and 26 mV at sleep entry, together, and then move
+   -1.1 and -0.9 mV over the rest of the sleep (42 and 48 mV up before).
+   At 14.1 ms they stand 6.8 and 6.7 mV below their levels before sleep,
+   and OUT 0.6 mV below its own. BST is lifted to 1.276 V at sleep entry
+   and is 1.178 V at the end of the sleep, 0.53 V above VDDA.
+3. Start-up samples at tt (-j 1, ten samples). Sample 9 stopped at the
+   operating point, which the solver placed with BA at 1.44 V and OUT
+   at VDDA, the spurious solution of the degeneration resistors (5.5)
+   in mi_ta. The DDCC's own nodes were at their levels there (BST and GR
+   at VDDA, RP within 0.1 mV of VRP). The added devices draw their own
+   mismatch, so sample 9 is not the same draw as sample 9 of 16.6. The
+   same sample deck with the earlier DDCC put in its place found the
+   right operating point (BA at 532 mV, OUT at 303 mV, 1.05 uA), so the
+   added nodes change the solver's path to that state. A copy of the
+   sample deck with RP and RN hinted at VDDA - 10 mV, as PP and PN are,
+   and started from 0 V like every hinted node, found the right
+   operating point and read OUT - REF of -117.8 mV at 1 ms with BA
+   165 mV and WP 26 mV short, and a start-up time of 2000 us. The
+   other nine samples read the same figures with the hint as without
+   it, so with the hint the row would read -117.8 to +41.3 mV at tt with
+   six of ten samples outside 50 mV. The hint
+   is not in the benches yet, because the start-up deck must give each
+   new hint its 0 V start. The row startup_out_ref at tt therefore has
+   no value from ``signoff sim``, which counts as a miss.
+
+20.3 Figures
+------------
+
+The table below gives the rows run with the reset path of note 2
+(nominal). The figures before the change are those of the same benches
+on the earlier DDCC, for the start-up bench those of 16.6.
+
+===========================  ==============  ==============  ==============  ==============  ==============
+Figure                       tt              slow            slow_lowrc      fast            fast_highrc
+===========================  ==============  ==============  ==============  ==============  ==============
+wake settle_us               127.87 us       131.70 us       115.55 us       116.56 us       118.86 us
+wake settle_us before        127.6 us        131.1 us        114.9 us        3398 us         3398 us
+start-up time                384.5 us        623.4 us        524.5 us        292.9 us        319.2 us
+OUT - REF at 1 ms            -43.9 mV        -37.5 mV        -18.3 mV        +16.0 mV        +5.8 mV
+OUT - REF before             -44.3 mV        -36.1 mV        -17.1 mV        +13.8 mV        -9.0 mV
+WP against its level, 1 ms   -11.0 mV        -71.0 mV        -62.2 mV        +9.4 mV         -14.5 mV
+===========================  ==============  ==============  ==============  ==============  ==============
+
+The wake and start-up figures have mi_ta extracted. The sleep bench
+reads 4.418 nA at fast (4.44 nA before, limit 5 nA), and the thd bench
+0.1760 % at tt and 0.5328 % at fast, equal to the earlier figures. The
+ddcc bench (schematic) reads the alpha, loop gain and servo_monotonic of
+16.6 and offsets within 1.2 mV of them, as the table below gives.
+ddcc_thd still misses at fast. The stability bench (schematic) reads a
+phase margin of 80.07 deg at tt and 73.89 deg at slow, and the noise
+bench 456.69 uVrms at tt, equal to 16.6.
+
+===========================  ========  ========  ==========  ========  ===========
+Figure                       tt        slow      slow_lowrc  fast      fast_highrc
+===========================  ========  ========  ==========  ========  ===========
+alpha                        0.496     0.497     0.497       0.502     0.501
+positive loop gain           0.480     0.466     0.467       0.483     0.482
+servo_monotonic              1         1         1           1         1
+offset, s on ZREF            +0.7 mV   +45.7 mV  +58.6 mV    -65.5 mV  -58.6 mV
+ddcc_thd                     0.009 %   0.097 %   0.101 %     0.541 %   0.342 %
+===========================  ========  ========  ==========  ========  ===========
+
+Ten start-up samples (-j 1) read OUT - REF at 1 ms as follows. At tt
+nine samples read -93.6 to +41.3 mV with five outside 50 mV, and
+sample 9 gave no value (note 3). At slow the ten read -98.4 to
++19.0 mV with three outside (16.6 gave -78.7 to +10.6 mV with four
+outside at tt and -88.1 to +23.9 mV with three outside at slow). The
+start-up time reads 2000 us in six samples at tt and one at slow,
+where the supply current is still outside its band at 2 ms.
+
+20.4 Open items
+---------------
+
+- The start-up row startup_out_ref misses over the samples at tt and
+  slow, as on the earlier DDCC. The transconductor's wells stand 109 to
+  170 mV short at 1 ms at tt and 64 to 290 mV short at slow, against
+  -23 to +15 mV and -58 to -90 mV for the DDCC's wells, and the
+  transconductor's reset is not part of this change.
+- The channel hints need RP and RN at VDDA - 10 mV, with a 0 V start
+  for both in the start-up deck (note 3).
+- The slow corners keep the DDCC's wells 62 to 71 mV short at 1 ms on
+  nominal devices, set by the returns with their gates at VSS, as
+  before the change.
