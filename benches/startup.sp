@@ -48,6 +48,12 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 * one a power-up reaches. The ramp itself starts from 0 V (uic).
 .include "$ROOT/benches/channel_hints.spice"
 
+* precharge timer at rest
+* Without these the reference operating point of some samples lands on a
+* state with s near VSS and hundreds of uA of supply current.
+.nodeset v(xdut.porb)={vdd} v(xdut.dly)={vdd} v(xdut.dlyb)=0 v(xdut.dlyd)={vdd}
+.nodeset v(xdut.wa)={vdd} v(xdut.wb)={vdd}
+
 * ---------------------------------------------------------------- power-up state
 
 * With uic the simulator takes the .nodeset hints as the initial state,
@@ -58,6 +64,7 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 + v(xdut.z)=0 v(xdut.zref)=0 v(xdut.s)=0 v(out)=0
 + v(xdut.xta.sa)=0 v(xdut.xta.sb)=0 v(xdut.xta.sr)=0 v(xdut.xta.sn)=0
 + v(xdut.xdd.sdp)=0 v(xdut.xdd.sdn)=0 v(xdut.xdd.sr)=0 v(xdut.xdd.hd)=0
++ v(xdut.porb)=0 v(xdut.dly)=0 v(xdut.dlyb)=0 v(xdut.dlyd)=0 v(xdut.wa)=0 v(xdut.wb)=0
 
 .control
 set num_threads=1
