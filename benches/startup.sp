@@ -52,7 +52,7 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 * Without these the reference operating point of some samples lands on a
 * state with s near VSS and hundreds of uA of supply current.
 .nodeset v(xdut.porb)={vdd} v(xdut.dly)={vdd} v(xdut.dlyb)=0 v(xdut.dlyd)={vdd}
-.nodeset v(xdut.wa)={vdd} v(xdut.wb)={vdd}
+.nodeset v(xdut.wa)={vdd - 0.06} v(xdut.wb)={vdd - 0.06}
 
 * ---------------------------------------------------------------- power-up state
 

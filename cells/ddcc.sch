@@ -466,42 +466,24 @@ C {lab_pin.sym} 2980 1270 0 0 {name=l175 lab=PORB}
 C {lab_pin.sym} 2980 1330 0 0 {name=l176 lab=VSS}
 C {lab_pin.sym} 2980 1300 0 0 {name=l177 lab=VSS}
 T {local POR inverter} 2920 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 1300 0 0 {name=MWPP W=0.42 L=0.35 nf=1 mult=16
+C {sky130_fd_pr/pfet_01v8.sym} 5200 1300 0 0 {name=MWPP W=0.42 L=0.35 nf=1 mult=32
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5180 1300 0 0 {name=l360 lab=PORB}
 C {lab_pin.sym} 5220 1270 0 0 {name=l361 lab=VRP}
-C {lab_pin.sym} 5220 1330 0 0 {name=l362 lab=WPM}
+C {lab_pin.sym} 5220 1330 0 0 {name=l362 lab=WP}
 C {lab_pin.sym} 5220 1300 0 0 {name=l363 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 5460 1300 0 0 {name=MWPN W=0.42 L=0.35 nf=1 mult=16
+C {sky130_fd_pr/pfet_01v8.sym} 5460 1300 0 0 {name=MWPN W=0.42 L=0.35 nf=1 mult=32
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5440 1300 0 0 {name=l364 lab=PORB}
 C {lab_pin.sym} 5480 1270 0 0 {name=l365 lab=VRN}
-C {lab_pin.sym} 5480 1330 0 0 {name=l366 lab=WNM}
+C {lab_pin.sym} 5480 1330 0 0 {name=l366 lab=WN}
 C {lab_pin.sym} 5480 1300 0 0 {name=l367 lab=VDDA}
-T {well precharge at POR from the servo node,
-standard threshold for a small leak with the gate at VDDA} 5160 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 1500 0 0 {name=MWLP W=0.42 L=0.5 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5180 1500 0 0 {name=l370 lab=PORB}
-C {lab_pin.sym} 5220 1470 0 0 {name=l371 lab=WPM}
-C {lab_pin.sym} 5220 1530 0 0 {name=l372 lab=WP}
-C {lab_pin.sym} 5220 1500 0 0 {name=l373 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 1500 0 0 {name=MWLN W=0.42 L=0.5 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5440 1500 0 0 {name=l374 lab=PORB}
-C {lab_pin.sym} 5480 1470 0 0 {name=l375 lab=WNM}
-C {lab_pin.sym} 5480 1530 0 0 {name=l376 lab=WN}
-C {lab_pin.sym} 5480 1500 0 0 {name=l377 lab=VDDA}
-T {one lvt unit on the well side, the least
-capacitance on the well} 5160 1550 0 0 0.2 0.2 {}
+T {well precharge at POR, standard threshold
+for a small leak with the gate at VDDA} 5160 1350 0 0 0.2 0.2 {}
 T {output stage left running at POR: the servo
 then closes through the fully-on returns, so the
 wells store the amplifier's own balance point} 3200 1350 0 0 0.2 0.2 {}

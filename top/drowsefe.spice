@@ -49,19 +49,19 @@ XDLYP2  dlyd dlyb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1
 XDLYN2  dlyd dlyb VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
-* Sixteen standard-threshold units of W 0.42 um on the supply side, the
-* narrow width that has the lowest threshold of the standard pfet (about
-* 3.5 nA at ss, 0 C and 4 pA at ff, 70 C with the gate at VDDA). One lvt
-* unit on the well side adds the least capacitance to the well, because
-* each fF there divides the input signal. WA settles where the lvt passes
-* the leak of the standard units.
-XWPA1   wa porb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=4
+* Eight standard-threshold units of W 0.42 um, the narrow width that has
+* the lowest threshold of the standard pfet (the stack passes about 1 nA at
+* ss, 0 C). The
+* stack of two keeps the leak with both gates at VDDA under 2 pA at ff,
+* 70 C. More units charge the wells sooner at ss, but each adds junction
+* capacitance to the well, which divides the input signal.
+XWPA1   wa porb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XWPA2   ba dlyd wa VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5 nf=1
+XWPA2   ba dlyd wa VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XWPB1   wb porb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=4
+XWPB1   wb porb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XWPB2   bb dlyd wb VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5 nf=1
+XWPB2   bb dlyd wb VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * hold switch
