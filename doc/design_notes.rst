@@ -3445,3 +3445,165 @@ wake_input_excess misses at every corner (17.6). The sleep row reads
 samples. The noise bench was not run with the change, and the thd and
 selftest benches only at tt. The change leaves HOLDB and the hold
 switch as before while HOLD is high.
+
+19. Power-up from 0 V
+=====================
+
+Each well of both amplifiers is now charged toward VDDA while the power-on
+reset is asserted. The transconductor's wells BA and BB are pulled from
+VDDA through a stack of two standard pfets each at the top level (XWPA1
+and XWPA2, XWPB1 and XWPB2, eight units of W 0.42 um, L 0.35 um in each
+device). The supply-side device has its gate on PORB, an inverter of POR
+at the top level. The well-side device has its gate on DLYD, which rises
+when a MIM capacitor of 30 x 30 um (XCDLY), charged by a 1/32 mirror of
+ISET (XDLYM), crosses mid-supply, so the stack lets go of the wells
+before POR falls and the returns, still fully on, settle each well at its
+balance. The DDCC's wells WP and WN are joined to their servo nodes VRP
+and VRN by 32 standard pfet units each (MWPP, MWPN in ddcc.sch, gate on
+the DDCC's own PORB), which act as a strong return for the length of the
+reset. No device is placed in mi_ta.
+
+The table below gives the signals at tt in the start-up bench (nominal,
+mi_ta extracted).
+
+============  =============  ====================================
+Signal        Time (us)      Event
+============  =============  ====================================
+VDDA          0 to 100       ramp to 0.6 V
+POR, PORB     about 100      PORB falls, both precharges turn on
+DLYD          about 230      DLY crosses mid-supply, TA stacks off
+POR           about 370      POR falls, MWPP and MWPN off
+============  =============  ====================================
+
+Figures in this section are from ``signoff sim`` with mi_ta extracted
+and every other block as schematic. Samples are the row's ten mismatch
+samples run with ``-j 1``.
+
+19.1 Attempts
+-------------
+
+1. A standard pfet of W 0.42 um, L 1 um from VDDA on each of the four
+   wells, gate on PORB for the whole reset. In the start-up bench at tt
+   (nominal) the DDCC's wells came within 2.8 mV of their operating point,
+   but BA stayed 134.5 mV short and OUT - REF read -41.9 mV. At slow
+   nothing moved (BA -263.7 mV, WP -68.3 mV, OUT - REF -36.5 mV). Not
+   kept.
+2. The same from VDDA with W 10 um, L 0.35 um on the transconductor's
+   wells and W 4 um, L 0.35 um on the DDCC's. At tt the wells ended 41 to
+   45 mV above their operating point and the start-up time read 2000 us.
+   At slow the wells were unchanged (BA -258.0 mV). Probed in that
+   deck, the W 10 um device had a threshold of 1.035 V at ss, 0 C and
+   passed 70 pA with its gate at VSS. Not kept. The narrow device of W
+   0.42 um has a much lower threshold, as listed in the table after this
+   list.
+3. Sixteen units of W 0.42 um, L 0.35 um from VDDA on BA and BB and eight
+   units from VRP and VRN on WP and WN, all on PORB for the whole reset
+   (start-up bench, nominal). OUT - REF read +13.5 mV at tt and -65.6 mV
+   at slow, with the DDCC's wells 25 mV short at slow. Not kept.
+4. As attempt 3 with 32 units on the DDCC's wells (nominal). OUT - REF
+   read +10.9 mV at tt, +19.3 mV at slow, +41.7 mV at slow_lowrc,
+   -28.9 mV at fast_highrc and -50.4 mV at fast, where BA and BB ended
+   52 mV above their operating point. They were held at VDDA until POR
+   fell, and the returns in operation cannot pull them down within 1 ms.
+   With four units on the transconductor's wells fast read -47.7 mV, and
+   with the DDCC's units removed slow read -82.6 mV and fast_highrc's
+   start-up time 2000 us. Not kept, but the DDCC's 32 units were.
+5. The transconductor's switches released by DLY directly, a second
+   device in the stack with its gate on DLY (XCDLY 20 x 20 um). The
+   switch current fell from 5 nA at 100 us to 0.6 nA at 190 us at tt, as
+   DLY rose, so the wells were released too early (BA -150.0 mV at tt,
+   OUT - REF -29.7 mV, nominal). With 30 x 30 um, BA read -78.0 mV and
+   OUT - REF -27.6 mV at tt. Not kept.
+6. DLY squared up by two inverters (DLYD, kept). Nominal figures are
+   given in 19.2. The first sample runs found two operating points of
+   the reference far from the right one (441 uA of supply current in
+   sample 6 at tt, none in sample 1 at fast_highrc), because the new
+   nodes had no hints. The start-up bench now hints them, and both
+   samples then found the right state. Noise at tt read 458.83 uVrms
+   with sixteen units in each device of the stack.
+7. One lvt unit (W 0.42 um, L 0.5 um) on the well side of each stack,
+   with four standard units on the supply side, and the DDCC's units fed
+   through a like lvt device, so that less junction loads each well.
+   Noise at tt read 456.87 uVrms with 16 DDCC units, but OUT - REF spread
+   to -72.7 to +57.5 mV at slow_lowrc (4 outside), and with 32 DDCC units
+   three samples at fast_highrc read 2000 us with BA 35 to 54 mV high.
+   Once DLYD rises while POR still holds the supply side on, the lvt
+   device sees the full supply with no gate drive and leaks into the well
+   at the fast corners. Not kept. The stacks are now eight standard
+   units in each device.
+
+The table below gives single W 0.42 um devices with the source and
+bulk at VDDA, the leak with the gate at VDDA and the drain 70 mV below
+it, and the on-current with the gate at VSS and the drain 0.3 V below
+VDDA.
+
+==========================  =====================  =====================
+Device (W 0.42 um)          Leak at ff, 70 C       On at ss, 0 C
+==========================  =====================  =====================
+standard pfet, L 0.35 um    0.24 pA                0.22 nA
+lvt pfet, L 1 um            488 pA                 18.4 nA
+lvt pfet, L 2 um            204 pA                 7.8 nA
+lvt pfet, L 8 um            39 pA                  2.2 nA
+==========================  =====================  =====================
+
+19.2 Figures
+------------
+
+The table below gives the start-up bench with the kept design (nominal
+start-up time, and OUT - REF at 1 ms over the ten samples).
+
+===========  ===============  ======================  ========
+Corner       Start-up time    OUT - REF at 1 ms       Outside
+===========  ===============  ======================  ========
+tt           186.5 us         -22.8 to +25.7 mV       0
+slow         157.5 us         -40.3 to +65.9 mV       3
+slow_lowrc   498.4 us         -26.0 to +81.8 mV       1
+fast         293.5 us         -8.2 to +28.0 mV        0
+fast_highrc  318.3 us         -13.5 to +13.0 mV       0
+===========  ===============  ======================  ========
+
+Among the samples the start-up time reads 184 to 412 us at tt, 144 to
+587 us at slow, 161 to 523 us at slow_lowrc and 273 to 316 us at fast.
+At fast_highrc it reads 306 to 464 us, except sample 10, which reads
+2000 us with the DDCC's wells 28.6 mV short at 1 ms. The outside
+samples are 6, 9 and 10 at slow (+52.6, +57.3 and +65.9 mV) and 10 at
+slow_lowrc (+81.8 mV). At slow the DDCC's wells end 14 to 32 mV above
+their operating point, where the servo left them during the reset, and
+the transconductor's wells 170 to 273 mV short, which the nominal runs
+of attempts 4 and 6 show to move OUT little at slow.
+
+The table below compares the rows of the channel that must not change
+with the design before this section (nominal, ``build`` copies of the
+same sources).
+
+===========================  =============  =============
+Row                          Before         After
+===========================  =============  =============
+sleep at fast                4.4445 nA      4.4368 nA
+wake at tt                   127.57 us      127.79 us
+wake at fast                 3398 us        3398 us
+thd at tt                    0.17602 %      0.17619 %
+ac pole at tt, 0.6 V         220.43 Hz      220.28 Hz
+noise at tt                  456.70 uVrms   458.42 uVrms
+===========================  =============  =============
+
+The noise, pole and thd move because the precharge devices add junction
+and overlap capacitance to the wells, which divides the signal at the
+input of both amplifiers. Removing the stacks from BA and BB in a copy
+gave 457.09 uVrms with the DDCC's units in place.
+
+19.3 Open items
+---------------
+
+- startup_out_ref misses at slow (3 samples, worst +65.9 mV) and
+  slow_lowrc (1 sample, +81.8 mV). The DDCC's servo offset is stored
+  during the reset (12.5), and the precharge does not change it.
+- The start-up time reads 2000 us in sample 10 at fast_highrc.
+- The noise at tt is 1.7 uVrms higher than before (19.2).
+- The transconductor's wells settle to their servo only through the
+  returns in mi_ta. A switch from each well to its servo node inside
+  mi_ta, like MWPP, would let go at the balance point and remove the
+  timer, but mi_ta is not changed here.
+- ``benches/channel_hints.spice`` has no hints for PORB, DLY, DLYB,
+  DLYD, WA and WB. Only the start-up bench adds them, and the other
+  channel benches were run only at the corners listed above.
