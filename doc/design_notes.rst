@@ -3509,11 +3509,11 @@ samples run with ``-j 1``.
    with the DDCC's units removed slow read -82.6 mV and fast_highrc's
    start-up time 2000 us. Not kept, but the DDCC's 32 units were.
 5. The transconductor's switches released by DLY directly, a second
-   device in the stack with its gate on DLY (XCDLY 20 x 20 um). The
-   switch current fell from 5 nA at 100 us to 0.6 nA at 190 us at tt, as
-   DLY rose, so the wells were released too early (BA -150.0 mV at tt,
-   OUT - REF -29.7 mV, nominal). With 30 x 30 um, BA read -78.0 mV and
-   OUT - REF -27.6 mV at tt. Not kept.
+   device in the stack with its gate on DLY. With XCDLY at 20 x 20 um,
+   BA read -150.0 mV and OUT - REF -29.7 mV at tt (nominal). With
+   30 x 30 um they read -78.0 and -27.6 mV, and the switch current fell
+   from 5 nA at 100 us to 0.6 nA at 190 us as DLY rose, so the wells were
+   let go long before DLY reached mid-supply. Not kept.
 6. DLY squared up by two inverters (DLYD, kept). Nominal figures are
    given in 19.2. The first sample runs found two operating points of
    the reference far from the right one (441 uA of supply current in
@@ -3525,7 +3525,8 @@ samples run with ``-j 1``.
    with four standard units on the supply side, and the DDCC's units fed
    through a like lvt device, so that less junction loads each well.
    Noise at tt read 456.87 uVrms with 16 DDCC units, but OUT - REF spread
-   to -72.7 to +57.5 mV at slow_lowrc (4 outside), and with 32 DDCC units
+   to -72.7 to +57.5 mV at slow_lowrc (4 outside), two samples at slow
+   found no operating point, and with 32 DDCC units
    three samples at fast_highrc read 2000 us with BA 35 to 54 mV high.
    Once DLYD rises while POR still holds the supply side on, the lvt
    device sees the full supply with no gate drive and leaks into the well
@@ -3567,14 +3568,15 @@ Among the samples the start-up time reads 184 to 412 us at tt, 144 to
 At fast_highrc it reads 306 to 464 us, except sample 10, which reads
 2000 us with the DDCC's wells 28.6 mV short at 1 ms. The outside
 samples are 6, 9 and 10 at slow (+52.6, +57.3 and +65.9 mV) and 10 at
-slow_lowrc (+81.8 mV). At slow the DDCC's wells end 14 to 32 mV above
+slow_lowrc (+81.8 mV). At slow the DDCC's wells end 14 to 31 mV above
 their operating point, where the servo left them during the reset, and
-the transconductor's wells 170 to 273 mV short, which the nominal runs
-of attempts 4 and 6 show to move OUT little at slow.
+the transconductor's wells 211 to 258 mV short. The nominal runs of
+attempts 4 and 6 show that the transconductor's wells move OUT little at
+slow (+19.3 mV with them 25 mV high, +24.1 mV with them 215 mV short).
 
 The table below compares the rows of the channel that must not change
-with the design before this section (nominal, ``build`` copies of the
-same sources).
+with the design before this section (nominal, run from an exported copy
+of the earlier sources).
 
 ===========================  =============  =============
 Row                          Before         After
@@ -3590,7 +3592,7 @@ noise at tt                  456.70 uVrms   458.42 uVrms
 The noise, pole and thd move because the precharge devices add junction
 and overlap capacitance to the wells, which divides the signal at the
 input of both amplifiers. Removing the stacks from BA and BB in a copy
-gave 457.09 uVrms with the DDCC's units in place.
+gave 457.09 uVrms with the DDCC's units of attempt 7 in place.
 
 19.3 Open items
 ---------------
