@@ -466,7 +466,7 @@ C {lab_pin.sym} 2980 1270 0 0 {name=l175 lab=PORB}
 C {lab_pin.sym} 2980 1330 0 0 {name=l176 lab=VSS}
 C {lab_pin.sym} 2980 1300 0 0 {name=l177 lab=VSS}
 T {local POR inverter} 2920 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 1300 0 0 {name=MWPP W=0.42 L=0.35 nf=1 mult=32
+C {sky130_fd_pr/pfet_01v8.sym} 5200 1300 0 0 {name=MWPP W=0.42 L=0.35 nf=1 mult=20
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -474,7 +474,7 @@ C {lab_pin.sym} 5180 1300 0 0 {name=l360 lab=PORB}
 C {lab_pin.sym} 5220 1270 0 0 {name=l361 lab=VRP}
 C {lab_pin.sym} 5220 1330 0 0 {name=l362 lab=WP}
 C {lab_pin.sym} 5220 1300 0 0 {name=l363 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 5460 1300 0 0 {name=MWPN W=0.42 L=0.35 nf=1 mult=32
+C {sky130_fd_pr/pfet_01v8.sym} 5460 1300 0 0 {name=MWPN W=0.42 L=0.35 nf=1 mult=20
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
