@@ -3459,7 +3459,7 @@ when a MIM capacitor of 30 x 30 um (XCDLY), charged by a 1/32 mirror of
 ISET (XDLYM), crosses mid-supply, so the stack lets go of the wells
 before POR falls and the returns, still fully on, settle each well at its
 balance. The DDCC's wells WP and WN are joined to their servo nodes VRP
-and VRN by 32 standard pfet units each (MWPP, MWPN in ddcc.sch, gate on
+and VRN by 20 standard pfet units each (MWPP, MWPN in ddcc.sch, gate on
 the DDCC's own PORB), which act as a strong return for the length of the
 reset. No device is placed in mi_ta.
 
@@ -3532,6 +3532,12 @@ samples run with ``-j 1``.
    device sees the full supply with no gate drive and leaks into the well
    at the fast corners. Not kept. The stacks are now eight standard
    units in each device.
+8. With the eight-unit stacks and 32 DDCC units, OUT - REF read -40.3 to
+   +65.9 mV at slow (3 outside) and -26.0 to +81.8 mV at slow_lowrc
+   (1 outside), with the DDCC's wells 14 to 31 mV above their operating
+   point at slow, and noise at tt read 458.42 uVrms. With 20 units
+   (kept) the DDCC's wells at slow end 5 to 24 mV high and the figures
+   are those of 19.2.
 
 The table below gives single W 0.42 um devices with the source and
 bulk at VDDA, the leak with the gate at VDDA and the drain 70 mV below
@@ -3556,21 +3562,21 @@ start-up time, and OUT - REF at 1 ms over the ten samples).
 ===========  ===============  ======================  ========
 Corner       Start-up time    OUT - REF at 1 ms       Outside
 ===========  ===============  ======================  ========
-tt           186.5 us         -22.8 to +25.7 mV       0
-slow         157.5 us         -40.3 to +65.9 mV       3
-slow_lowrc   498.4 us         -26.0 to +81.8 mV       1
-fast         293.5 us         -8.2 to +28.0 mV        0
-fast_highrc  318.3 us         -13.5 to +13.0 mV       0
+tt           194.4 us         -22.9 to +25.9 mV       0
+slow         157.4 us         -55.2 to +47.8 mV       1
+slow_lowrc   499.6 us         -34.0 to +57.7 mV       1
+fast         293.3 us         -8.8 to +27.6 mV        0
+fast_highrc  316.6 us         -13.7 to +12.7 mV       0
 ===========  ===============  ======================  ========
 
-Among the samples the start-up time reads 184 to 412 us at tt, 144 to
-587 us at slow, 161 to 523 us at slow_lowrc and 273 to 316 us at fast.
-At fast_highrc it reads 306 to 464 us, except sample 10, which reads
-2000 us with the DDCC's wells 28.6 mV short at 1 ms. The outside
-samples are 6, 9 and 10 at slow (+52.6, +57.3 and +65.9 mV) and 10 at
-slow_lowrc (+81.8 mV). At slow the DDCC's wells end 14 to 31 mV above
-their operating point, where the servo left them during the reset, and
-the transconductor's wells 211 to 258 mV short. The nominal runs of
+Among the samples the start-up time reads 193 to 412 us at tt, 144 to
+589 us at slow, 161 to 524 us at slow_lowrc and 273 to 316 us at fast.
+At fast_highrc it reads 304 to 394 us, except sample 10, which reads
+2000 us with the DDCC's wells 26.9 mV short at 1 ms. The outside
+samples are 7 at slow (-55.2 mV) and 10 at slow_lowrc (+57.7 mV). At
+slow the DDCC's wells end 5 to 24 mV above their operating point, where
+the servo left them during the reset, and the transconductor's wells
+210 to 258 mV short. The nominal runs of
 attempts 4 and 6 show that the transconductor's wells move OUT little at
 slow (+19.3 mV with them 25 mV high, +24.1 mV with them 215 mV short).
 
@@ -3581,12 +3587,12 @@ of the earlier sources).
 ===========================  =============  =============
 Row                          Before         After
 ===========================  =============  =============
-sleep at fast                4.4445 nA      4.4368 nA
-wake at tt                   127.57 us      127.79 us
+sleep at fast                4.4445 nA      4.4373 nA
+wake at tt                   127.57 us      127.77 us
 wake at fast                 3398 us        3398 us
-thd at tt                    0.17602 %      0.17619 %
+thd at tt                    0.17602 %      0.17608 %
 ac pole at tt, 0.6 V         220.43 Hz      220.28 Hz
-noise at tt                  456.70 uVrms   458.42 uVrms
+noise at tt                  456.70 uVrms   457.83 uVrms
 ===========================  =============  =============
 
 The noise, pole and thd move because the precharge devices add junction
@@ -3597,11 +3603,11 @@ gave 457.09 uVrms with the DDCC's units of attempt 7 in place.
 19.3 Open items
 ---------------
 
-- startup_out_ref misses at slow (3 samples, worst +65.9 mV) and
-  slow_lowrc (1 sample, +81.8 mV). The DDCC's servo offset is stored
-  during the reset (12.5), and the precharge does not change it.
+- startup_out_ref misses at slow (sample 7, -55.2 mV) and slow_lowrc
+  (sample 10, +57.7 mV). The DDCC's servo offset is stored during the
+  reset (12.5), and the precharge does not change it.
 - The start-up time reads 2000 us in sample 10 at fast_highrc.
-- The noise at tt is 1.7 uVrms higher than before (19.2).
+- The noise at tt is 1.1 uVrms higher than before (19.2).
 - The transconductor's wells settle to their servo only through the
   returns in mi_ta. A switch from each well to its servo node inside
   mi_ta, like MWPP, would let go at the balance point and remove the
