@@ -3600,6 +3600,11 @@ and overlap capacitance to the wells, which divides the signal at the
 input of both amplifiers. Removing the stacks from BA and BB in a copy
 gave 457.09 uVrms with the DDCC's units of attempt 7 in place.
 
+The ddcc bench at tt reads alpha 0.496, a positive loop gain of 0.480
+and a servo balance of -197.4 mV, as in 16.6 (schematic). The stability,
+bias, power, step and selftest benches were not run, and the rows above
+only at the corners listed.
+
 19.3 Open items
 ---------------
 
