@@ -23,9 +23,3 @@
 + v(xdut.xta.sr)={vdd - 0.03} v(xdut.xta.sn)={vdd - 0.03}
 + v(xdut.xdd.sdp)={vdd - 0.05} v(xdut.xdd.sdn)={vdd - 0.05}
 + v(xdut.xdd.sr)={vdd - 0.05} v(xdut.xdd.hd)={vdd - 0.03}
-
-* ---------------------------------------------------------------- precharge timer
-* At rest. Without these the reference operating point of some start-up
-* samples landed on a state with s near VSS and hundreds of uA of supply.
-.nodeset v(xdut.porb)={vdd} v(xdut.dly)={vdd} v(xdut.dlyb)=0 v(xdut.dlyd)={vdd}
-+ v(xdut.wa)={vdd - 0.06} v(xdut.wb)={vdd - 0.06}

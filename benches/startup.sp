@@ -58,7 +58,6 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 + v(xdut.z)=0 v(xdut.zref)=0 v(xdut.s)=0 v(out)=0
 + v(xdut.xta.sa)=0 v(xdut.xta.sb)=0 v(xdut.xta.sr)=0 v(xdut.xta.sn)=0
 + v(xdut.xdd.sdp)=0 v(xdut.xdd.sdn)=0 v(xdut.xdd.sr)=0 v(xdut.xdd.hd)=0
-+ v(xdut.porb)=0 v(xdut.dly)=0 v(xdut.dlyb)=0 v(xdut.dlyd)=0 v(xdut.wa)=0 v(xdut.wb)=0
 + v(xdut.xdd.rp)=0 v(xdut.xdd.rn)=0
 
 .control

@@ -3902,6 +3902,26 @@ only at the corners listed.
   DLYD, WA and WB. Only the start-up bench adds them, and the other
   channel benches were run only at the corners listed above.
 
+19.4 Not kept
+-------------
+
+Neither precharge of this section is in the design. The DDCC's MWPP and
+MWPN join WP and WN to VRP and VRN, which rise to VDDA in sleep, so they
+would undo the held wells of section 20, whose reset path (MRP, MRN)
+took their place. The transconductor's stacks XWPA and XWPB were tried
+together with section 20 (commit fb65f0e, mi_ta extracted, nominal
+unless stated). The wake row held at every corner (115.9 to 132.0 us),
+but wake_input_excess at tt rose from 67.2 us without the stacks to
+959.9 us, because the stacks, off with both gates at VDDA, still leak
+into BA and BB while the wells float in sleep, and the two wells drift
+apart once IN has moved. The start-up bench at that commit read
+startup_out_ref from -94.5 to +69.8 mV over ten samples a corner, eight
+of 50 outside, with the transconductor's wells still 232 and 274 mV
+short at 1 ms at slow and slow_lowrc (nominal), and one sample at fast
+read a start-up time of 2000 us. The stacks were therefore taken out
+again, and the power-up of the transconductor's wells is left open
+(``signoff/pending``).
+
 20. DDCC wells held in sleep
 ============================
 

@@ -24,46 +24,6 @@ XDA    VSS ba  sky130_fd_pr__model__parasitic__diode_pd2nw  area=877.4 perim=303
 XDB    VSS bb  sky130_fd_pr__model__parasitic__diode_pd2nw  area=877.4 perim=303.2
 XDD    VDDA VSS s REF OUT OUT zref ibdd en enb por  ddcc
 
-* TA well precharge at power-up
-* While POR is asserted and DLY is still low, XWPA and XWPB pull BA and BB
-* toward VDDA through a pair of switches each. DLY is charged by a mirror
-* of ISET and lets go of the wells well before POR falls, so that the
-* returns, fully on during the reset, bring each well back to its balance.
-XPORBP  porb por VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XPORBN  porb por VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-
-* 1/32 of ISET, as one of the bias cell's eight mirror units at a quarter width
-XDLYM   dly ISET VDDA VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=8 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XCDLY   dly VSS  sky130_fd_pr__cap_mim_m3_1  W=30 L=30 MF=1
-* Two inverters square up the slow edge of DLY, so that the switches
-* stay fully on until it crosses mid-supply.
-XDLYP1  dlyb dly VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XDLYN1  dlyb dly VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XDLYP2  dlyd dlyb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.5 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XDLYN2  dlyd dlyb VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=0.5 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-
-* Eight standard-threshold units of W 0.42 um, the narrow width that has
-* the lowest threshold of the standard pfet (the stack passes about 1 nA at
-* ss, 0 C). The
-* stack of two keeps the leak with both gates at VDDA under 2 pA at ff,
-* 70 C. More units charge the wells sooner at ss, but each adds junction
-* capacitance to the well, which divides the input signal.
-XWPA1   wa porb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XWPA2   ba dlyd wa VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XWPB1   wb porb VDDA VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XWPB2   bb dlyd wb VDDA  sky130_fd_pr__pfet_01v8  W=0.42 L=0.35 nf=1 m=8
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-
 * hold switch
 * A transmission gate, because z sits near 0.33 V at the slow corner,
 * where an nfet alone has 0.22 V of gate drive and puts a zero below the
@@ -167,6 +127,5 @@ CWPOR   por    VSS  30f
 CWHOLD  hold   VSS  10f
 CWHOLDB holdb  VSS  5f
 CWBOOST boost  VSS  5f
-CWPORB  porb   VSS  5f
 
 .ends drowsefe
