@@ -2660,6 +2660,10 @@ the case stands in ``signoff/pending`` (mi_ta-layout).
 15. Sleep current of the extracted core
 =======================================
 
+``signoff/drowsefe.toml`` now gives mi_ta its layout, so every channel
+bench simulates the drawn core extracted, and the wire loads of z, ZREF,
+IBTA and PRE are no longer in the top level (14.2).
+
 The reference MR now has a header of its own. MHR (lvt, W 12 um, L 2 um,
 gate on ENB) feeds RR, and MHA, of the same size, feeds only RA and RB.
 Each carries about 25 nA in mission and drops 5.5 mV at ss, 0 C and

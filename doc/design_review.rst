@@ -195,9 +195,9 @@ The second table holds the six cases added later, with how each stands.
 
 The first release was reviewed at its landing, with single benches
 rerun at every corner. Findings R14 to R21 are serious and R22 and R23
-minor. Figures are from ``signoff run signoff/drowsefe.toml`` on the
-schematic unless a row names the extracted core, and each row names the
-bench. Rows that still miss stand in ``signoff/pending`` with their
+minor. Figures are from ``signoff run signoff/drowsefe.toml``, where
+mi_ta runs extracted from its drawn layout and every other block as
+schematic, and each row names the bench. Rows that still miss stand in ``signoff/pending`` with their
 figures.
 
 .. list-table::
@@ -216,9 +216,8 @@ figures.
      - serious
      - The lock judges thd and wake on nominal devices at every corner,
        and thd_mismatch and wake_mismatch on ten samples at tt.
-     - thd and wake at all five corners in CI. THD reads 0.13 to 0.74 %.
-       Wake is met at tt, slow and slow_lowrc (55.9 to 201.3 us) and
-       reads 3398 us at fast and fast_highrc (pending).
+     - thd and wake at all five corners in CI. THD reads 0.15 to 0.62 %
+       and wake 115.9 to 132.0 us (nominal, mi_ta extracted).
    * - R15
      - The lvt returns conduct exponentially with the well's swing, so
        THD reached 2.19 % at fast and sleep moved the wells 60 to 90 mV.
@@ -228,22 +227,25 @@ figures.
        mode, and the far end of each return floats in sleep through
        standard pfets (design notes 8.2 to 8.4). The return gates sit on
        Q, because gate nodes that followed the well failed with their
-       drawn wiring (14). DDCC: returns of L 10 um, with no far-end
-       switch, because the switches stopped the start-up at tt (9.6).
+       drawn wiring (14). DDCC: the far end of each return joins its
+       servo node through a transmission gate that opens in sleep, and a
+       reset path with a lifted gate charges the wells during POR (design
+       notes 20). The hold switch's pfet has its gate lifted above VDDA in
+       sleep (17).
      - thd at every corner (met). ta_thd and ddcc_thd print each
-       amplifier's own THD (2.81 % and 0.67 % at fast, both over their
-       stretch targets). wake at fast and fast_highrc still misses
-       (pending).
+       amplifier's own THD (2.27 % and 0.54 % at fast, the second over its
+       stretch target). wake at every corner (met, 115.9 to 132.0 us).
    * - R16
      - z clamped to REF while s sat 43 mV away, so the hold gate moved
        s by 12 mV in sleep.
      - serious
-     - A header MHA (lvt, W 16 um, L 2 um) over the pair drops 8.3 mV
-       at slow. It does not lower the pair's sources enough at ff and
-       70 C to stop MB's leakage, so MZCL stays and MZRCL holds ZREF on
-       REF with it (8.5). Not closed.
-     - wake at fast and fast_highrc prints s_exc_mv; sleep at fast reads
-       4.82 nA.
+     - Headers MHA over the pair and MHR over its reference (lvt, W 12
+       um, L 2 um each) cut the sleep current, but MHA still passes
+       0.73 nA into the pair at ff and 70 C, so MZCL and MZRCL still hold
+       z and ZREF on REF in sleep (8.5, 15). The hold pfet's lifted gate
+       keeps s within 1.2 mV in sleep at fast (17, 20). Not closed.
+     - wake at fast and fast_highrc prints s_sleep_mv; sleep at fast
+       reads 4.42 nA with mi_ta extracted.
    * - R17
      - The 200 mV test step left the TA's linear range, and the tap had
        been moved to 0.543 of the step to hide it.
@@ -273,9 +275,11 @@ figures.
      - Equal tails, the FB pair fed from a 4:1 tap of OUT, and tails
        taken from a copy of IB (design notes 9.3 to 9.5).
      - ddcc prints servo_monotonic over +-250 mV, which reads 1 at every
-       corner but slow (pending), and the balance with s 51 mV low.
-       startup_out_ref runs ten samples at every corner and misses at
-       slow and slow_lowrc (pending, up to +138.7 mV).
+       corner and at the crossing ff, 0 C, passives high, 0.55 V, and the
+       sweep now fails on a spurious solution (16.5). startup_out_ref runs
+       ten samples at every corner from a true 0 V start (16.3) and
+       misses at tt, slow, slow_lowrc and fast_highrc, 17 of 50 outside
+       (pending).
    * - R20
      - The DDCC had no partial positive feedback, because a cross-coupled
        pair across the mirror latched.
@@ -301,8 +305,9 @@ figures.
      - The own row wake_input_excess judges the time to follow less tau
        ln 25, with tau from the AC pole in the same deck, outside the
        sampler's windows (design notes 11.2).
-     - wake_input at every corner: met at tt (279.5 us), up to 3467 us
-       at fast (pending).
+     - wake_input at every corner: met at tt, slow and slow_lowrc (67.2
+       to 215.0 us), 657.6 us at fast and 1912.2 us at fast_highrc
+       (pending).
    * - R23
      - THD, step, settling and the self-test error are measured in the
        decks, while tested Python code for them is used by no bench.
