@@ -13,7 +13,6 @@
 + v(xdut.xta.pa)={vdd - 0.01} v(xdut.xta.pb)={vdd - 0.01}
 + v(xdut.xdd.wp)={vdd - 0.01} v(xdut.xdd.wn)={vdd - 0.01}
 + v(xdut.xdd.pp)={vdd - 0.01} v(xdut.xdd.pn)={vdd - 0.01}
-+ v(xdut.xdd.rp)={vdd - 0.01} v(xdut.xdd.rn)={vdd - 0.01}
 
 * ---------------------------------------------------------------- signal nodes
 .nodeset v(xdut.z)={vdd/2} v(xdut.zref)={vdd/2} v(xdut.s)={vdd/2} v(out)={vdd/2}

@@ -48,6 +48,12 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 * one a power-up reaches. The ramp itself starts from 0 V (uic).
 .include "$ROOT/benches/channel_hints.spice"
 
+* The DDCC's return far ends. Without these one sample at tt found its
+* operating point on the transconductor's spurious state (BA at 1.44 V).
+* They are not in channel_hints.spice, because there they sent the
+* extracted core's ac deck at fast and 0.55 V to a spurious solution.
+.nodeset v(xdut.xdd.rp)={vdd - 0.01} v(xdut.xdd.rn)={vdd - 0.01}
+
 * ---------------------------------------------------------------- power-up state
 
 * With uic the simulator takes the .nodeset hints as the initial state,

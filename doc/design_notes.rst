@@ -4076,8 +4076,13 @@ where the supply current is still outside its band at 2 ms.
   170 mV short at 1 ms at tt and 64 to 290 mV short at slow, against
   -23 to +15 mV and -58 to -90 mV for the DDCC's wells, and the
   transconductor's reset is not part of this change.
-- The channel hints need RP and RN at VDDA - 10 mV, with a 0 V start
-  for both in the start-up deck (note 3).
+- RP and RN are hinted at VDDA - 10 mV in the start-up deck only, with
+  a 0 V start for both there (note 3). The same hints placed in
+  ``benches/channel_hints.spice`` sent the ac deck of
+  ``signoff/mi_ta.toml`` at fast and 0.55 V to a spurious solution (ZREF
+  at 9.36 V, no -3 dB point) in a clean-clone run of ``.ci/run``, so they
+  were moved. With them in the start-up deck both that ac run (248.5 Hz)
+  and the start-up bench at tt with its ten samples give every value.
 - The slow corners keep the DDCC's wells 62 to 71 mV short at 1 ms on
   nominal devices, set by the returns with their gates at VSS, as
   before the change.
