@@ -17,6 +17,12 @@ selftest: self-test code against the AC pole
 
 .include "$ROOT/benches/channel_hints.spice"
 
+* The DDCC's return far ends. Without these one mismatch sample at tt
+* found an operating point with OUT 100 mV above REF, and its transient
+* crawled. They are not in channel_hints.spice, because there they sent
+* the extracted core's ac deck at fast and 0.55 V to a spurious solution.
+.nodeset v(xdut.xdd.rp)={vdd - 0.01} v(xdut.xdd.rn)={vdd - 0.01}
+
 * ---------------------------------------------------------------- settings
 
 .param tck_period = 10u

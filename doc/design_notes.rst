@@ -4076,13 +4076,30 @@ where the supply current is still outside its band at 2 ms.
   170 mV short at 1 ms at tt and 64 to 290 mV short at slow, against
   -23 to +15 mV and -58 to -90 mV for the DDCC's wells, and the
   transconductor's reset is not part of this change.
-- RP and RN are hinted at VDDA - 10 mV in the start-up deck only, with
-  a 0 V start for both there (note 3). The same hints placed in
+- RP and RN are hinted at VDDA - 10 mV in the start-up and self-test
+  decks only, with a 0 V start for both in the start-up deck (note 3).
+  Without the hint, sample 2 of the self-test bench at tt found an
+  operating point with OUT 100 mV above REF and its transient had not
+  ended after 10 minutes in a clean-clone run of ``.ci/run``. The same hints placed in
   ``benches/channel_hints.spice`` sent the ac deck of
   ``signoff/mi_ta.toml`` at fast and 0.55 V to a spurious solution (ZREF
   at 9.36 V, no -3 dB point) in a clean-clone run of ``.ci/run``, so they
-  were moved. With them in the start-up deck both that ac run (248.5 Hz)
-  and the start-up bench at tt with its ten samples give every value.
+  were moved. With them in those two decks the ac run (248.5 Hz), the
+  start-up bench at tt and the self-test bench at tt, each with its ten
+  samples, give every value.
 - The slow corners keep the DDCC's wells 62 to 71 mV short at 1 ms on
   nominal devices, set by the returns with their gates at VSS, as
   before the change.
+
+21. Channel figures with the extracted core
+===========================================
+
+The clean-clone run of ``.ci/run`` at commit 8eee8ef, the first with
+mi_ta extracted in the channel configuration, gave the figures of the
+README's results table. The self-test code error rose at the slow
+corners, from 6.56 % to 9.60 % at slow and from 6.82 % to 9.84 % at
+slow_lowrc (selftest bench, nominal), against the 10 % limit. The run it
+is compared with is the CI run of commit 234befc, with
+mi_ta's schematic and the DDCC before sections 16 and 20. The cause has
+not been traced, and the margin of 0.16 % at slow_lowrc is the smallest
+of any binding row.

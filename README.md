@@ -35,29 +35,34 @@ on the spare input is timed by an on-chip comparator and a counter in the
 The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml` (commit 234befc), bench by bench as
-named, on schematic netlists with junction areas, estimated wire loads
-and well diodes. The channel configuration does not yet simulate the
-drawn core (see below). Rows marked pending stand in `signoff/pending`.
+`signoff run signoff/drowsefe.toml` (commit 17bf0dd), bench by bench as
+named, with the transconductor core mi_ta extracted from its drawn
+layout and every other block as a schematic netlist with junction
+areas, estimated wire loads and well diodes. Rows marked pending stand
+in `signoff/pending`.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 226.0 and 234.4 Hz | 187.8 Hz at slow, 0.55 V | ac |
-| THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.74 % at fast | thd |
-| THD, 10 mismatch samples at tt | at most 1 % | 0.16 to 0.28 % | | thd |
-| Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 443.4 uVrms | | noise |
-| Wake after a 10 ms sleep | at most 300 us | 55.9 us | 3398 us at fast and fast_highrc (pending) | wake |
-| Wake, 10 mismatch samples at tt | at most 300 us | 52.3 to 141.9 us | | wake |
-| Sleep current at fast | at most 5 nA | | 4.86 nA | sleep |
-| Power | at most 1.5 uW | 0.698 uW | | power |
-| Self-test code against the AC pole | within 10 % | 0.19 % | 6.82 % at slow_lowrc | selftest |
-| Passband gain at 20 Hz | within 0.3 dB | -0.046 dB | -0.153 dB at slow | ac |
+| Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 216.5 and 225.6 Hz | 184.1 Hz at slow, 0.55 V | ac |
+| THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.62 % at fast | thd |
+| THD, 10 mismatch samples at tt | at most 1 % | 0.13 to 0.29 % | | thd |
+| Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 457.1 uVrms | | noise |
+| Wake after a 10 ms sleep | at most 300 us | 128.0 us | 132.1 us at slow | wake |
+| Wake, 10 mismatch samples at tt | at most 300 us | 120.8 to 142.9 us | | wake |
+| Sleep current at fast | at most 5 nA | | 4.40 nA | sleep |
+| Power | at most 1.5 uW | 0.700 uW | | power |
+| Self-test code against the AC pole | within 10 % | 3.02 % | 9.84 % at slow_lowrc | selftest |
+| Passband gain at 20 Hz | within 0.3 dB | +0.013 dB | -0.115 dB at slow | ac |
 | High-pass corner | at most 0.5 Hz | below 1 mHz | below 1 mHz | ac |
-| Step, 3 ms after 100 mV | 97 to 103 % | 98.50 % | | step |
-| DDCC phase margin | at least 45 deg | 82.3 deg | 73.4 deg at slow_lowrc | stability |
-| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.024 dB | 0.053 dB at fast | ac |
-| Start-up from a 100 us ramp | at most 1000 us | 141.0 us | 311.5 us at fast_highrc | startup |
+| Step, 3 ms after 100 mV | 97 to 103 % | 99.08 % | | step |
+| DDCC phase margin | at least 45 deg | 80.1 deg | 69.9 deg at slow_lowrc | stability |
+| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.033 dB | 0.077 dB at fast | ac |
+| Start-up from 0 V with a 100 us ramp | at most 1000 us | 384.5 us | 623.8 us at slow | startup |
 | Model pole against the transistors | within 5 % | not built | | none |
+
+The self-test error at slow_lowrc is 0.16 % inside its limit, the
+smallest margin of any row, and its rise from 6.82 % in the previous
+release has not been traced (design notes 21).
 
 The drawn core mi_ta is judged on its own in `signoff/mi_ta.toml`, which
 ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -74,14 +79,15 @@ figures. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | 0.008 to 0.615 mV | adc_sample |
-| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.58 to 3.92 us | adc_sample |
-| startup_out_ref, OUT - REF at 1 ms, 10 samples a corner | within 50 mV | -23.7 to +24.5 mV at tt, up to +138.7 mV at slow_lowrc (pending) | startup |
-| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | 279.5 us at tt, up to 3467 us at fast (pending) | wake_input |
-| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 6.56 % | selftest |
-| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.02 to 3.60 % | selftest |
-| ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.504, 0.466 to 0.483 | ddcc |
-| ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.81 % and 0.67 % at fast | mita, ddcc |
+| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.230 to +0.366 mV | adc_sample |
+| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.60 to 4.04 us | adc_sample |
+| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -138.5 to +70.1 mV, 17 of 50 outside, met at fast only (pending) | startup |
+| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | 67.2 us at tt, 657.6 us at fast and 1912.2 us at fast_highrc (pending) | wake_input |
+| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 9.60 % | selftest |
+| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.21 to 5.29 % | selftest |
+| ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.502, 0.466 to 0.483 | ddcc |
+| ddcc_servo_monotonic (stretch), servo output over +-250 mV | 1 | 1 at every corner | ddcc |
+| ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.27 % and 0.54 % at fast | mita, ddcc |
 
 Rows that miss at any corner, records not yet made and parts not built
 yet are listed in `signoff/pending`, which CI prints at the end of every
