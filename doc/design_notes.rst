@@ -4086,7 +4086,13 @@ where the supply current is still outside its band at 2 ms.
   at 9.36 V, no -3 dB point) in a clean-clone run of ``.ci/run``, so they
   were moved. With them in those two decks the ac run (248.5 Hz), the
   start-up bench at tt and the self-test bench at tt, each with its ten
-  samples, give every value.
+  samples, give every value. Without the hint in ``channel_hints.spice``
+  the ac deck of ``signoff/drowsefe.toml`` at fast_highrc and 0.5 V (the
+  stretch row pole_0v5) found a wrong operating point in the clean-clone
+  run at commit a286e63 (z at 83 mV, OUT 54 mV above REF) and gave no
+  pole, where it read 193.8 Hz with the hint. The operating point of the
+  channel with the extracted core thus still depends on the hints, and
+  no single set was found that serves every deck.
 - The slow corners keep the DDCC's wells 62 to 71 mV short at 1 ms on
   nominal devices, set by the returns with their gates at VSS, as
   before the change.

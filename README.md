@@ -35,7 +35,7 @@ on the spare input is timed by an on-chip comparator and a counter in the
 The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml` (commit 17bf0dd), bench by bench as
+`signoff run signoff/drowsefe.toml` (commit a286e63), bench by bench as
 named, with the transconductor core mi_ta extracted from its drawn
 layout and every other block as a schematic netlist with junction
 areas, estimated wire loads and well diodes. Rows marked pending stand
@@ -47,8 +47,8 @@ in `signoff/pending`.
 | THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.62 % at fast | thd |
 | THD, 10 mismatch samples at tt | at most 1 % | 0.13 to 0.29 % | | thd |
 | Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 457.1 uVrms | | noise |
-| Wake after a 10 ms sleep | at most 300 us | 128.0 us | 132.1 us at slow | wake |
-| Wake, 10 mismatch samples at tt | at most 300 us | 120.8 to 142.9 us | | wake |
+| Wake after a 10 ms sleep | at most 300 us | 128.0 us | 141.6 us at slow_lowrc | wake |
+| Wake, 10 mismatch samples at tt | at most 300 us | 61.2 to 142.9 us | | wake |
 | Sleep current at fast | at most 5 nA | | 4.40 nA | sleep |
 | Power | at most 1.5 uW | 0.700 uW | | power |
 | Self-test code against the AC pole | within 10 % | 3.02 % | 9.84 % at slow_lowrc | selftest |
@@ -67,10 +67,8 @@ release has not been traced (design notes 21).
 The drawn core mi_ta is judged on its own in `signoff/mi_ta.toml`, which
 ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match, and the channel's
-pole with mi_ta extracted from 179.0 Hz (slow, 0.55 V) to 255.8 Hz
-(fast, 0.65 V), 214.7 and 222.7 Hz at tt. The channel configuration
-still runs mi_ta's schematic, because with the extracted core the sleep
-current at fast reads 5.005 nA (design notes 14).
+pole with mi_ta extracted from 184.1 Hz (slow, 0.55 V) to 254.4 Hz
+(fast, 0.65 V), 216.5 and 225.6 Hz at tt. The cell is 27577 um2.
 
 ![mi_ta layout](doc/figures/mi_ta_layout.png)
 
@@ -80,9 +78,9 @@ figures. Stretch rows are printed and gate nothing.
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.230 to +0.366 mV | adc_sample |
-| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.60 to 4.04 us | adc_sample |
+| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.60 to 4.05 us | adc_sample |
 | startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -138.5 to +70.1 mV, 17 of 50 outside, met at fast only (pending) | startup |
-| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | 67.2 us at tt, 657.6 us at fast and 1912.2 us at fast_highrc (pending) | wake_input |
+| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | 67.2 us at tt, 657.4 us at fast and 1913.7 us at fast_highrc (pending) | wake_input |
 | selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 9.60 % | selftest |
 | selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.21 to 5.29 % | selftest |
 | ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.502, 0.466 to 0.483 | ddcc |
@@ -147,7 +145,8 @@ kept outside CI, and their results are written into the design notes:
 
 ## 5. Proof figures
 
-The figures below come from `.ci/run proof` at tt on the schematic.
+The figures below come from `make proof`, the proof step of
+`.ci/run proof`, at tt with mi_ta extracted (commit a286e63).
 
 ![100 mV step](doc/figures/step.png)
 ![200 mVpp sine at 50 Hz](doc/figures/sine.png)
