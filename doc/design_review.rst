@@ -193,13 +193,12 @@ The second table holds the six cases added later, with how each stands.
 3. Findings of the first release's review
 =========================================
 
-The first release was reviewed at its landing, with single benches
-rerun at every corner. Findings R14 to R21 are serious and R22 and R23
-minor. Figures are from ``signoff run signoff/drowsefe.toml`` (CI run at
-commit a286e63), where
-mi_ta runs extracted from its drawn layout and every other block as
-schematic, and each row names the bench. Rows that still miss stand in ``signoff/pending`` with their
-figures.
+The first release was reviewed at its landing, with single benches rerun
+at every corner. Findings R14 to R21 are serious and R22 and R23 minor.
+Figures are from ``signoff run signoff/drowsefe.toml`` (CI run at commit
+a286e63), where mi_ta runs extracted from its drawn layout and every
+other block as schematic, and each row names the bench. Rows that still
+miss stand in ``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
