@@ -21,7 +21,7 @@ LAYOUT      := build/layout/mi_ta.gds
 
 need = command -v $(1) >/dev/null || { echo "make: $(1) is not installed" >&2; exit 1; }
 
-.PHONY: all cells rtl layout layout-png test signoff proof mismatch crossings clean
+.PHONY: all cells rtl layout layout-png wake-steps test signoff proof mismatch crossings clean
 
 all: cells rtl layout
 
@@ -81,6 +81,10 @@ $(LAYOUT): layout/mi_ta.tcl
 layout-png: $(LAYOUT)
 	@$(call need,klayout)
 	klayout -zz -r layout/mi_ta_png.py
+
+# Generates the committed benches/wake_steps.spice
+wake-steps:
+	$(PYTHON) scripts/wake_steps.py
 
 # ---------------------------------------------------------------- checks
 

@@ -77,6 +77,12 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 
 .include "$ROOT/benches/channel_hints.spice"
 
+* Breakpoints every 0.5 us at sleep entry and from wake to the latest HOLD
+* edge. With 1 us steps there the extracted joints of RA and RB ran away in
+* two of thirty mismatch runs at tt, and 0.5 us steps over the whole run
+* doubled its time.
+.include "$ROOT/benches/wake_steps.spice"
+
 .control
 set num_threads=1
 save v(out) v(xdut.s) v(xdut.hold) v(sleep)

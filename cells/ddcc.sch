@@ -321,17 +321,6 @@ C {lab_pin.sym} 2020 1270 0 0 {name=l122 lab=OUT}
 C {lab_pin.sym} 2020 1330 0 0 {name=l123 lab=X}
 T {Miller capacitor, 0.8 pF: 10 to 39 kHz
 loop crossing at 73 deg or more with 3 pF} 1980 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MOCL W=4 L=0.15 nf=1 mult=1
-ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
-as="'W * 0.29'" ps="'2 * (W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 1600 0 0 {name=l124 lab=ENB}
-C {lab_pin.sym} 220 1570 0 0 {name=l125 lab=OUT}
-C {lab_pin.sym} 220 1630 0 0 {name=l126 lab=REF}
-C {lab_pin.sym} 220 1600 0 0 {name=l127 lab=VSS}
-T {holds OUT on REF in sleep, against the
-leakage of M9 (lvt, W 4 um: at 0.3 V of gate
-drive it is below 1 Mohm)} 160 1650 0 0 0.2 0.2 {}
 T {well servo} 160 1810 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1900 0 0 {name=MO1 W=40 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"

@@ -4109,3 +4109,103 @@ is compared with is the CI run of commit 234befc, with
 mi_ta's schematic and the DDCC before sections 16 and 20. The cause has
 not been traced, and the margin of 0.16 % at slow_lowrc is the smallest
 of any binding row.
+
+22. Wake with the input held off REF
+====================================
+
+The wake row held only with IN at REF. In sleep the DDCC's clamp MOCL
+held OUT on REF, so with IN held away from REF OUT stepped by REF - IN
+at sleep entry. BB took a quarter of that step through its OUT units
+while BA kept its level, the two wells then leaked at different rates
+through the sleep, and the difference stayed on them after wake and
+decayed through the returns over tens of milliseconds. WN took a fifth
+of the step in the same way. The wake bench now holds IN at REF and
+100 mV above and below it, and settle_us is the worst of the three.
+
+22.1 Where the error came from
+------------------------------
+
+Copies of the wake deck at fast with IN held at REF + 100 mV saved the
+wells (nominal, mi_ta extracted). OUT fell 98 mV at sleep entry. BA
+rose 41.7 mV and BB 16.0 mV at the edge, because the pair's gates and
+drains step at the same time, and from 4.05 to 13.99 ms BA then fell
+5.0 mV while BB rose 0.2 mV. At 14.05 ms BA stood 4.9 mV below BB
+relative to their levels before sleep, against 0.5 mV above it with IN
+at REF. The same deck with the sleep left out kept OUT within 0.01 mV.
+The table below gives OUT less its level before sleep at the bench's
+checks (copies of the wake deck, nominal, mi_ta extracted).
+
+============================  =========  =========  =========
+Corner, IN held at            14.398 ms  15.398 ms  19.398 ms
+============================  =========  =========  =========
+fast, REF                     0.05 mV    0.55 mV    0.19 mV
+fast, REF + 100 mV            8.30 mV    14.89 mV   8.85 mV
+fast, REF - 100 mV            5.88 mV    11.35 mV   6.59 mV
+fast_highrc, REF + 100 mV     10.53 mV   18.38 mV   14.61 mV
+tt, REF + 100 mV              0.61 mV    0.71 mV    0.61 mV
+============================  =========  =========  =========
+
+22.2 Attempts
+-------------
+
+The figures of each attempt are settle_us from copies of the wake deck
+(nominal, mi_ta extracted).
+
+1. OUT parked on IN through MOCL's own lvt nfet (W 4 um, L 0.15 um,
+   gate on ENB). The DDCC's feedback divider draws (OUT - REF) / 20 Mohm
+   in sleep, and the nfet let OUT sit 23 mV under IN at fast with IN at
+   REF + 100 mV. The row read 4398 us at fast and 5500 us at
+   fast_highrc with IN at REF + 100 mV, and 115.5 us at fast with IN at
+   REF - 100 mV.
+2. A transmission gate, the same nfet with an lvt pfet of W 4 um, L
+   0.35 um on EN. The row read 165.0 us at fast and 1398 us at
+   fast_highrc with IN at REF + 100 mV (3.18 mV at the first check), and
+   194.1 and 129.1 us at slow with IN at REF + 100 and - 100 mV.
+3. The park of attempt 2 held until HOLD rises, with its gates on HOLDB
+   and HOLD. The row read 1398 us at fast_highrc (3.55 mV at the first
+   check), and the DDCC's restart moved IN by 17 mV through the LNA's
+   50 kohm. Not kept. Zero-volt sources on every branch into s in this
+   copy located the rest of the error. In the 110 us between wake and
+   the close of HOLD the hold pfet moved s by -1.06 mV (-0.29 mV with IN
+   at REF). BOOST came back at wake 0.11 V under VDDA, having lost that
+   much through the sleep, and z sat on ZREF, 42 mV under s.
+4. CBOOST driven from HOLD inverted instead of ENB, so the lift lasted
+   until HOLD closed. The row was met at every corner and level run
+   (50.3 to 206.1 us), but over ten mismatch samples at tt the
+   res_xhigh_po model ran away at the HOLD edge in two (BA at 10.3 V in
+   sample 3 with IN at REF + 100 mV, a time step too small in sample 1,
+   5.5). The same two decks with CBOOST back on ENB read 130.7 and
+   132.0 us. The inverter's standard pfet also took 100 us to lift BOOST
+   at slow, and s fell 0.29 mV in sleep there. Not kept.
+5. CBOOST of 20 x 20 um on ENB, four times the former area (kept). BOOST
+   now comes back at wake 28 mV under VDDA at fast_highrc, and the row
+   read 119.5 us there with IN at REF + 100 mV. The park was widened to
+   an nfet of W 16 um and a pfet of W 8 um, because with W 4 um OUT sat
+   37.7 mV above IN in sleep at slow with IN at REF - 100 mV.
+
+22.3 Design
+-----------
+
+The DDCC has no sleep clamp of its own now. XPARKN and XPARKP at the top
+level join OUT to IN while ENB is high, and CBOOST is 20 x 20 um. Both
+act only in sleep and at its edges. The park carries the divider's current from the LNA
+into REF, about 5 nA with IN 100 mV from REF, which moves IN by about
+0.1 mV through the LNA's 50 kohm. mi_ta is not changed, so its layout,
+DRC, LVS and extraction stand as in 18.5.
+
+22.4 Time steps of the wake bench
+---------------------------------
+
+With the three levels the wake bench runs thirty mismatch runs at tt.
+With the design of 22.3 two of them failed in the solver and not in the
+circuit (1 us steps as in 5.5). In sample 1 with IN at REF + 100 mV the
+joints of RA and RB in the extracted core jumped to -28 and -32 kV at
+the self-timed HOLD edge (a time step too small at 14.1246 ms), and in
+sample 10 with IN at REF + 100 mV the joint of RA reached 4.9 MV 5 to
+20 us after sleep entry, where HA floats. Both runs settled in 132.5 and
+124.1 us with 0.5 us steps. Steps of 0.5 us over the whole run doubled
+its time, so ``benches/wake_steps.spice``, written by
+``scripts/wake_steps.py``, now places a breakpoint every 0.5 us from
+3.999 to 4.05 ms and from 14.0 to 14.25 ms, and the run keeps its 1 us
+limit elsewhere. The two decks took the same time with the windows as
+without them.

@@ -316,3 +316,25 @@ miss stand in ``signoff/pending`` with their figures.
        Python measurement code. thd, step, wake and selftest still
        measure in their decks.
      - not yet
+
+4. Findings after the second release
+====================================
+
+The finding below came from the project's own runs after the second
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - W1
+     - IN held 100 mV off REF left OUT 8 to 19 mV off after wake at the
+       fast corners.
+     - serious
+     - OUT parked on IN in sleep, CBOOST quadrupled (design notes 22).
+     - wake, IN at REF and REF +- 100 mV.

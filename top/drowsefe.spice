@@ -35,7 +35,7 @@ XHOLDP  z holdb s VDDA  sky130_fd_pr__pfet_01v8_lvt  W=10 L=0.35 nf=1
 
 * hold gate driver, boosted in sleep
 * With its gate at VDDA the lvt pfet leaks 10 to 50 pA from z (held on
-* REF) into s at ff and 70 C. In sleep its gate is lifted 0.4 to 0.55 V
+* REF) into s at ff and 70 C. In sleep its gate is lifted 0.5 to 0.6 V
 * above VDDA, which cuts that to about 0.1 pA. XBPRE precharges BOOST to
 * VDDA while HOLDB is low, and CBOOST lifts it when ENB rises at sleep
 * entry, together with the fall of HOLD. ENB falls at wake about 100 us
@@ -53,8 +53,24 @@ XHINVN  holdb hold VSS VSS  sky130_fd_pr__nfet_01v8  W=0.42 L=2 nf=1
 * at zero gate drive once BOOST is lifted (0.2 pA at ff, 70 C).
 XBPRE   VDDA holdb boost boost  sky130_fd_pr__pfet_01v8  W=0.42 L=1 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* About four times the rest of BOOST and HOLDB, for a lift near 0.8 VDDA
-XCBOOST boost enb  sky130_fd_pr__cap_mim_m3_1  W=10 L=10 MF=1
+* About sixteen times the rest of BOOST and HOLDB, so the lift is near
+* VDDA and the 10 ms of sleep lower BOOST by only about 30 mV. With a
+* quarter of this, BOOST came back at wake 0.1 V under VDDA, and in the
+* wake window, where z sits on ZREF up to 45 mV from s, the hold pfet
+* moved s by up to 1 mV.
+XCBOOST boost enb  sky130_fd_pr__cap_mim_m3_1  W=20 L=20 MF=1
+
+* output park
+* The DDCC's output stage is off in sleep, so OUT is parked on IN, where
+* the loop holds it at DC. Parked on REF, OUT stepped by IN - REF at sleep
+* entry, BB took that step through its OUT units while BA kept its level,
+* and the two wells leaked apart through the sleep. The nfet carries the
+* park at low levels and the pfet at high ones. The nfet is wide because
+* the DDCC's feedback divider draws (OUT - REF) / 20 Mohm through it.
+XPARKN  OUT enb IN VSS  sky130_fd_pr__nfet_01v8_lvt  W=16 L=0.15 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+XPARKP  OUT en IN VDDA  sky130_fd_pr__pfet_01v8_lvt  W=8 L=0.35 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 
 * C1, 42 units of 1 pF
 XC1_01  s VSS  sky130_fd_pr__cap_mim_m3_1  W=22.1 L=22.1 MF=1
