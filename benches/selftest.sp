@@ -23,6 +23,11 @@ selftest: self-test code against the AC pole
 * the extracted core's ac deck at fast and 0.55 V to a spurious solution.
 .nodeset v(xdut.xdd.rp)={vdd - 0.01} v(xdut.xdd.rn)={vdd - 0.01}
 
+* The joints of RA and RB in the extracted core, which the schematic does
+* not have. Without them mismatch sample 7 at tt found an operating point
+* with both joints near 7e10 V, and its transient ran past the time-out.
+.nodeset v(xdut.xta.ra_1)={vdd - 0.02} v(xdut.xta.rb_1)={vdd - 0.02}
+
 * ---------------------------------------------------------------- settings
 
 .param tck_period = 10u

@@ -4209,3 +4209,53 @@ its time, so ``benches/wake_steps.spice``, written by
 3.999 to 4.05 ms and from 14.0 to 14.25 ms, and the run keeps its 1 us
 limit elsewhere. The two decks took the same time with the windows as
 without them.
+
+22.5 Figures
+------------
+
+The clean-clone CI run of commit 3ebe162 (``signoff run``, nominal
+unless stated, mi_ta extracted) gave the wake figures in the table
+below.
+
+===========  ============  ================  ================
+Corner       IN at REF     IN at REF+100 mV  IN at REF-100 mV
+===========  ============  ================  ================
+tt           127.75 us     128.53 us         56.80 us
+slow         185.43 us     194.68 us         129.85 us
+fast         116.34 us     117.15 us         115.64 us
+slow_lowrc   116.93 us     163.10 us         113.06 us
+fast_highrc  115.50 us     119.92 us         113.76 us
+===========  ============  ================  ================
+
+The ten samples at tt read 120.15 to 142.85 us with IN at REF, 121.05 to
+143.74 us above it and 55.53 to 144.82 us below it. wake_input_excess
+is met at every corner, from -271.2 us at fast to 154.7 us at slow, where
+it read 657.4 and 1913.7 us at fast and fast_highrc before. OUT follows
+IN through the park while asleep, and the negative figures at tt, fast
+and fast_highrc come from OUT ending 0.63 to 1.17 mV above IN's new
+level, which brings it into the 2 mV band early. Every other row of
+the channel and the pole of ``signoff/mi_ta.toml`` (184.1 to 254.4 Hz)
+read as in the CI run of commit a286e63 within the rounding of the
+README, except the THD samples (0.124 to 0.290 %), the start-up time
+(384.6 us at tt and 624.0 us at slow, against 384.5 and 623.8 us), the
+held ADC sample (-0.234 to +0.365 mV, against -0.230 to +0.366 mV) and
+the step (99.075 %). The stretch row pole_0v5 now has a value at
+fast_highrc (193.7 Hz).
+
+The worst wake figure rose at slow from 132.1 to 194.7 us and at
+slow_lowrc from 141.6 to 163.1 us (the earlier figures with IN at REF,
+``signoff sim`` of commit 21f3304). OUT dips by about 2 mV for some
+20 us after HOLD closes at the slow corners, so the figure falls either
+just before HOLD or 20 to 30 us after it, and the park moves the level
+before the dip by a few tenths of a millivolt. The dip was not traced.
+
+22.6 Open items
+---------------
+
+- The CI run of commit 3ebe162 took 69.6 minutes. The wake bench runs
+  three levels on fifteen runs (10017 s of the 24200 s of simulation),
+  and self-test sample 7 at tt ran into the 30 minute time-out on an
+  operating point with the joints of RA and RB near 7e10 V. The
+  self-test deck now hints those joints.
+- Start-up sample 2 at slow found no supply current at its operating
+  point, so startup_out_ref had 49 values in that run.

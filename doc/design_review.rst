@@ -196,9 +196,10 @@ The second table holds the six cases added later, with how each stands.
 The first release was reviewed at its landing, with single benches rerun
 at every corner. Findings R14 to R21 are serious and R22 and R23 minor.
 Figures are from ``signoff run signoff/drowsefe.toml`` (CI run at commit
-a286e63), where mi_ta runs extracted from its drawn layout and every
-other block as schematic, and each row names the bench. Rows that still
-miss stand in ``signoff/pending`` with their figures.
+a286e63, and at commit 3ebe162 for wake and wake_input), where mi_ta
+runs extracted from its drawn layout and every other block as
+schematic, and each row names the bench. Rows that still miss stand in
+``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +218,8 @@ miss stand in ``signoff/pending`` with their figures.
      - The lock judges thd and wake on nominal devices at every corner,
        and thd_mismatch and wake_mismatch on ten samples at tt.
      - thd and wake at all five corners in CI. THD reads 0.15 to 0.62 %
-       and wake 116.5 to 141.6 us (nominal, mi_ta extracted).
+       and wake 117.2 to 194.7 us with IN at REF and REF +- 100 mV
+       (nominal, mi_ta extracted).
    * - R15
      - The lvt returns conduct exponentially with the well's swing, so
        THD reached 2.19 % at fast and sleep moved the wells 60 to 90 mV.
@@ -234,7 +236,7 @@ miss stand in ``signoff/pending`` with their figures.
        sleep (17).
      - thd at every corner (met). ta_thd and ddcc_thd print each
        amplifier's own THD (2.27 % and 0.54 % at fast, the second over its
-       stretch target). wake at every corner (met, 116.5 to 141.6 us).
+       stretch target). wake at every corner (met, 117.2 to 194.7 us).
    * - R16
      - z clamped to REF while s sat 43 mV away, so the hold gate moved
        s by 12 mV in sleep.
@@ -305,9 +307,8 @@ miss stand in ``signoff/pending`` with their figures.
      - The own row wake_input_excess judges the time to follow less tau
        ln 25, with tau from the AC pole in the same deck, outside the
        sampler's windows (design notes 11.2).
-     - wake_input at every corner: met at tt, slow and slow_lowrc (67.2
-       to 222.8 us), 657.4 us at fast and 1913.7 us at fast_highrc
-       (pending).
+     - wake_input at every corner: met, -271.2 to 154.7 us (design
+       notes 22.5).
    * - R23
      - THD, step, settling and the self-test error are measured in the
        decks, while tested Python code for them is used by no bench.

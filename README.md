@@ -35,7 +35,7 @@ on the spare input is timed by an on-chip comparator and a counter in the
 The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml` (commit a286e63), bench by bench as
+`signoff run signoff/drowsefe.toml` (commit 3ebe162), bench by bench as
 named, with the transconductor core mi_ta extracted from its drawn
 layout and every other block as a schematic netlist with junction
 areas, estimated wire loads and well diodes. Rows marked pending stand
@@ -45,19 +45,19 @@ in `signoff/pending`.
 |---|---|---|---|---|
 | Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 216.5 and 225.6 Hz | 184.1 Hz at slow, 0.55 V | ac |
 | THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.62 % at fast | thd |
-| THD, 10 mismatch samples at tt | at most 1 % | 0.13 to 0.29 % | | thd |
+| THD, 10 mismatch samples at tt | at most 1 % | 0.12 to 0.29 % | | thd |
 | Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 457.1 uVrms | | noise |
-| Wake after a 10 ms sleep | at most 300 us | 128.0 us | 141.6 us at slow_lowrc | wake |
-| Wake, 10 mismatch samples at tt | at most 300 us | 61.2 to 142.9 us | | wake |
+| Wake after a 10 ms sleep, IN held at REF and at REF +- 100 mV | at most 300 us | 128.5 us | 194.7 us at slow | wake |
+| Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 121.1 to 144.8 us | | wake |
 | Sleep current at fast | at most 5 nA | | 4.40 nA | sleep |
 | Power | at most 1.5 uW | 0.700 uW | | power |
 | Self-test code against the AC pole | within 10 % | 3.02 % | 9.84 % at slow_lowrc | selftest |
 | Passband gain at 20 Hz | within 0.3 dB | +0.013 dB | -0.115 dB at slow | ac |
 | High-pass corner | at most 0.5 Hz | below 1 mHz | below 1 mHz | ac |
-| Step, 3 ms after 100 mV | 97 to 103 % | 99.08 % | | step |
+| Step, 3 ms after 100 mV | 97 to 103 % | 99.07 % | | step |
 | DDCC phase margin | at least 45 deg | 80.1 deg | 69.9 deg at slow_lowrc | stability |
 | Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.033 dB | 0.077 dB at fast | ac |
-| Start-up from 0 V with a 100 us ramp | at most 1000 us | 384.5 us | 623.8 us at slow | startup |
+| Start-up from 0 V with a 100 us ramp | at most 1000 us | 384.6 us | 624.0 us at slow | startup |
 | Model pole against the transistors | within 5 % | not built | | none |
 
 The self-test error at slow_lowrc is 0.16 % inside its limit, the
@@ -77,15 +77,20 @@ figures. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.230 to +0.366 mV | adc_sample |
+| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.234 to +0.365 mV | adc_sample |
 | adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.60 to 4.05 us | adc_sample |
-| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -138.5 to +70.1 mV, 17 of 50 outside, met at fast only (pending) | startup |
-| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | 67.2 us at tt, 657.4 us at fast and 1913.7 us at fast_highrc (pending) | wake_input |
+| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -140.6 to +68.5 mV, 17 of 49 outside, one sample at slow without a value, met at fast only (pending) | startup |
+| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -271.2 us at fast to 154.7 us at slow | wake_input |
 | selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 9.60 % | selftest |
-| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.21 to 5.29 % | selftest |
+| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.44 to 5.41 % | selftest |
 | ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.502, 0.466 to 0.483 | ddcc |
 | ddcc_servo_monotonic (stretch), servo output over +-250 mV | 1 | 1 at every corner | ddcc |
 | ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.27 % and 0.54 % at fast | mita, ddcc |
+
+OUT follows IN through the output park while the channel sleeps. The
+negative wake_input_excess at tt, fast and fast_highrc comes from OUT
+ending 0.6 to 1.2 mV above IN's new level, which brings it into the
+2 mV band early.
 
 Rows that miss at any corner, records not yet made and parts not built
 yet are listed in `signoff/pending`, which CI prints at the end of every
@@ -128,17 +133,19 @@ kept outside CI, and their results are written into the design notes:
 | `make mismatch` | thd, wake and selftest on 100 fixed-seed samples at tt, log in `build/mismatch.log` |
 | `make crossings` | the mita, ddcc, bias, ac and selftest benches at the locked corners with the temperature crossed, at 0.55 and 0.65 V |
 | `make layout-png` | the picture of the drawn core in `doc/figures/` |
+| `make wake-steps` | writes `benches/wake_steps.spice`, the wake bench's breakpoints at sleep entry and wake |
 
 ## 4. Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: mi_ta, ddcc, bias, step_mux, tap, cmp, lvlshift |
-| `top/` | hand-written channel netlist with C1, the hold switch and wire loads |
+| `top/` | hand-written channel netlist with C1, the hold switch, the output park and wire loads |
 | `rtl/` | self-test counter in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks, the electrode-plus-LNA source and the ADC load |
 | `measure/` | Python measurement code used by the benches' post scripts |
 | `layout/` | Magic script that draws mi_ta, and the script for its picture |
+| `scripts/` | the proof figures and the generator of the wake bench's breakpoints |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, test inputs and the planted faults |
 | `doc/` | design notes, the design review table and the proof figures |
