@@ -33,8 +33,8 @@ selftest: self-test code against the AC pole
 .param tck_period = 10u
 .param tck_edge   = 10n
 .param ctl_edge   = 1u
-.param t_trst     = 40u
-.param t_start    = 200u
+.param t_trst     = 100u
+.param t_start    = 1.6m
 
 * ---------------------------------------------------------------- supplies
 
@@ -72,6 +72,10 @@ VSTART startsrc  0  PWL(0 0 {t_start} 0 {t_start + ctl_edge} {vddt})
 RSTART startsrc  tstart  10k
 
 * ---------------------------------------------------------------- circuit
+
+* TAP starts discharged, as on a chip, so the store runs from the tester's
+* reset and not from the operating point.
+.ic v(xdut.tap)=0.05
 
 XDUT   vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt drowsefe
 XCNT   vddt 0 tck trst_n tstart cmpt selstep taprst tdone
@@ -113,7 +117,7 @@ alter vvddt dc=$&vddt_on
 alter vtest dc=$&vddt_on
 save v(vddt) v(out) v(selstep) v(cmpt) v(tdone) v(xdut.tap)
 + v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4) v(tcode5) v(tcode6) v(tcode7)
-tran 0.1u 2.9m 0 1u
+tran 0.1u 3.3m 0 1u
 let missing = $missing_value
 
 let vhalf = 0.5 * v(vddt)[0]
