@@ -53,7 +53,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VSSI}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 T {tail, 50 nA} 560 50 0 0 0.2 0.2 {}
 T {first stage} -40 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M5 W=20 L=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M5 W=80 L=1 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -61,8 +61,8 @@ C {lab_pin.sym} -20 300 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 20 270 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=VSS}
-T {W/L 10 for TAIL headroom (50 mV at ss, 0 C, 0.55 V); L = 2 um against drain-induced offset after the store} -40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M6 W=20 L=2 nf=2 mult=1
+T {W/L 80, so the tail current at ss, 0 C moves less with the common-mode step; L = 1 um passes as much as 2 um at half the gate on TAP} -40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M6 W=80 L=1 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l22 lab=X}
 C {lab_pin.sym} 220 330 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 220 300 0 0 {name=l24 lab=VSS}
 T {matched to M5} 160 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M7 W=40 L=4 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M7 W=40 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 380 300 0 0 {name=l25 lab=D1}
 C {lab_pin.sym} 420 330 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 420 270 0 0 {name=l27 lab=VDDA}
 C {lab_pin.sym} 420 300 0 0 {name=l28 lab=VDDA}
-T {load, W/L 10 for Vsg of 0.4 V at ss, 0 C; 160 um2 for mirror matching} 360 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=40 L=4 nf=4 mult=1
+T {load, W/L 20, so D1 sits higher and M5 keeps more drain voltage at ss, 0 C} 360 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=40 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l31 lab=VDDA}
 C {lab_pin.sym} 620 300 0 0 {name=l32 lab=VDDA}
 T {load diode on the INP side} 560 350 0 0 0.2 0.2 {}
 T {second stage and output} -40 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M9 W=20 L=1 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M9 W=10 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -98,7 +98,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l33 lab=Z}
 C {lab_pin.sym} 20 630 0 0 {name=l34 lab=Y}
 C {lab_pin.sym} 20 570 0 0 {name=l35 lab=VDDA}
 C {lab_pin.sym} 20 600 0 0 {name=l36 lab=VDDA}
-T {gate on Z, which stores its own trip level against X} -40 650 0 0 0.2 0.2 {}
+T {gate on Z, which stores its own trip level against X; small gate, because Z loads X through C1} -40 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M10 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,15 +108,15 @@ C {lab_pin.sym} 220 570 0 0 {name=l38 lab=Y}
 C {lab_pin.sym} 220 630 0 0 {name=l39 lab=VSSI}
 C {lab_pin.sym} 220 600 0 0 {name=l40 lab=VSS}
 T {50 nA sink} 160 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M11 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M11 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l41 lab=Y}
 C {lab_pin.sym} 420 630 0 0 {name=l42 lab=CMPO}
-C {lab_pin.sym} 420 570 0 0 {name=l43 lab=VDDA}
+C {lab_pin.sym} 420 570 0 0 {name=l43 lab=VDDI}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=VDDA}
-T {L = 4 um, it leaks into CMPO in sleep} 360 650 0 0 0.2 0.2 {}
+T {strong, so CMPO rises while M10 is still saturated; fed from VDDI, which M20 cuts in sleep} 360 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M12 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -154,8 +154,17 @@ C {lab_pin.sym} 420 930 0 0 {name=l58 lab=Y}
 C {lab_pin.sym} 420 870 0 0 {name=l59 lab=VDDA}
 C {lab_pin.sym} 420 900 0 0 {name=l60 lab=VDDA}
 T {Y to VDDA out of test, so M9 has no Vds and CMPO is low} 360 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 900 0 0 {name=l79 lab=TEST}
+C {lab_pin.sym} 620 870 0 0 {name=l80 lab=VDDA}
+C {lab_pin.sym} 620 930 0 0 {name=l81 lab=VDDI}
+C {lab_pin.sym} 620 900 0 0 {name=l82 lab=VSS}
+T {header for M11, standard Vt, gate on the VDDT level} 560 950 0 0 0.2 0.2 {}
 T {offset storage} -40 1120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M16 W=0.42 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -163,8 +172,8 @@ C {lab_pin.sym} -20 1200 0 0 {name=l61 lab=TAPRST}
 C {lab_pin.sym} 20 1170 0 0 {name=l62 lab=INN}
 C {lab_pin.sym} 20 1230 0 0 {name=l63 lab=AZ}
 C {lab_pin.sym} 20 1200 0 0 {name=l64 lab=VSS}
-T {closes X onto INN while TAPRST is high, so TAP stores OUT plus the offset} -40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M17 W=0.42 L=0.5 nf=1 mult=1
+T {closes X onto INN while TAPRST is high, so TAP stores OUT plus the offset; short, so its charge moves TAP less at release} -40 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -172,7 +181,7 @@ C {lab_pin.sym} 180 1200 0 0 {name=l65 lab=TAPRST}
 C {lab_pin.sym} 220 1170 0 0 {name=l66 lab=AZ}
 C {lab_pin.sym} 220 1230 0 0 {name=l67 lab=X}
 C {lab_pin.sym} 220 1200 0 0 {name=l68 lab=VSS}
-T {second half of the T switch; X swings to the rails while counting} 160 1250 0 0 0.2 0.2 {}
+T {second half of the T switch, short like M16; X swings to the rails while counting} 160 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
