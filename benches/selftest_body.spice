@@ -28,7 +28,9 @@
 * The joints of RA and RB in the extracted core, which the schematic does
 * not have. Without them mismatch sample 7 at tt found an operating point
 * with both joints near 7e10 V, and its transient ran past the time-out.
-.nodeset v(xdut.xta.ra_1)={vdd - 0.02} v(xdut.xta.rb_1)={vdd - 0.02}
+* The joints sit halfway down RA and RB, 8 to 13 mV below VDDA at every
+* corner.
+.nodeset v(xdut.xta.ra_1)={vdd - 0.01} v(xdut.xta.rb_1)={vdd - 0.01}
 
 * ---------------------------------------------------------------- settings
 
@@ -98,7 +100,54 @@ let vddt_on = @vvddt[dc]
 alter vvddt dc=0
 alter vtest dc=0
 save v(in) v(out)
+foreach node ha hr sa sb sn sr vra vrb ra_1 rb_1 rn_1 rn_2 rn_3
+  save v(xdut.xta.$node)
+end
+foreach string rl1_ rl2_
+  let joint = 1
+  while joint < 20
+    save v(xdut.xta.$string$&joint)
+    let joint = joint + 1
+  end
+end
+
+* The mission-mode operating point is found by source stepping alone. Gmin
+* stepping keeps the nodesets only for its first step, and on the steps
+* after it mismatch samples 3 and 6 at tt left a resistor string of the
+* extracted core at kilovolts, a spurious solution of the res_xhigh_po
+* model. With the supplies ramped from zero every node follows the rails.
+* The ac analysis repeats the operating point on the same path.
+option noopiter gminsteps=0
 op
+
+* resistor strings of the extracted core within the rails
+let upper = @vvdda[dc] + 10m
+let lower = -10m
+let stray = 0
+foreach node ha hr sa sb sn sr vra vrb ra_1 rb_1 rn_1 rn_2 rn_3
+  let level = v(xdut.xta.$node)
+  let outside = (level gt upper) + (level lt lower)
+  if outside > 0
+    echo "error: xdut.xta.$node at $&level V in the mission-mode operating point"
+    let stray = stray + 1
+  end
+end
+foreach string rl1_ rl2_
+  let joint = 1
+  while joint < 20
+    let level = v(xdut.xta.$string$&joint)
+    let outside = (level gt upper) + (level lt lower)
+    if outside > 0
+      echo "error: xdut.xta.$string$&joint at $&level V in the mission-mode operating point"
+      let stray = stray + 1
+    end
+    let joint = joint + 1
+  end
+end
+if stray > 0
+  quit 1
+end
+
 ac dec 50 1 10k
 let gain_db = vdb(out) - vdb(in)
 let inband = 1000
@@ -115,6 +164,9 @@ set missing_value = "$&missing"
 
 * ---------------------------------------------------------------- test run
 
+* default operating-point path and probes for the transient
+option noopiter=0 gminsteps=1
+delete all
 alter vvddt dc=$&vddt_on
 alter vtest dc=$&vddt_on
 save v(vddt) v(out) v(selstep) v(cmpt) v(tdone) v(xdut.tap) v(tstart)
