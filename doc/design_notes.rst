@@ -2464,9 +2464,7 @@ startup, bias) were not run again, and nothing was extracted.
 
 The store needs TAPRST high long enough for the first stage to settle
 TAP through its own gm on the divider, and for C1 to settle through M9.
-The selftest bench holds TAPRST for about 220 us from power-up, which
-the results above cover. A shorter park phase was not run, so the
-tester procedure must keep at least that time.
+Section 23.5 gives the store time from a discharged TAP.
 
 14. Channel with the extracted core
 ===================================
@@ -4106,9 +4104,8 @@ README's results table. The self-test code error rose at the slow
 corners, from 6.56 % to 9.60 % at slow and from 6.82 % to 9.84 % at
 slow_lowrc (selftest bench, nominal), against the 10 % limit. The run it
 is compared with is the CI run of commit 234befc, with
-mi_ta's schematic and the DDCC before sections 16 and 20. The cause has
-not been traced, and the margin of 0.16 % at slow_lowrc is the smallest
-of any binding row.
+mi_ta's schematic and the DDCC before sections 16 and 20. Section 23
+traces the rise to the comparator at ss and 0 C.
 
 22. Wake with the input held off REF
 ====================================
@@ -4259,3 +4256,229 @@ before the dip by a few tenths of a millivolt. The dip was not traced.
   self-test deck now hints those joints.
 - Start-up sample 2 at slow found no supply current at its operating
   point, so startup_out_ref had 49 values in that run.
+
+23. Self-test from a discharged TAP
+===================================
+
+23.1 Failing case
+-----------------
+
+The selftest bench stored TAP at the operating point, because the
+counter holds TAPRST high from reset, and it took REF through 50 kohm.
+On a chip TAP starts discharged, and a tester may drive REF through
+10 kohm. The bench now starts with TAP at 0.05 V (``.ic``), releases
+TRST_N at 100 us and raises TSTART 1.5 ms later. With the comparator of
+section 13 it read code 99 (10.53 %) at slow and 80 (10.99 %) at
+slow_lowrc, and with REF through 10 kohm 98 (10.10 %) and 79 (10.50 %).
+At the slow corners the edge fell within a few us of a count boundary,
+so the code also moved by one count with the wait before TSTART (99 and
+98 at slow with TSTART 1.1 and 5 ms after TRST_N). The deck's body is
+now ``benches/selftest_body.spice``, and the own row selftest_ref_10k
+runs it with REF through 10 kohm at every corner.
+
+23.2 Cause
+----------
+
+At ss and 0 C the comparator fired 49.5 us after OUT - TAP came back to
+its held value at slow and 41.9 us at slow_lowrc, against 8.9 us at tt
+(probe copies of the selftest deck). Two effects in the comparator made
+up almost all of it:
+
+- The lvt input pair (20/2 um) at a common mode of 0.27 V left TAIL at
+  5 mV, so M4 was deep in triode and the tail current followed the
+  common mode, from 7.7 to 16 nA over the 31 mV rise of the step. D1
+  fell 29 mV, and the first stage needed about half a millivolt more
+  at its input to bring X back to its stored level.
+- The output inverter's pfet M11 (lvt, 0.42/4 um) was so weak at ss,
+  0 C that CMPO rose only once Y had fallen to about 0.12 V, where M10
+  is in triode, so Z had to move 10 to 20 mV past its stored level.
+
+Together they left 0.92 mV at slow and 0.96 mV at slow_lowrc at the edge
+(``cmp_offset_mv``), about 45 us on OUT's slope of 21 uV/us there. The
+level shifter took 3.5 us from CMPO's half swing to CMPT and is not part
+of the lag. The starved tail also slowed the store of a discharged TAP
+to 734 us at slow (TAP within 1 mV of its final level).
+
+23.3 Attempts
+-------------
+
+The figures below are from a stand-alone bench of cmp, tap and lvlshift
+at slow, with OUT driven by an exponential source in the bench only,
+unless the full bench is named. The comparator of section 13 read
+0.838 mV at the edge there, with a lag of 41 us and a store of 761 us.
+
+1. Wider pair alone (40/2, 80/2, 160/2, 40/1, 80/1 and 20/0.5 um):
+   0.64 to 1.09 mV. The store fell to 191 to 435 us, but Z still had
+   to pass its stored level by 10 to 20 mV.
+2. Longer second stage (M9 40/2, M10 16/4 um): 0.886 mV, because the
+   larger gate on Z loads X through C1.
+3. M12 as an lvt nfet, C1 of 0.5 pF, or a weaker M12 (0.42/4 and
+   0.42/16 um): 0.64 to 0.86 mV.
+4. A strong M11 behind a header, with the old switches: 0.407 mV and a
+   lag of 21 us at slow, but the charge of M16 and M17 at release
+   kicked TAP by 0.4 mV, which left -0.18 mV at tt and -0.33 mV at fast
+   at the edge. This led to the short switches of the design.
+5. M19 at L 0.15 um as well: no gain, and a risk of leakage onto Z
+   during the count at ff, so M19 stays at 0.5 um.
+6. Loads of 80/2, 20/1 or 80/1 um: 0.34 to 0.39 mV at slow, but raw
+   offsets of -10.5 to -35 mV at fast.
+7. Pair at L 4 um (40/4 to 160/4 um): 0.24 mV, the best static figure,
+   but on the full bench the larger gate on TAP moved the edge at slow
+   54 to 80 us early.
+8. Pair of 80/2 um on the full bench: codes 92 and 74 (3.6 %) at slow
+   and slow_lowrc, mostly because TAP's step fell by 0.85 to 1.09 mV
+   under the larger gate and not through the comparator. Replaced by
+   80/1 um.
+9. Tail M4 halved, 2/2 or 6/2 um, or M2 doubled: 0.29 to 0.56 mV, each
+   with a larger TAP step or a longer store.
+10. Pair of 160/1 or 160/0.5 um: 0.36 and 0.46 mV, at twice the gate on
+    TAP.
+11. A strong M11 on VDDA without a header (lvt 2/4, 1/2 or 1/4 um): 0.63
+    to 0.69 mV, and by the devices' leakage about 0.4 to 0.5 nA more in
+    sleep at fast, where the sleep row stands at 4.4 nA of its 5 nA.
+
+23.4 Design
+-----------
+
+The table below lists the devices of ``cells/cmp.sch`` that changed.
+The comparator and the level shifter are still powered only in test, and
+the level shifter is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - Reason
+   * - M5, M6
+     - lvt 20/2 um
+     - lvt 80/1 um
+     - TAIL at 15.6 mV at slow, and a tail current of 20 to 30 nA over
+       the step. L 1 um passes as much current as 2 um there, at half
+       the gate on TAP.
+   * - M7, M8
+     - 40/4 um
+     - 40/2 um
+     - D1 sits higher at slow (0.177 against 0.162 V), which lowers the
+       common-mode offset.
+   * - M9
+     - 20/1 um
+     - 10/0.5 um
+     - Smaller gate on Z, which loads X through C1.
+   * - M11
+     - lvt 0.42/4 um on VDDA
+     - lvt 1/0.5 um on VDDI
+     - The inverter switches near Y's stored level, where M10 is still
+       saturated.
+   * - M20
+     - none
+     - nfet_01v8 1/0.5 um, VDDA to VDDI
+     - Header of M11 with its gate on TEST, so the stronger M11 does
+       not leak in sleep.
+   * - M16, M17
+     - 0.42/0.5 um
+     - 0.42/0.15 um
+     - Less charge onto TAP at release (0.17 against 0.42 mV at tt).
+
+The wider pair lowers TAP's share of the step by 0.75 to 1.2 %, which
+is worth about 1.4 counts at slow. The rest of the gain at slow, about
+2.5 counts, comes from the shorter lag.
+
+23.5 Figures
+------------
+
+The table below gives the selftest bench (REF through 50 kohm) and
+selftest_ref_10k at the five corners with this design (``signoff sim``
+of commit a2cbefa, nominal, mi_ta extracted). The store time is
+``tap_store_us``, from the start of the run with TEST high until OUT -
+TAP stays within 0.1 mV of its value before TSTART.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, 50 kohm
+     - Code error, 50 kohm (%)
+     - Code, 10 kohm
+     - Code error, 10 kohm (%)
+     - Offset at the edge (mV)
+     - Store time (us)
+   * - tt
+     - 74
+     - 0.37
+     - 74
+     - 1.00
+     - -0.08
+     - 127
+   * - slow
+     - 95
+     - 6.70
+     - 94
+     - 6.21
+     - 0.44
+     - 364
+   * - fast
+     - 63
+     - 0.52
+     - 63
+     - 1.21
+     - 0.26
+     - 78
+   * - slow_lowrc
+     - 76
+     - 6.21
+     - 76
+     - 6.90
+     - 0.47
+     - 283
+   * - fast_highrc
+     - 80
+     - 1.16
+     - 79
+     - 1.90
+     - -0.02
+     - 105
+
+The comparator of section 13 needed 929 us at slow for the same store.
+With TSTART 5 ms after TRST_N in place of 1.5 ms, copies of the deck
+read 94 at slow and 76 at slow_lowrc (REF through 50 kohm), so the code
+at slow moves by one count with the wait, as it does with the REF
+source, because its edge lies about 2 us from a count boundary. Both
+codes are within the row. selftest_shifter_cross reads 5.70 % (code 94),
+and the ten samples of selftest_mismatch at tt read 0.25 to 3.02 %, with
+-0.09 to 0.00 mV left at the edge. The other rows that the comparator
+can move read as before or better: sleep at fast 4.306 nA (4.399 nA
+before, on the same deck), power at tt 0.700 uW, adc_sample_error_mv
++0.008 mV at tt and +0.359 mV at slow (+0.365 mV before), and the phase
+margin at tt 80.1 deg.
+
+23.6 Operating point of the AC pole
+-----------------------------------
+
+After the comparator gained M20, mismatch samples 3 and 6 at tt found a
+spurious mission-mode operating point. The op fell back to dynamic gmin
+stepping, which keeps the nodesets only for its first step, and on the
+steps after it sample 6 left RB's joint at 7.4e10 V (no AC pole) and
+sample 3 left the RL2 string of the extracted core near 7.9 kV with OUT
+at VDDA (AC pole 43.98 Hz). The body of the selftest decks now finds
+that operating point by source stepping alone, restores the default
+path before the transient, and quits with an error when any node of
+mi_ta's resistor strings lies more than 10 mV outside the rails there.
+The joint hints of RA and RB are now VDDA - 10 mV, their level at every
+corner.
+
+23.7 Open items
+---------------
+
+- About 0.45 mV is left at the edge at slow and slow_lowrc, where the
+  0.55 V supply still starves the tail during the common-mode step. The
+  output stage fires about 0.26 mV early there, which cancels part of
+  it.
+- The wider pair lowers TAP's share of the step by 0.75 to 1.2 %. The
+  tap ratio was not revisited.
+- VDDA current in test rises at fast while the output inverter sits near
+  its threshold during the store (about 230 to 305 nA on the stand-alone
+  bench). No row covers the current in test.
+- The transient's own operating point is not checked for a spurious
+  solution. It was physical in all twenty runs of 23.5 and 23.6.

@@ -256,8 +256,8 @@ schematic, and each row names the bench. Rows that still miss stand in
        50 mV, and the tap (3 units against 16) rises 1 - 1/e of OUT's
        step. The comparator stores its own offset while TAPRST is high
        (design notes 13).
-     - selftest at all five corners (0.19 % at tt, 6.82 % at worst).
-       selftest_mismatch on ten samples at tt (0.02 to 3.60 %). The
+     - selftest at all five corners (0.37 % at tt, 6.70 % at worst).
+       selftest_mismatch on ten samples at tt (0.25 to 3.02 %). The
        step-size sweep at tt (design notes 8.6) crosses at 101.2 to
        103.3 % of the AC time constant.
    * - R18
@@ -321,7 +321,7 @@ schematic, and each row names the bench. Rows that still miss stand in
 4. Findings after the second release
 ====================================
 
-The finding below came from the project's own runs after the second
+The findings below came from the project's own runs after the second
 release.
 
 .. list-table::
@@ -339,3 +339,10 @@ release.
      - serious
      - OUT parked on IN in sleep, CBOOST quadrupled (design notes 22).
      - wake, IN at REF and REF +- 100 mV.
+   * - S1
+     - From a discharged TAP the code read 11.0 % long at slow_lowrc,
+       the comparator firing late at ss, 0 C.
+     - minor
+     - Wider input pair, stronger output inverter behind a header,
+       shorter switches (design notes 23).
+     - selftest and selftest_ref_10k, five corners.

@@ -36,9 +36,11 @@ The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
 `signoff run signoff/drowsefe.toml` (commit 3ebe162), bench by bench as
-named, with the transconductor core mi_ta extracted from its drawn
-layout and every other block as a schematic netlist with junction
-areas, estimated wire loads and well diodes. Rows marked pending stand
+named, except the self-test rows, which come from `signoff sim` of the
+self-test benches at commit a2cbefa, after a change to the self-test
+path alone. Every run simulates the transconductor core mi_ta extracted
+from its drawn layout and every other block as a schematic netlist with
+junction areas, estimated wire loads and well diodes. Rows marked pending stand
 in `signoff/pending`.
 
 | Figure | Limit | tt | Worst corner | Bench |
@@ -51,7 +53,7 @@ in `signoff/pending`.
 | Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 121.1 to 144.8 us | | wake |
 | Sleep current at fast | at most 5 nA | | 4.40 nA | sleep |
 | Power | at most 1.5 uW | 0.700 uW | | power |
-| Self-test code against the AC pole | within 10 % | 3.02 % | 9.84 % at slow_lowrc | selftest |
+| Self-test code against the AC pole, from a discharged TAP | within 10 % | 0.37 % | 6.70 % at slow | selftest |
 | Passband gain at 20 Hz | within 0.3 dB | +0.013 dB | -0.115 dB at slow | ac |
 | High-pass corner | at most 0.5 Hz | below 1 mHz | below 1 mHz | ac |
 | Step, 3 ms after 100 mV | 97 to 103 % | 99.07 % | | step |
@@ -60,9 +62,13 @@ in `signoff/pending`.
 | Start-up from 0 V with a 100 us ramp | at most 1000 us | 384.6 us | 624.0 us at slow | startup |
 | Model pole against the transistors | within 5 % | not built | | none |
 
-The self-test error at slow_lowrc is 0.16 % inside its limit, the
-smallest margin of any row, and its rise from 6.82 % in the previous
-release has not been traced (design notes 21).
+The self-test rows start from a discharged TAP, with TEST asserted from
+the start of the run, and the tester must raise TSTART at least 1.5 ms
+after it releases TRST_N, which it holds low for the first 100 us. The
+selftest bench runs exactly this sequence with REF through 50 kohm, and
+selftest_ref_10k with 10 kohm. Their store of TAP settles within 0.1 mV
+of its held level 364 us after TEST at slow, the longest of the five
+corners (tap_store_us).
 
 The drawn core mi_ta is judged on its own in `signoff/mi_ta.toml`, which
 ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
@@ -72,8 +78,8 @@ pole with mi_ta extracted from 184.1 Hz (slow, 0.55 V) to 254.4 Hz
 
 ![mi_ta layout](doc/figures/mi_ta_layout.png)
 
-The project adds its own rows, listed in the table below with their CI
-figures. Stretch rows are printed and gate nothing.
+The project adds its own rows, listed in the table below with the
+figures of the same runs. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -81,8 +87,9 @@ figures. Stretch rows are printed and gate nothing.
 | adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.60 to 4.05 us | adc_sample |
 | startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -140.6 to +68.5 mV, 17 of 49 outside, one sample at slow without a value, met at fast only (pending) | startup |
 | wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -271.2 us at fast to 154.7 us at slow | wake_input |
-| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 9.60 % | selftest |
-| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.44 to 5.41 % | selftest |
+| selftest_ref_10k, self-test with REF through 10 kohm | within 10 % | 1.00 % at tt to 6.90 % at slow_lowrc | selftest_ref_10k |
+| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 5.70 % | selftest |
+| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.25 to 3.02 % | selftest |
 | ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.502, 0.466 to 0.483 | ddcc |
 | ddcc_servo_monotonic (stretch), servo output over +-250 mV | 1 | 1 at every corner | ddcc |
 | ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.27 % and 0.54 % at fast | mita, ddcc |
