@@ -55,6 +55,10 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 .control
 set num_threads=1
 
+* Source stepping alone, because dynamic gmin stepping drops the nodesets
+* after its first step and can leave RA, RB or RL2 at kilovolts.
+option noopiter gminsteps=0
+
 * DC levels
 op
 let out_offset = 1000 * (v(out) - v(ref))

@@ -85,6 +85,11 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 
 .control
 set num_threads=1
+
+* Source stepping alone, because dynamic gmin stepping drops the nodesets
+* after its first step and can leave RA, RB or RL2 at kilovolts.
+option noopiter gminsteps=0
+
 save v(out) v(xdut.s) v(xdut.hold) v(sleep)
 + v(xdut.ba) v(xdut.bb) v(xdut.xdd.wp) v(xdut.xdd.wn) i(vdda)
 

@@ -4468,6 +4468,15 @@ mi_ta's resistor strings lies more than 10 mV outside the rails there.
 The joint hints of RA and RB are now VDDA - 10 mV, their level at every
 corner.
 
+The clean-clone CI run of commit 001f3eb found the same fault in three
+more decks, each of which then gave no figure: the ac bench at slow and
+0.65 V (nominal), thd sample 2 and wake sample 3 at tt (a false
+operating point with VDDA drawing 0.28 mA and 1.18 mA). Those three
+decks now take source stepping alone too. Copies of the failing runs
+then read a pole of 196.64 Hz and a THD of 0.132 %. The other decks
+still take ngspice's default path, and they found true operating points
+in that run.
+
 23.7 Open items
 ---------------
 
