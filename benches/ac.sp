@@ -51,13 +51,10 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 .option gmin=1e-15
 
 .include "$ROOT/benches/channel_hints.spice"
+.include "$ROOT/benches/op_path.spice"
 
 .control
 set num_threads=1
-
-* Source stepping alone, because dynamic gmin stepping drops the nodesets
-* after its first step and can leave RA, RB or RL2 at kilovolts.
-option noopiter gminsteps=0
 
 * DC levels
 op

@@ -42,13 +42,10 @@ VSAMP   samp    0       PULSE(0 1.8 600u 100n 100n 50u 1m)
 VDUMP   dump    0       PULSE(0 1.8 100u 100n 100n 10u 1m)
 
 .include "$ROOT/benches/channel_hints.spice"
+.include "$ROOT/benches/op_path.spice"
 
 .control
 set num_threads=1
-
-* Source stepping alone, because dynamic gmin stepping drops the nodesets
-* after its first step and can leave RA, RB or RL2 at kilovolts.
-option noopiter gminsteps=0
 
 * Four periods settle the start, and the last two are analysed.
 let tperiod = 1 / fsig

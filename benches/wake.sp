@@ -86,10 +86,6 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 .control
 set num_threads=1
 
-* Source stepping alone, because dynamic gmin stepping drops the nodesets
-* after its first step and can leave RA, RB or RL2 at kilovolts.
-option noopiter gminsteps=0
-
 save v(out) v(xdut.s) v(xdut.hold) v(sleep)
 + v(xdut.ba) v(xdut.bb) v(xdut.xdd.wp) v(xdut.xdd.wn) i(vdda)
 
@@ -131,14 +127,22 @@ foreach shift 0 0.1 -0.1
   if $shift ne 0
     let sig_dc = vdd / 2 + $shift
     alter vsig dc = $&sig_dc
+  end
 
-    * A shifted input can land the operating point on the runaway of the
-    * res_xhigh_po model, with VDDA drawing about 1 mA, and the transient
-    * from there runs past the 30 minute time-out. Such a level fails at once.
+  * Dynamic gmin stepping drops the nodesets after its first step and can
+  * land on the runaway of the res_xhigh_po model, with VDDA drawing 0.1 to
+  * 1 mA or s near VSS, and the transient from there runs past the time-out
+  * or settles late. Such a level takes source stepping alone, and fails at
+  * once if that is false too. Each level starts on the default path.
+  option noopiter=0 gminsteps=1
+  op
+  let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(ref)) gt 0.1)
+  if false_op > 0
+    option noopiter gminsteps=0
     op
-    let supply_ua = abs(i(vdda)) / 1u
-    if supply_ua > 100
-      echo "wake: operating point on a spurious solution, IN $shift V from REF, VDDA at $&supply_ua uA"
+    let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(ref)) gt 0.1)
+    if false_op > 0
+      echo "wake: false operating point on both paths, IN $shift V from REF"
       quit 1
     end
   end
