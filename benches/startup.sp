@@ -47,6 +47,7 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 * The reference operating point starts from the hinted state, the
 * one a power-up reaches. The ramp itself starts from 0 V (uic).
 .include "$ROOT/benches/channel_hints.spice"
+.include "$ROOT/benches/op_path.spice"
 
 * The DDCC's return far ends. Without these one sample at tt found its
 * operating point on the transconductor's spurious state (BA at 1.44 V).

@@ -86,7 +86,7 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 .control
 set num_threads=1
 
-save v(out) v(xdut.s) v(xdut.hold) v(sleep)
+save v(out) v(ref) v(xdut.s) v(xdut.hold) v(sleep)
 + v(xdut.ba) v(xdut.bb) v(xdut.xdd.wp) v(xdut.xdd.wn) i(vdda)
 
 * Every figure starts at a sentinel, because a failed meas keeps it.

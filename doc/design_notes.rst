@@ -4468,14 +4468,29 @@ mi_ta's resistor strings lies more than 10 mV outside the rails there.
 The joint hints of RA and RB are now VDDA - 10 mV, their level at every
 corner.
 
-The clean-clone CI run of commit 001f3eb found the same fault in three
-more decks, each of which then gave no figure: the ac bench at slow and
-0.65 V (nominal), thd sample 2 and wake sample 3 at tt (a false
-operating point with VDDA drawing 0.28 mA and 1.18 mA). Those three
-decks now take source stepping alone too. Copies of the failing runs
-then read a pole of 196.64 Hz and a THD of 0.132 %. The other decks
-still take ngspice's default path, and they found true operating points
-in that run.
+The clean-clone CI run of commit 001f3eb found the same fault in the
+mission-mode decks. The ac bench at slow and 0.65 V (nominal) found OUT
+at 1.7 mV, thd sample 2 and wake sample 3 at tt (IN 100 mV below REF)
+found VDDA drawing 0.28 and 1.18 mA, and the wake bench at slow_lowrc
+with IN at REF started with s at 36 mV and OUT 56 mV above REF, so it
+read 1398 us. The comparator's devices are off in these decks, but
+putting back any one of its old pair, loads or switches brought the ac
+run at slow and 0.65 V back to its true solution, so the change only
+moved the path that gmin stepping takes.
+
+Source stepping alone in the ac, thd and wake decks (commit 85f2ee8)
+moved the failures instead. Its CI run left the ac bench at slow_lowrc
+and the core's own ac bench at slow without a pole, and the wake bench
+at slow read 5500 us. The ac, thd and wake decks now take the default
+path first and judge its solution. A solution with VDDA drawing over
+20 uA or OUT over 100 mV from REF is false, and the run then takes
+source stepping alone, or quits with an error when that solution is
+false too. ``benches/op_path.spice`` does this ahead of the ac and thd
+decks, and the wake deck does it for each input level, starting each
+level on the default path. Copies of the failing runs read a pole of
+196.64 Hz, a THD of 0.132 % and a wake time of 130.13 us on source
+stepping. The other mission-mode decks still take the default path
+unchecked.
 
 23.7 Open items
 ---------------
@@ -4489,5 +4504,5 @@ in that run.
 - VDDA current in test rises at fast while the output inverter sits near
   its threshold during the store (about 230 to 305 nA on the stand-alone
   bench). No row covers the current in test.
-- The transient's own operating point is not checked for a spurious
-  solution. It was physical in all twenty runs of 23.5 and 23.6.
+- The self-test transient's own operating point is not checked for a
+  false solution. It was physical in all twenty runs of 23.5 and 23.6.
