@@ -86,7 +86,7 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 .control
 set num_threads=1
 
-save v(out) v(ref) v(xdut.s) v(xdut.hold) v(sleep)
+save v(out) v(in) v(xdut.s) v(xdut.hold) v(sleep)
 + v(xdut.ba) v(xdut.bb) v(xdut.xdd.wp) v(xdut.xdd.wn) i(vdda)
 
 * Every figure starts at a sentinel, because a failed meas keeps it.
@@ -136,11 +136,11 @@ foreach shift 0 0.1 -0.1
   * once if that is false too. Each level starts on the default path.
   option noopiter=0 gminsteps=1
   op
-  let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(ref)) gt 0.1)
+  let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(in)) gt 0.1)
   if false_op > 0
     option noopiter gminsteps=0
     op
-    let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(ref)) gt 0.1)
+    let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(in)) gt 0.1)
     if false_op > 0
       echo "wake: false operating point on both paths, IN $shift V from REF"
       quit 1

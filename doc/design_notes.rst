@@ -4483,13 +4483,18 @@ moved the failures instead. Its CI run left the ac bench at slow_lowrc
 and the core's own ac bench at slow without a pole, and the wake bench
 at slow read 5500 us. The ac, thd and wake decks now take the default
 path first and judge its solution. A solution with VDDA drawing over
-20 uA or OUT over 100 mV from REF is false, and the run then takes
+20 uA or OUT over 100 mV from IN is false, and the run then takes
 source stepping alone, or quits with an error when that solution is
-false too. ``benches/op_path.spice`` does this ahead of the ac and thd
-decks, and the wake deck does it for each input level, starting each
-level on the default path. Copies of the failing runs read a pole of
-196.64 Hz, a THD of 0.132 % and a wake time of 130.13 us on source
-stepping. The other mission-mode decks still take the default path
+false too. ``benches/op_path.spice`` does this ahead of the ac, thd and
+startup decks, and the wake deck does it for each input level, starting
+each level on the default path. Copies of the failing runs read a pole
+of 196.64 Hz, a THD of 0.132 % and a wake time of 130.13 us on source
+stepping. In the start-up deck the check serves only the reference
+operating point, because its transient starts from 0 V. There the CI
+run of commit aa3404e had found VDDA sourcing 1.4 to 2.0 mA with OUT
+near VDDA in tt sample 3 and slow samples 2 and 10, which then gave no
+value for startup_out_ref. The other mission-mode decks (adc_sample,
+noise, power, sleep, step and wake_input) still take the default path
 unchecked.
 
 23.7 Open items
