@@ -4497,6 +4497,14 @@ value for startup_out_ref. The other mission-mode decks (adc_sample,
 noise, power, sleep, step and wake_input) still take the default path
 unchecked.
 
+The clean-clone CI run of commit 98c7705 passed with these checks in
+24 min 11 s. Its self-test figures equal those of 23.5, every binding
+row reads as in the README, and every start-up sample gave a value.
+startup_out_ref read -134.3 to +83.9 mV with 18 of 50 samples outside,
+against -140.6 to +68.5 mV with 17 of 49 in the CI run of commit
+3ebe162, because the mismatch draws follow the netlist's device order
+and moved with the comparator's new device.
+
 23.7 Open items
 ---------------
 

@@ -35,12 +35,10 @@ on the spare input is timed by an on-chip comparator and a counter in the
 The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml` (commit 3ebe162), bench by bench as
-named, except the self-test rows, which come from `signoff sim` of the
-self-test benches at commit a2cbefa, after a change to the self-test
-path alone. Every run simulates the transconductor core mi_ta extracted
-from its drawn layout and every other block as a schematic netlist with
-junction areas, estimated wire loads and well diodes. Rows marked pending stand
+`signoff run signoff/drowsefe.toml` (commit 98c7705), bench by bench as
+named, with the transconductor core mi_ta extracted from its drawn
+layout and every other block as a schematic netlist with junction
+areas, estimated wire loads and well diodes. Rows marked pending stand
 in `signoff/pending`.
 
 | Figure | Limit | tt | Worst corner | Bench |
@@ -50,16 +48,16 @@ in `signoff/pending`.
 | THD, 10 mismatch samples at tt | at most 1 % | 0.12 to 0.29 % | | thd |
 | Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 457.1 uVrms | | noise |
 | Wake after a 10 ms sleep, IN held at REF and at REF +- 100 mV | at most 300 us | 128.5 us | 194.7 us at slow | wake |
-| Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 121.1 to 144.8 us | | wake |
-| Sleep current at fast | at most 5 nA | | 4.40 nA | sleep |
+| Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 121.1 to 144.0 us | | wake |
+| Sleep current at fast | at most 5 nA | | 4.31 nA | sleep |
 | Power | at most 1.5 uW | 0.700 uW | | power |
-| Self-test code against the AC pole, from a discharged TAP | within 10 % | 0.37 % | 6.70 % at slow | selftest |
+| Self-test code against the AC pole, from a discharged TAP | within 10 % | 0.36 % | 6.70 % at slow | selftest |
 | Passband gain at 20 Hz | within 0.3 dB | +0.013 dB | -0.115 dB at slow | ac |
 | High-pass corner | at most 0.5 Hz | below 1 mHz | below 1 mHz | ac |
 | Step, 3 ms after 100 mV | 97 to 103 % | 99.07 % | | step |
 | DDCC phase margin | at least 45 deg | 80.1 deg | 69.9 deg at slow_lowrc | stability |
 | Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.033 dB | 0.077 dB at fast | ac |
-| Start-up from 0 V with a 100 us ramp | at most 1000 us | 384.6 us | 624.0 us at slow | startup |
+| Start-up from 0 V with a 100 us ramp | at most 1000 us | 384.4 us | 622.4 us at slow | startup |
 | Model pole against the transistors | within 5 % | not built | | none |
 
 The self-test rows start from a discharged TAP, with TEST asserted from
@@ -78,15 +76,15 @@ pole with mi_ta extracted from 184.1 Hz (slow, 0.55 V) to 254.4 Hz
 
 ![mi_ta layout](doc/figures/mi_ta_layout.png)
 
-The project adds its own rows, listed in the table below with the
-figures of the same runs. Stretch rows are printed and gate nothing.
+The project adds its own rows, listed in the table below with their CI
+figures. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.234 to +0.365 mV | adc_sample |
-| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.60 to 4.05 us | adc_sample |
-| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -140.6 to +68.5 mV, 17 of 49 outside, one sample at slow without a value, met at fast only (pending) | startup |
-| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -271.2 us at fast to 154.7 us at slow | wake_input |
+| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.252 to +0.359 mV | adc_sample |
+| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.61 to 4.11 us | adc_sample |
+| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -134.3 to +83.9 mV, 18 of 50 outside, met at fast only (pending) | startup |
+| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -270.6 us at fast to 154.3 us at slow | wake_input |
 | selftest_ref_10k, self-test with REF through 10 kohm | within 10 % | 1.00 % at tt to 6.90 % at slow_lowrc | selftest_ref_10k |
 | selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 5.70 % | selftest |
 | selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.25 to 3.02 % | selftest |
