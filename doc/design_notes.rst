@@ -4391,8 +4391,10 @@ is worth about 1.4 counts at slow. The rest of the gain at slow, about
 The table below gives the selftest bench (REF through 50 kohm) and
 selftest_ref_10k at the five corners with this design (``signoff sim``
 of commit a2cbefa, nominal, mi_ta extracted). The store time is
-``tap_store_us``, from the start of the run with TEST high until OUT -
-TAP stays within 0.1 mV of its value before TSTART.
+``tap_store_us`` of selftest_ref_10k, from the start of the run with
+TEST high until OUT - TAP stays within 0.1 mV of its value before
+TSTART. The selftest bench reads 128, 367, 79, 275 and 106 us in the
+same order (CI run of commit 98c7705).
 
 .. list-table::
    :header-rows: 1

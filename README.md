@@ -65,8 +65,8 @@ the start of the run, and the tester must raise TSTART at least 1.5 ms
 after it releases TRST_N, which it holds low for the first 100 us. The
 selftest bench runs exactly this sequence with REF through 50 kohm, and
 selftest_ref_10k with 10 kohm. Their store of TAP settles within 0.1 mV
-of its held level 364 us after TEST at slow, the longest of the five
-corners (tap_store_us).
+of its held level 367 us after TEST at slow, the longest of the five
+corners (tap_store_us of the selftest bench; 364 us with 10 kohm).
 
 The drawn core mi_ta is judged on its own in `signoff/mi_ta.toml`, which
 ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
