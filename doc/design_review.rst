@@ -346,3 +346,9 @@ release.
      - Wider input pair, stronger output inverter behind a header,
        shorter switches (design notes 23).
      - selftest and selftest_ref_10k, five corners.
+   * - D1
+     - The README named neither the start-up row's quantity, the ISET
+       current nor the conversion of TCODE into a pole.
+     - minor
+     - README section 1 states all three.
+     - none; documents only.

@@ -38,8 +38,9 @@ of the five locked corners. Every figure comes from the CI run of
 `signoff run signoff/drowsefe.toml` (commit 98c7705), bench by bench as
 named, with the transconductor core mi_ta extracted from its drawn
 layout and every other block as a schematic netlist with junction
-areas, estimated wire loads and well diodes. Rows marked pending stand
-in `signoff/pending`.
+areas, estimated wire loads and well diodes, with ISET sinking 50 nA
+(the pole scales with this current). Rows marked pending stand in
+`signoff/pending`.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -57,10 +58,17 @@ in `signoff/pending`.
 | Step, 3 ms after 100 mV | 97 to 103 % | 99.07 % | | step |
 | DDCC phase margin | at least 45 deg | 80.1 deg | 69.9 deg at slow_lowrc | stability |
 | Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.033 dB | 0.077 dB at fast | ac |
-| Start-up from 0 V with a 100 us ramp | at most 1000 us | 384.4 us | 622.4 us at slow | startup |
+| Start-up from 0 V with a 100 us ramp, VDDA current within 10 % of its operating point | at most 1000 us | 384.4 us | 622.4 us at slow | startup |
 | Model pole against the transistors | within 5 % | not built | | none |
 
-The self-test rows start from a discharged TAP, with TEST asserted from
+The start-up row times the VDDA current alone. OUT is not yet on its
+operating point then: at 1 ms it is still outside 50 mV of REF in 18 of
+50 samples, and the own row startup_out_ref below is unmet.
+
+A tester turns TCODE into the pole as 1/(2 pi (TCODE - 1.5) T), with
+T = 10 us for the 100 kHz tester clock on TCK; the 1.5 counts are the
+counter's latency, and the self-test rows use this formula. The
+self-test rows start from a discharged TAP, with TEST asserted from
 the start of the run, and the tester must raise TSTART at least 1.5 ms
 after it releases TRST_N, which it holds low for the first 100 us. The
 selftest bench runs exactly this sequence with REF through 50 kohm, and
