@@ -225,19 +225,22 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 700 0 0 {name=MDMA W=64 L=0.35 nf=1 mult=
 ad="'W * 0.29'" pd="'2 * W + 8 * 0.29'"
 as="'W * 0.145'" ps="'W + 4 * 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 700 0 0 {name=l66 lab=VDDA}
+C {lab_pin.sym} 180 700 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 220 730 0 0 {name=l67 lab=Z}
 C {lab_pin.sym} 220 670 0 0 {name=l68 lab=ZDA}
 C {lab_pin.sym} 220 700 0 0 {name=l69 lab=BA}
-T {off device, two fingers a well with z
-outside: z reaches BA through two junctions
-of MB's width. The middle stripe floats,
-so Magic keeps each junction at its size} 160 750 0 0 0.2 0.2 {}
+T {two fingers a well with z outside: z reaches
+BA through two junctions of MB's width. The
+middle stripe has no net of its own, so Magic
+keeps each junction at its size. The gate on
+VSS holds the channel on, so the stripe follows
+z at once; off, it drifted tens of mV after
+wake at 0 C and pulled BA through its junction} 160 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 700 0 0 {name=MDMB W=64 L=0.35 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * W + 8 * 0.29'"
 as="'W * 0.145'" ps="'W + 4 * 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 700 0 0 {name=l70 lab=VDDA}
+C {lab_pin.sym} 440 700 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 480 730 0 0 {name=l71 lab=ZREF}
 C {lab_pin.sym} 480 670 0 0 {name=l72 lab=ZDB}
 C {lab_pin.sym} 480 700 0 0 {name=l73 lab=BB}
