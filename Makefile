@@ -21,7 +21,7 @@ LAYOUT      := build/layout/mi_ta.gds
 
 need = command -v $(1) >/dev/null || { echo "make: $(1) is not installed" >&2; exit 1; }
 
-.PHONY: all cells rtl layout layout-png wake-steps test signoff proof mismatch crossings clean
+.PHONY: all cells rtl layout layout-png wake-steps test signoff proof mismatch crossings wake-crossings clean
 
 all: cells rtl layout
 
@@ -123,6 +123,17 @@ crossings: all
 	        --out build/crossings/$$corner-$${temp}C \
 	        || echo "crossings: $$corner at $$temp C did not finish"; \
 	done 2>&1 | tee build/crossings.log
+
+# The wake bench at the crossings of 0.55 and 0.65 V with 0 and 70 C for
+# typical, slow and fast devices, each with its locked corner's passives.
+WAKE_CORNERS := tt,slow,fast
+
+wake-crossings: all
+	@$(call need,signoff)
+	mkdir -p build
+	signoff sim $(CONFIG) wake --corner $(WAKE_CORNERS) \
+	    --at temp=0,70 --at vdd=0.55,0.65 --samples 0 -j $(JOBS) \
+	    --out build/wake-crossings 2>&1 | tee build/wake-crossings.log
 
 # ---------------------------------------------------------------- proof figures
 
