@@ -231,8 +231,8 @@ C {lab_pin.sym} 220 670 0 0 {name=l68 lab=ZDA}
 C {lab_pin.sym} 220 700 0 0 {name=l69 lab=BA}
 T {two fingers a well with z outside: z reaches
 BA through two junctions of MB's width. The
-middle stripe has no net of its own, so Magic
-keeps each junction at its size. The gate on
+middle stripe is a net of its own (ZDA), so
+Magic keeps each junction at its size. The gate on
 VSS holds the channel on, so the stripe follows
 z at once; off, it drifted tens of mV after
 wake at 0 C and pulled BA through its junction} 160 750 0 0 0.2 0.2 {}
