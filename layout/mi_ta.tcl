@@ -240,23 +240,26 @@ proc place_row {row x items} {
 # sit last, because Magic measures the 15 um to a tap (LU.3) inside the
 # shaped well.
 #
-# Each drain dummy has its middle stripe on a floating net (ZDA, ZDB).
-# With both stripes on z, Magic lists the finger with one terminal and
-# ext2spice puts the whole p+ of z on its source.
+# Each drain dummy has its gate on VSS, and its channel holds the middle
+# stripe (ZDA, ZDB) on the outer stripes (z, ZREF). An off dummy left the
+# stripe to leakage, and after wake at 0 C it drifted tens of mV and
+# pulled its well through its junction. The stripe still keeps its own
+# net, because with both stripes on z Magic lists the finger with one
+# terminal and ext2spice puts the whole p+ of z on its source.
 set pair_dummy {pmoslvt XD 16 8 VDDA VDDA VDDA}
 
 set well_a {
     {pmoslvt MA    16   8    SA   IB   ZREF}
     {pmoslvt MRA   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMA  16   0.35 Z    VDDA ZDA  2}
+    {pmoslvt MDMA  16   0.35 Z    VSS  ZDA  2}
     {pmoslvt MSNA  2    8    SN   IB   NB}
 }
 set well_b {
     {pmoslvt MB    16   8    SB   IB   Z}
     {pmoslvt MRB   16   8    SR   IB   IB}
     {tap}
-    {pmoslvt MDMB  16   0.35 ZREF VDDA ZDB  2}
+    {pmoslvt MDMB  16   0.35 ZREF VSS  ZDB  2}
     {pmoslvt MSNB  2    8    SN   IB   NB}
 }
 
