@@ -305,7 +305,7 @@ C {lab_pin.sym} 1520 970 0 0 {name=l95 lab=FB}
 C {lab_pin.sym} 1520 1030 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 1520 1000 0 0 {name=l97 lab=VSS}
 T {as MFA} 1460 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1000 0 0 {name=MPRE W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1000 0 0 {name=MPRE W=32 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -313,12 +313,14 @@ C {lab_pin.sym} 1740 1000 0 0 {name=l98 lab=PRE}
 C {lab_pin.sym} 1780 970 0 0 {name=l99 lab=Z}
 C {lab_pin.sym} 1780 1030 0 0 {name=l100 lab=ZREF}
 C {lab_pin.sym} 1780 1000 0 0 {name=l101 lab=VSS}
-T {lvt: 20 Mohm at tt with the channel
-near 0.3 V, so z stays on ZREF until HOLD
-closes. A standard Vt switch let z drift
-towards VDDA, and C1 took charge through
-the hold gate and at the HOLD edge. Off,
-it is above 1 Tohm at fast.} 1720 1050 0 0 0.2 0.2 {}
+T {lvt, so z stays on ZREF until HOLD
+closes. At 0.55 V and 0 C it has only
+0.25 V of gate drive, and at W 4 um the
+TA pushed z 120 mV above ZREF, which the
+z junctions carried into BA and BB at the
+HOLD edge. A standard Vt switch let z
+drift towards VDDA. Off, it is above
+100 Gohm at fast.} 1720 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1000 0 0 {name=MZCL W=4 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
