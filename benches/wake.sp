@@ -132,8 +132,8 @@ foreach shift 0 0.1 -0.1
   * Dynamic gmin stepping drops the nodesets after its first step and can
   * land on the runaway of the res_xhigh_po model, with VDDA drawing 0.1 to
   * 1 mA or s near VSS, and the transient from there runs past the time-out
-  * or settles late. Such a level takes source stepping alone, and fails at
-  * once if that is false too. Each level starts on the default path.
+  * or settles late. Such a level takes source stepping alone. Each level
+  * starts on the default path.
   option noopiter=0 gminsteps=1
   op
   let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(in)) gt 0.1)
@@ -141,8 +141,21 @@ foreach shift 0 0.1 -0.1
     option noopiter gminsteps=0
     op
     let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(in)) gt 0.1)
+  end
+
+  * After an earlier level both paths can start from that level's state
+  * and stay false (mismatch sample 3 at tt, IN below REF). The circuit is
+  * then read afresh, which keeps the sample's mismatch, and VSIG set again.
+  if false_op > 0
+    reset
+    if $shift ne 0
+      alter vsig dc = $&sig_dc
+    end
+    option noopiter=0 gminsteps=1
+    op
+    let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(in)) gt 0.1)
     if false_op > 0
-      echo "wake: false operating point on both paths, IN $shift V from REF"
+      echo "wake: false operating point on every path, IN $shift V from REF"
       quit 1
     end
   end

@@ -73,6 +73,11 @@ XDUT vdda vddt 0 in ref out iset sleep tstep test selstep taprst cmpt  drowsefe
 
 .include "$ROOT/benches/channel_hints.spice"
 
+* The wake bench's time-step windows, since this deck sleeps over the same
+* 4 to 14 ms. With 1 us steps at the HOLD edge the solver can stop on a
+* time step too small.
+.include "$ROOT/benches/wake_steps.spice"
+
 .control
 set num_threads=1
 

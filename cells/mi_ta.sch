@@ -315,12 +315,14 @@ C {lab_pin.sym} 1780 1030 0 0 {name=l100 lab=ZREF}
 C {lab_pin.sym} 1780 1000 0 0 {name=l101 lab=VSS}
 T {lvt, so z stays on ZREF until HOLD
 closes. At 0.55 V and 0 C it has only
-0.25 V of gate drive, and at W 4 um the
-TA pushed z 120 mV above ZREF, which the
-z junctions carried into BA and BB at the
-HOLD edge. A standard Vt switch let z
-drift towards VDDA. Off, it is above
-100 Gohm at fast.} 1720 1050 0 0 0.2 0.2 {}
+0.25 V of gate drive. At W 4 um the TA
+pushed z 120 mV above ZREF, which z's
+junctions carried into BA and BB at the
+HOLD edge, and W 24 um still left OUT
+2.1 mV off at slow_lowrc. Off, it lowers
+the TA's Rout at fast from 1.10 to
+0.90 Gohm. A standard Vt switch let z
+drift towards VDDA.} 1720 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1000 0 0 {name=MZCL W=4 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
