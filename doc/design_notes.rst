@@ -4521,3 +4521,131 @@ and moved with the comparator's new device.
   bench). No row covers the current in test.
 - The self-test transient's own operating point is not checked for a
   false solution. It was physical in all twenty runs of 23.5 and 23.6.
+
+24. Wake at 0.55 V and 0 C
+==========================
+
+24.1 Failing case
+-----------------
+
+The wake bench ran only at the five locked corners, none of which has
+typical or fast devices at 0 C. Run at 0.55 V and 0 C it missed the
+row with typical and fast devices (nominal, mi_ta extracted from the
+layout of commit dac0ed4). The table below gives the settling time for
+each level of IN. A time of 1398 us or more means that OUT was outside
+2 mV at the first check, 398 us after wake.
+
+==================  ===========  ==============  ==============
+Corner              IN at REF    REF + 100 mV    REF - 100 mV
+==================  ===========  ==============  ==============
+tt, 0.55 V, 0 C     2398 us      1398 us         4398 us
+fast, 0.55 V, 0 C   1398 us      115.0 us        2398 us
+==================  ===========  ==============  ==============
+
+The own row wake_cold_low_supply now runs the wake bench at these two
+crossings, and ``make wake-crossings`` runs it at 0.55 and 0.65 V and
+at 0 and 70 C for tt, slow and fast.
+
+24.2 Cause
+----------
+
+Two effects added up. Both were traced with copies of the wake deck at
+tt, 0.55 V and 0 C that saved every node, run on the extracted core and
+on the schematic.
+
+1. The drain dummies MDMA and MDMB had their gates on VDDA, so the
+   middle stripe of each (ZDA, ZDB) was held by leakage alone. In sleep
+   ZDA sat 39 mV above z. When HOLD closed z fell by 106 mV and ZDA
+   stayed, 70 mV above z. It was still 65 mV above z 0.4 ms after wake
+   and 57 mV at 1 ms, and its junction pulled BA as it relaxed. OUT was
+   2.64 mV off at 0.4 ms and 2.25 mV at 1 ms.
+2. MPRE holds z on ZREF until HOLD closes, but at 0.55 V its gate has
+   only 0.25 V of drive, and at 0 C its saturation current at W 4 um
+   is below what the transconductor delivers while its wells recover.
+   z stood 118 to 182 mV above ZREF from 80 to 123 us after wake, and
+   stepped about 120 mV at the HOLD edge. z has twice as much junction
+   in BA (the dummy) as in BB (MB's drain), so the step left BA - BB
+   0.87 mV from its level before sleep (0.35 mV on the schematic), and
+   OUT decayed from it through the returns over about 1 ms.
+
+24.3 Design
+-----------
+
+The gates of MDMA and MDMB are now on VSS. The channel is on, so the
+middle stripe follows z (or ZREF) within nanoseconds. The stripe keeps
+its own net, because Magic gives a finger with both stripes on z a
+single terminal and ext2spice then puts the whole p+ of z on it
+(15.1). MPRE is W 32 um, drawn as four W 8 um devices in the nfet row.
+Off, it loads z at fast: the mita bench reads an output resistance of
+0.90 Gohm there against 1.10 Gohm with MPRE at W 4 um, so the stretch
+row ta_loop_gain falls from 118.4 to 96.9 at fast (extracted). The VSS track for the dummies' gates makes the
+cell 0.8 um wider and 1.2 um taller (27922 um2, 27577 um2 before).
+``signoff run signoff/mi_ta.toml`` ends SIGNOFF PASS.
+
+24.4 Attempts
+-------------
+
+1. The middle stripe tied to the well (BA, BB), gate on VDDA. The lvt
+   channel then sits near zero gate drive and leaks the well into z.
+   OUT was 16 to 37 mV off after wake (5500 us, tt, 0.55 V, 0 C,
+   schematic). Not kept.
+2. The stripe tied to REF, gate on VDDA: 131.7 to 145.5 us there. The
+   off channel then joins z to REF, and the mita bench read an output
+   resistance of 0.59 Gohm at fast against 1.06 Gohm (schematic). Not
+   kept.
+3. The stripe tied to z (or ZREF): 131.6 to 148.4 us there, with the
+   mita figures of the kept form (schematic). Magic would lump the p+
+   of z onto one finger (15.1). Not kept.
+4. The gates on VSS with MPRE at W 4 um. The schematic read 145.8 to
+   150.7 us at tt, 0.55 V, 0 C and met the row at the twelve crossings
+   of 24.1 (58.6 to 203.7 us). Extracted it read 1398 us at tt and
+   fast at 0.55 V, 0 C, and slow_lowrc rose from 163.1 to 1398 us at
+   REF - 100 mV (2.21 mV at the first check, against 1.63 mV before),
+   because the stripe adds its junction to z in BA and the HOLD step of
+   effect 2 remained. Kept with attempt 5.
+5. MPRE widened, tried in copies of the extracted netlist. At W 16 um
+   the bench read 152.6 us at tt and 115.5 us at fast (0.55 V, 0 C),
+   but slow_lowrc still read 2.015 mV at the first check. At W 32 um
+   slow_lowrc read 162.3 us. Kept at W 32 um.
+6. MPRE at W 20 and 24 um, to win back the loop gain at fast (copies
+   of the extracted netlists of the CI run of commit c22d3a8). The mita
+   bench at fast read 114.5 and 107.4 (96.9 at W 32 um), but the wake
+   bench at slow_lowrc read 2.23 and 2.08 mV at the first check with IN
+   100 mV below REF (1398 us). Not kept.
+
+24.5 Figures
+------------
+
+The table below gives the wake bench at the twelve crossings
+(``signoff sim`` with the corners and conditions of ``make
+wake-crossings``, commit 37b2082, nominal, mi_ta extracted). Each
+corner keeps its locked passives (typical for tt, high for slow, low
+for fast). The figure is the worst of the three levels of IN.
+
+======  ============  ============  ============  ============
+Corner  0.55 V, 0 C   0.65 V, 0 C   0.55 V, 70 C  0.65 V, 70 C
+======  ============  ============  ============  ============
+tt      145.8 us      145.1 us      120.7 us      248.4 us
+slow    192.3 us      73.0 us       140.8 us      161.9 us
+fast    115.9 us      127.5 us      261.1 us      155.1 us
+======  ============  ============  ============  ============
+
+At the locked corners slow_lowrc and fast_highrc the same commit reads
+259.2 us and 176.5 us, and tt reads 129.6 us. The other crossings of
+the failing case read 122.8 us at tt, 0.55 V, 27 C and 137.0 us at tt,
+0.6 V, 0 C (``signoff sim``, same commit). The sleep bench at fast read 4.31 nA with the
+dummies' gates on VSS and MPRE at W 4 um.
+
+24.6 Open items
+---------------
+
+- The margins narrowed at the hot corners with IN 100 mV above REF
+  (261.1 us at fast, 0.55 V, 70 C, against 101.1 us for the schematic
+  of attempt 4) and at slow_lowrc with IN below REF (259.2 us). Neither
+  was traced. The wider MPRE moves more charge at the PRE edge, which
+  coincides with the HOLD edge.
+- The crossings were run once, nominal only. The wake_mismatch samples
+  are run at tt alone.
+- The dummies' junction in BA stays at twice MB's drain junction, as
+  the loop gain needs (18.6), so a step of z at the HOLD edge still
+  reaches the wells unequally.

@@ -352,3 +352,9 @@ release.
      - minor
      - README section 1 states all three.
      - none; documents only.
+   * - W2
+     - At 0.55 V and 0 C, OUT stayed 2 to 3 mV off for milliseconds
+       after wake (4398 us at tt, 2398 us at fast).
+     - serious
+     - Drain dummies' gates on VSS, MPRE at W 32 um (design notes 24).
+     - wake_cold_low_supply; make wake-crossings.
