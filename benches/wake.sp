@@ -146,9 +146,12 @@ foreach shift 0 0.1 -0.1
   * After an earlier level both paths can start from that level's state
   * and stay false (mismatch sample 3 at tt, IN below REF). The circuit is
   * then read afresh, which keeps the sample's mismatch, and VSIG set again.
+  * The reset drops the vectors of the current plot, so the level is
+  * computed again.
   if false_op > 0
     reset
     if $shift ne 0
+      let sig_dc = vdd / 2 + $shift
       alter vsig dc = $&sig_dc
     end
     option noopiter=0 gminsteps=1
