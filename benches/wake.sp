@@ -143,17 +143,15 @@ foreach shift 0 0.1 -0.1
     let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(in)) gt 0.1)
   end
 
-  * After an earlier level both paths can start from that level's state
-  * and stay false (mismatch sample 3 at tt, IN below REF). The circuit is
-  * then read afresh, which keeps the sample's mismatch, and VSIG set again.
-  * The reset drops the vectors of the current plot, so the level is
-  * computed again.
+  * With IN off REF the DC solution can have no branch near IN at all,
+  * because the wells' returns set the DC gain, not the capacitor
+  * dividers (mismatch sample 3 at tt, IN below REF, where OUT rests at
+  * 4 mV). Such a level starts from the operating point at REF, and IN
+  * steps to its level 1 us into the transient, as on a powered chip.
+  set step_in = 0
   if false_op > 0
-    reset
-    if $shift ne 0
-      let sig_dc = vdd / 2 + $shift
-      alter vsig dc = $&sig_dc
-    end
+    let ref_dc = vdd / 2
+    alter vsig dc = $&ref_dc
     option noopiter=0 gminsteps=1
     op
     let false_op = (abs(i(vdda)) gt 20u) + (abs(v(out) - v(in)) gt 0.1)
@@ -161,11 +159,22 @@ foreach shift 0 0.1 -0.1
       echo "wake: false operating point on every path, IN $shift V from REF"
       quit 1
     end
+    echo "wake: IN steps from REF to its level at 1 us, IN $shift V from REF"
+    set step_in = 1
   end
 
   * Steps above 1 us let the degeneration resistor model run away to a
   * spurious solution near the self-timed HOLD edge, which has no breakpoint.
-  tran 1u 19.5m 0 1u
+  if $step_in > 0
+    stop when time > 1u
+    tran 1u 19.5m 0 1u
+    let sig_dc = vdd / 2 + $shift
+    alter vsig dc = $&sig_dc
+    delete all
+    resume
+  else
+    tran 1u 19.5m 0 1u
+  end
 
   * -------------------------------------------------------------- levels before sleep
 
