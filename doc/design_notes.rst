@@ -4633,10 +4633,40 @@ fast    115.9 us      127.5 us      261.1 us      155.1 us
 At the locked corners slow_lowrc and fast_highrc the same commit reads
 259.2 us and 176.5 us, and tt reads 129.6 us. The other crossings of
 the failing case read 122.8 us at tt, 0.55 V, 27 C and 137.0 us at tt,
-0.6 V, 0 C (``signoff sim``, same commit). The sleep bench at fast read 4.31 nA with the
-dummies' gates on VSS and MPRE at W 4 um.
+0.6 V, 0 C (``signoff sim``, same commit). In the CI run of commit c22d3a8 the
+sleep bench at fast read 4.305 nA and the channel pole 183.6 to
+255.4 Hz.
 
-24.6 Open items
+24.6 Faults in CI
+-----------------
+
+The CI run of commit c22d3a8 failed on two runs, both of which met
+their row before the change.
+
+1. The wake_input transient at tt stopped on a time step too small at
+   14.12 ms, at the HOLD edge, which that deck crossed in 1 us steps.
+   It now takes the wake bench's 0.5 us windows.
+2. In mismatch sample 3 at tt the wake deck found no operating point
+   with OUT near IN for IN 100 mV below REF, on either path. A DC sweep
+   of IN from REF down showed why: OUT fell faster than IN and reached
+   4 mV at REF - 100 mV, because at DC the wells' returns set the gain,
+   not the capacitor dividers. A reset and a fresh operating point gave
+   the same state (CI run of commit 7bc5098, stopped). Such a level now
+   starts from the operating point at REF, and IN steps to its level
+   1 us into the transient. In sample 3 OUT then drifts by 0.35 mV/ms
+   towards that DC state, is 2.01 mV off at the last check and reads
+   5500 us, so wake_mismatch stands in ``signoff/pending``. The same
+   sweep with MPRE at four W 1 um devices in place of W 8 um gave the
+   same curve, so the wider MPRE does not set it. The extracted devices
+   are numbered anew with the layout, and the mismatch draws follow
+   that order, so sample 3 is not the draw of the same name before the
+   change. The DC gain of the returns was not traced.
+3. Copies of a deck run outside ``signoff`` read other figures for the
+   same sample (128.34 against 128.79 us at REF), because ``signoff``
+   starts ngspice with its own start-up file (``ngbehavior=hsa``).
+   Copies must be run with ``SPICE_USERINIT_DIR`` on that file.
+
+24.7 Open items
 ---------------
 
 - The margins narrowed at the hot corners with IN 100 mV above REF
@@ -4649,3 +4679,10 @@ dummies' gates on VSS and MPRE at W 4 um.
 - The dummies' junction in BA stays at twice MB's drain junction, as
   the loop gain needs (18.6), so a step of z at the HOLD edge still
   reaches the wells unequally.
+- The stretch row ta_loop_gain now misses at fast as well (96.9), from
+  MPRE's load on z (24.3).
+- wake_mismatch misses in sample 3 at tt with IN below REF (24.6) and
+  stands in ``signoff/pending``.
+- In the CI run of commit c22d3a8 selftest_mismatch sample 7 at tt gave
+  no value, because the comparator did not fire after the step. It was
+  not traced.

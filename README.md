@@ -35,35 +35,50 @@ on the spare input is timed by an on-chip comparator and a counter in the
 The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml` (commit 98c7705), bench by bench as
-named, with the transconductor core mi_ta extracted from its drawn
-layout and every other block as a schematic netlist with junction
-areas, estimated wire loads and well diodes, with ISET sinking 50 nA
-(the pole scales with this current). Rows marked pending stand in
-`signoff/pending`.
+`signoff run signoff/drowsefe.toml` on commit f9fa55b, bench by bench as
+named. The transconductor core mi_ta is extracted from its drawn layout,
+and every other block is a schematic netlist with junction areas,
+estimated wire loads and well diodes. ISET sinks 50 nA, and the pole
+scales with this current. Rows marked pending stand in
+`signoff/pending`. Mismatch sample 3 of the wake row has no DC
+operating point with OUT near IN when IN is 100 mV below REF, so OUT
+drifts off after wake (design notes 24.6).
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 216.5 and 225.6 Hz | 184.1 Hz at slow, 0.55 V | ac |
-| THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.62 % at fast | thd |
-| THD, 10 mismatch samples at tt | at most 1 % | 0.12 to 0.29 % | | thd |
-| Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 457.1 uVrms | | noise |
-| Wake after a 10 ms sleep, IN held at REF and at REF +- 100 mV | at most 300 us | 128.5 us | 194.7 us at slow | wake |
-| Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 121.1 to 144.0 us | | wake |
+| Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 216.8 and 224.9 Hz | 183.6 Hz at slow, 0.55 V | ac |
+| THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.60 % at fast | thd |
+| THD, 10 mismatch samples at tt | at most 1 % | 0.14 to 0.29 % | | thd |
+| Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 456.9 uVrms | | noise |
+| Wake after a 10 ms sleep, IN held at REF and at REF +- 100 mV | at most 300 us | 129.6 us | 259.2 us at slow_lowrc | wake |
+| Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 122.4 to 144.8 us in nine samples, 5500 us in sample 3 (pending) | | wake |
 | Sleep current at fast | at most 5 nA | | 4.31 nA | sleep |
 | Power | at most 1.5 uW | 0.700 uW | | power |
-| Self-test code against the AC pole, from a discharged TAP | within 10 % | 0.36 % | 6.70 % at slow | selftest |
-| Passband gain at 20 Hz | within 0.3 dB | +0.013 dB | -0.115 dB at slow | ac |
+| Self-test code against the AC pole, from a discharged TAP | within 10 % | 0.36 % | 5.94 % at slow_lowrc | selftest |
+| Passband gain at 20 Hz | within 0.3 dB | +0.042 dB | +0.100 dB at fast | ac |
 | High-pass corner | at most 0.5 Hz | below 1 mHz | below 1 mHz | ac |
-| Step, 3 ms after 100 mV | 97 to 103 % | 99.07 % | | step |
+| Step, 3 ms after 100 mV | 97 to 103 % | 99.38 % | | step |
 | DDCC phase margin | at least 45 deg | 80.1 deg | 69.9 deg at slow_lowrc | stability |
-| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.033 dB | 0.077 dB at fast | ac |
-| Start-up from 0 V with a 100 us ramp, VDDA current within 10 % of its operating point | at most 1000 us | 384.4 us | 622.4 us at slow | startup |
+| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.018 dB | 0.083 dB at fast | ac |
+| Start-up from 0 V with a 100 us ramp, VDDA current within 10 % of its operating point | at most 1000 us | 385.1 us | 622.9 us at slow | startup |
 | Model pole against the transistors | within 5 % | not built | | none |
 
 The start-up row times the VDDA current alone. OUT is not yet on its
-operating point then: at 1 ms it is still outside 50 mV of REF in 18 of
+operating point then: at 1 ms it is still outside 50 mV of REF in 12 of
 50 samples, and the own row startup_out_ref below is unmet.
+
+The wake row is also judged at 0.55 V and 0 C with typical and fast
+devices (own row wake_cold_low_supply below). The table below gives the
+wake bench at the crossings of 0.55 and 0.65 V with 0 and 70 C, each
+corner with its locked passives, worst of the three IN levels
+(`signoff sim` with the conditions of `make wake-crossings`, commit
+37b2082, mi_ta extracted).
+
+| Corner | 0.55 V, 0 C | 0.65 V, 0 C | 0.55 V, 70 C | 0.65 V, 70 C |
+|---|---|---|---|---|
+| tt | 145.8 us | 145.1 us | 120.7 us | 248.4 us |
+| slow | 192.3 us | 73.0 us | 140.8 us | 161.9 us |
+| fast | 115.9 us | 127.5 us | 261.1 us | 155.1 us |
 
 A tester turns TCODE into the pole as 1/(2 pi (TCODE - 1.5) T), with
 T = 10 us for the 100 kHz tester clock on TCK; the 1.5 counts are the
@@ -79,8 +94,8 @@ corners (tap_store_us of the selftest bench; 364 us with 10 kohm).
 The drawn core mi_ta is judged on its own in `signoff/mi_ta.toml`, which
 ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match, and the channel's
-pole with mi_ta extracted from 184.1 Hz (slow, 0.55 V) to 254.4 Hz
-(fast, 0.65 V), 216.5 and 225.6 Hz at tt. The cell is 27577 um2.
+pole with mi_ta extracted from 183.6 Hz (slow, 0.55 V) to 255.4 Hz
+(fast, 0.65 V), 216.8 and 224.9 Hz at tt. The cell is 27922 um2.
 
 ![mi_ta layout](doc/figures/mi_ta_layout.png)
 
@@ -89,13 +104,14 @@ figures. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.252 to +0.359 mV | adc_sample |
-| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.61 to 4.11 us | adc_sample |
-| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -134.3 to +83.9 mV, 18 of 50 outside, met at fast only (pending) | startup |
-| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -270.6 us at fast to 154.3 us at slow | wake_input |
-| selftest_ref_10k, self-test with REF through 10 kohm | within 10 % | 1.00 % at tt to 6.90 % at slow_lowrc | selftest_ref_10k |
-| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 5.70 % | selftest |
-| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.25 to 3.02 % | selftest |
+| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.253 to +0.358 mV | adc_sample |
+| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.61 to 4.12 us | adc_sample |
+| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -71.7 to +92.8 mV, 12 of 50 outside, met at slow_lowrc only (pending) | startup |
+| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -244.8 us at fast to 102.2 us at slow | wake_input |
+| wake_cold_low_supply, wake at 0.55 V and 0 C with typical and fast devices | at most 300 us | 145.8 us at tt, 115.9 us at fast | wake |
+| selftest_ref_10k, self-test with REF through 10 kohm | within 10 % | 0.39 % at tt to 5.99 % at slow | selftest_ref_10k |
+| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 5.47 % | selftest |
+| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.13 to 4.09 % in nine samples, no value in sample 7 (pending) | selftest |
 | ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.502, 0.466 to 0.483 | ddcc |
 | ddcc_servo_monotonic (stretch), servo output over +-250 mV | 1 | 1 at every corner | ddcc |
 | ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.27 % and 0.54 % at fast | mita, ddcc |
@@ -145,6 +161,7 @@ kept outside CI, and their results are written into the design notes:
 |---|---|
 | `make mismatch` | thd, wake and selftest on 100 fixed-seed samples at tt, log in `build/mismatch.log` |
 | `make crossings` | the mita, ddcc, bias, ac and selftest benches at the locked corners with the temperature crossed, at 0.55 and 0.65 V |
+| `make wake-crossings` | the wake bench at 0.55 and 0.65 V and at 0 and 70 C for tt, slow and fast, log in `build/wake-crossings.log` |
 | `make layout-png` | the picture of the drawn core in `doc/figures/` |
 | `make wake-steps` | writes `benches/wake_steps.spice`, the wake bench's breakpoints at sleep entry and wake |
 
