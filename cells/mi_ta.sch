@@ -371,7 +371,7 @@ C {lab_pin.sym} 1000 1330 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 1000 1300 0 0 {name=l120 lab=VSS}
 T {as MFA} 940 1350 0 0 0.2 0.2 {}
 T {well servo} 160 1510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MS1 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MS1 W=32 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -381,8 +381,11 @@ C {lab_pin.sym} 220 1630 0 0 {name=l123 lab=TS1}
 C {lab_pin.sym} 220 1600 0 0 {name=l124 lab=VSS}
 T {OUT side: the returns carry
 the sums of the dividers, so
-the well sees IN - OUT at DC too} 160 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1600 0 0 {name=MS2 W=4 L=1 nf=1 mult=1
+the well sees IN - OUT at DC too.
+W 32 keeps the DC gain with IN
+100 mV below REF at ss, 0.55 V,
+where MT1 is in triode} 160 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 1600 0 0 {name=MS2 W=32 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -410,7 +413,7 @@ C {lab_pin.sym} 1000 1570 0 0 {name=l134 lab=FT1}
 C {lab_pin.sym} 1000 1630 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1000 1600 0 0 {name=l136 lab=VSS}
 T {as MFA} 940 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1600 0 0 {name=MS3 W=1 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1600 0 0 {name=MS3 W=8 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -419,7 +422,7 @@ C {lab_pin.sym} 1260 1570 0 0 {name=l138 lab=VRA}
 C {lab_pin.sym} 1260 1630 0 0 {name=l139 lab=TS2}
 C {lab_pin.sym} 1260 1600 0 0 {name=l140 lab=VSS}
 T {REF side, a quarter of MS1} 1200 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MS4 W=1 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MS4 W=8 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -591,7 +594,7 @@ C {lab_pin.sym} 2680 1000 0 0 {name=l356 lab=VSS}
 T {holds ZREF with z, so the drains of MDMA
 and MDMB keep equal levels in both wells
 through sleep} 2620 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1600 0 0 {name=MS5 W=3 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1600 0 0 {name=MS5 W=24 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -602,7 +605,7 @@ C {lab_pin.sym} 2300 1600 0 0 {name=l360 lab=VSS}
 T {takes three quarters of MT2 on REF
 to both sides, so TSEL weighs a
 quarter as on the divider} 2240 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 1600 0 0 {name=MS6 W=3 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 1600 0 0 {name=MS6 W=24 L=1 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

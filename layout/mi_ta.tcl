@@ -318,14 +318,26 @@ set row3 {
     {nmoslvt MND   1    4    FN   NB   NB}
     {nmos    MFN   2    0.5  VSS  EN   FN}
     {tap}
-    {nmoslvt MS1   4    1    VRA  OUT  TS1}
-    {nmoslvt MS2   4    1    VRB  IN   TS1}
+    {nmoslvt MS1   8    1    VRA  OUT  TS1}
+    {nmoslvt MS2   8    1    VRB  IN   TS1}
+    {nmoslvt MS2   8    1    VRB  IN   TS1}
+    {nmoslvt MS1   8    1    VRA  OUT  TS1}
+    {nmoslvt MS1   8    1    VRA  OUT  TS1}
+    {nmoslvt MS2   8    1    VRB  IN   TS1}
+    {nmoslvt MS2   8    1    VRB  IN   TS1}
+    {nmoslvt MS1   8    1    VRA  OUT  TS1}
+    {tap}
     {nmoslvt MT1   1    4    FT1  NB   TS1}
     {nmos    MFT1  2    0.5  VSS  EN   FT1}
-    {nmoslvt MS3   1    1    VRA  REF  TS2}
-    {nmoslvt MS5   3    1    VRA  REF  TS2}
-    {nmoslvt MS6   3    1    VRB  REF  TS2}
-    {nmoslvt MS4   1    1    VRB  TSEL TS2}
+    {nmoslvt MS3   8    1    VRA  REF  TS2}
+    {nmoslvt MS5   8    1    VRA  REF  TS2}
+    {nmoslvt MS6   8    1    VRB  REF  TS2}
+    {nmoslvt MS5   8    1    VRA  REF  TS2}
+    {nmoslvt MS6   8    1    VRB  REF  TS2}
+    {nmoslvt MS5   8    1    VRA  REF  TS2}
+    {nmoslvt MS6   8    1    VRB  REF  TS2}
+    {nmoslvt MS4   8    1    VRB  TSEL TS2}
+    {tap}
     {nmoslvt MT2   1    4    FT2  NB   TS2}
     {nmos    MFT2  2    0.5  VSS  EN   FT2}
     {tap}
