@@ -171,7 +171,35 @@ alter vvddt dc=$&vddt_on
 alter vtest dc=$&vddt_on
 save v(vddt) v(out) v(selstep) v(cmpt) v(tdone) v(xdut.tap) v(tstart)
 + v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4) v(tcode5) v(tcode6) v(tcode7)
++ i(vvdda) v(xdut.xta.ha) v(xdut.xta.sa) v(xdut.xta.sb) v(xdut.xta.ra_1) v(xdut.xta.rb_1)
 tran 0.1u 3.3m 0 1u
+
+* The default path can leave a string of the extracted core at kilovolts
+* in the starting state (mismatch sample 7 at tt drew 442 uA), and the
+* channel then never moves. Such a start is run again by source stepping.
+let upper = @vvdda[dc] + 10m
+let lower = -10m
+let start_stray = 0
+foreach node ha sa sb ra_1 rb_1
+  let level = v(xdut.xta.$node)[0]
+  let start_stray = start_stray + (level gt upper) + (level lt lower)
+end
+let start_stray = start_stray + (abs(i(vvdda)[0]) gt 20u)
+if start_stray > 0
+  echo "note: false starting state on the default path, source stepping"
+  option noopiter gminsteps=0
+  tran 0.1u 3.3m 0 1u
+  let start_stray = 0
+  foreach node ha sa sb ra_1 rb_1
+    let level = v(xdut.xta.$node)[0]
+    let start_stray = start_stray + (level gt upper) + (level lt lower)
+  end
+  let start_stray = start_stray + (abs(i(vvdda)[0]) gt 20u)
+  if start_stray > 0
+    echo "error: false starting state on both paths"
+    quit 1
+  end
+end
 let missing = $missing_value
 
 let vhalf = 0.5 * v(vddt)[0]
