@@ -305,7 +305,7 @@ C {lab_pin.sym} 1520 970 0 0 {name=l95 lab=FB}
 C {lab_pin.sym} 1520 1030 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 1520 1000 0 0 {name=l97 lab=VSS}
 T {as MFA} 1460 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1000 0 0 {name=MPRE W=32 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1000 0 0 {name=MPRE W=24 L=0.5 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -313,16 +313,17 @@ C {lab_pin.sym} 1740 1000 0 0 {name=l98 lab=PRE}
 C {lab_pin.sym} 1780 970 0 0 {name=l99 lab=Z}
 C {lab_pin.sym} 1780 1030 0 0 {name=l100 lab=ZREF}
 C {lab_pin.sym} 1780 1000 0 0 {name=l101 lab=VSS}
-T {lvt, so z stays on ZREF until HOLD
-closes. At 0.55 V and 0 C it has only
-0.25 V of gate drive. At W 4 um the TA
-pushed z 120 mV above ZREF, which z's
-junctions carried into BA and BB at the
-HOLD edge, and W 24 um still left OUT
-2.1 mV off at slow_lowrc. Off, it lowers
-the TA's Rout at fast from 1.10 to
-0.90 Gohm. A standard Vt switch let z
-drift towards VDDA.} 1720 1050 0 0 0.2 0.2 {}
+T {lvt at L 0.5, drawn as three W 8 um devices.
+It holds z on ZREF until HOLD closes, with
+0.25 V of gate drive at 0.55 V and 0 C. At
+L 0.15 the lvt threshold is higher, so the
+switch needed W 32 um, and off it cut the
+TA's Rout at fast from 1.10 to 0.90 Gohm.
+At L 0.5 it carries more at ss and 0 C and
+leaks a tenth as much at ff and 70 C. W 8 um
+left OUT 2.6 mV off at tt, 0.55 V, 0 C, and
+W 16 um 1.5 mV. A standard Vt switch let z
+drift to VDDA} 1720 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1000 0 0 {name=MZCL W=4 L=0.15 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"

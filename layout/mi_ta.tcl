@@ -303,10 +303,9 @@ set row3 {
     {nmos    MFA   2    0.5  VSS  EN   FA}
     {nmos    MFB   2    0.5  VSS  EN   FB}
     {tap}
-    {nmoslvt MPRE  8    0.15 Z    PRE  ZREF}
-    {nmoslvt MPRE  8    0.15 Z    PRE  ZREF}
-    {nmoslvt MPRE  8    0.15 Z    PRE  ZREF}
-    {nmoslvt MPRE  8    0.15 Z    PRE  ZREF}
+    {nmoslvt MPRE  8    0.5  Z    PRE  ZREF}
+    {nmoslvt MPRE  8    0.5  Z    PRE  ZREF}
+    {nmoslvt MPRE  8    0.5  Z    PRE  ZREF}
     {nmoslvt MZCL  4    0.15 Z    ENB  REF}
     {nmoslvt MZRCL 4    0.15 ZREF ENB  REF}
     {nmoslvt MZCP  10   0.15 Z    POR  REF}
