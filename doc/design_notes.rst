@@ -4686,3 +4686,179 @@ their row before the change.
 - In the CI run of commit c22d3a8 selftest_mismatch sample 7 at tt gave
   no value, because the comparator did not fire after the step. It was
   not traced.
+
+25. Well servo at low input levels
+==================================
+
+25.1 Failing case
+-----------------
+
+Mismatch sample 3 of the wake row at tt found no operating point with
+OUT near IN for IN 100 mV below REF (24.6). A DC sweep of IN on a copy
+of that run (extracted core of commit e478dba) gave the table below.
+OUT followed IN 6.7 mV low at REF, fell further below it as IN fell,
+and went to the rail at IN = 0.2 V.
+
+=========  ===========  ============  ============  ============
+IN         0.30 V       0.24 V        0.22 V        0.20 V
+=========  ===========  ============  ============  ============
+OUT - IN   -6.7 mV      -19.7 mV      -40.9 mV      rail
+TS1        44.5 mV      12.4 mV       6.6 mV        3.1 mV
+=========  ===========  ============  ============  ============
+
+25.2 Cause
+----------
+
+At DC the wells take their levels from the servo outputs VRA and VRB,
+and the transconductor loop holds BA - BB at whatever the pair's offset
+needs (4.2 mV in sample 3). The servo pair MS1 and MS2 has its gates
+on OUT and IN. At W 4 um and 0.2 V of gate voltage it needs almost all
+of that voltage as Vgs, so its tail node TS1 fell to a few millivolts,
+MT1 went deep into triode and the tail current collapsed. The servo's
+DC gain fell with it, so OUT had to move further from IN to produce
+the same VRA - VRB, until the servo could no longer produce it at all.
+The same starving took OUT 21 mV above IN at the slow corner with
+nominal devices and IN 100 mV below REF (0.175 V).
+
+25.3 Design
+-----------
+
+MS1 and MS2 are W 32 um, and the REF and TSEL pair (MS3 to MS6) is
+widened by the same factor to keep its weights. In weak inversion the
+pair's gm, and so the servo gain of about 0.37, does not change with
+width, but the pair now carries its tail current with a smaller Vgs,
+so TS1 stays higher and the tail keeps more of its current. Each
+device is drawn as W 8 um units, MS1 and MS2 in the order A B B A A B
+B A. Two taps were added to row 3 for the latch-up rule LU.2. The cell
+grew from 27922 to 29456 um2, and ``signoff run signoff/mi_ta.toml``
+ends SIGNOFF PASS.
+
+25.4 Attempts
+-------------
+
+The pair widths were scaled by a factor k in copies of the extracted
+netlist of commit e478dba (devices not redrawn), with the same draws
+for samples 1 to 20 at tt. The table below gives the worst OUT - IN
+over those samples, and the nominal figure at slow.
+
+============================  ==========  ==========  ==========
+Case                          k = 1       k = 4       k = 8
+============================  ==========  ==========  ==========
+tt samples, IN = 0.30 V       20.4 mV     14.4 mV     12.8 mV
+tt samples, IN = 0.20 V       rail        20.9 mV     16.0 mV
+tt samples, IN = 0.16 V       rail        38.7 mV     23.6 mV
+slow, nominal, IN = 0.175 V   21.5 mV     6.9 mV      3.8 mV
+============================  ==========  ==========  ==========
+
+k = 1 reached the rail in sample 3 at 0.2 V and in five of the twenty
+samples at 0.16 V. Single sweep points that jumped to a far solution
+and back (sample 14 at 0.2 V) were left out (4.1, 5.5). k = 8 was kept for its margin below the
+input range.
+
+25.5 Interaction with the precharge switch
+------------------------------------------
+
+With the servo pairs widened and MPRE still at W 32 um and L 0.15 um,
+the wake bench at slow_lowrc read 336.4 us with IN 100 mV below REF
+(259.2 us before). Copies of that run with the pair widths scaled
+back read 292.4 us at k = 2 and 321.3 us at k = 4. OUT was 1.92 mV off
+at the first check against 1.83 mV before, so the slow tail of 24.2
+crossed the band later. The servo itself was not the cause. A servo
+that holds OUT on IN at this level also takes s lower, because the
+DDCC's servo sets s against ZREF from OUT - REF. s sat 40 mV below
+ZREF there, MPRE precharged z towards ZREF, and at ss and 0 C it left
+z 20 mV above ZREF when HOLD closed. z stepped about 57 mV onto s at the
+HOLD edge, and its unequal junctions in BA and BB (24.2) left the
+wells 0.5 mV apart. With MPRE at L 0.5 um (section 27) the same copy
+read 126.0 us.
+
+26. Self-test transient from a false starting state
+===================================================
+
+In the CI run of commit e478dba mismatch sample 7 of selftest_mismatch
+at tt gave no value, because TDONE never rose. A copy of that run that
+saved every node showed the cause outside the comparator. The
+transient's starting state, found on the default path, had RB's joint
+at 7.47e10 V, RA's joint at -301 V, z and s at 0.041 V and VDDA drawing
+442 uA. The channel never moved, so OUT stayed 31 mV below TAP after
+the step and the comparator rightly stayed low. The offset store had
+worked (TAP held 1.40 mV above OUT). The same draw started by source
+stepping read code 73 (0.80 %), and the false state remained with the
+comparator unpowered.
+
+The self-test body now judges the transient's starting state as it
+judges the mission-mode operating point (23.6). A start with VDDA
+drawing over 20 uA, or with a node of RA, RB or the pair's sources more
+than 10 mV outside the rails, is run again by source stepping alone,
+and the run quits with an error when that start is false too. A copy
+of the failing run with the new body took source stepping and read
+code 73 (0.80 %). Thirty samples at tt on the design of commit e478dba
+(before this change) fired in 29 cases, with held offsets of -4.80 to
++2.71 mV and code errors of 0.04 to 4.09 %.
+
+27. Precharge switch at L 0.5 um
+================================
+
+27.1 Failing case
+-----------------
+
+MPRE at W 32 um and L 0.15 um (24.3) loaded z when off. At fast the
+mita bench read an output resistance of 0.90 Gohm against 1.10 Gohm
+with W 4 um, and the stretch row ta_loop_gain fell from 118.4 to 96.9.
+
+27.2 Cause
+----------
+
+A single device was measured in a small deck on the kit models at the
+fast operating point of the mita bench (ff, 70 C, gate and body on VSS,
+z = ZREF = 0.216 V). One W 8 um device at L 0.15 um conducts 27 pS off,
+so MPRE came to about 108 pS. The current it passes into ZREF is
+mirrored back onto z, so z sees about twice that. The table below gives
+the off conductance of one device against its length (pS).
+
+======  ========  ========  ========  ========  ========  ========
+W       L 0.15    L 0.35    L 0.5     L 0.75    L 1       L 2
+======  ========  ========  ========  ========  ========  ========
+1 um    1.47      0.41      0.42      0.27      0.20      0.08
+8 um    27.2      3.45      3.19                1.54
+======  ========  ========  ========  ========  ========  ========
+
+In the kit's model the lvt threshold is higher at L 0.15 um than at
+L 0.5 um, so the short device is also weak where it must be strong. At
+ss, 0 C, with the gate at 0.55 V and the source at 0.2 V, W 8 um
+conducts 36 nS at L 0.15 um, 187 nS at L 0.5 um and 230 nS at L 1 um.
+At tt and ff the short device is the stronger one (21.9 against
+10.9 nA at tt, 0 C and Vds 0.12 V, for W 32 um at L 0.15 um against
+W 8 um at L 0.5 um).
+
+27.3 Design
+-----------
+
+MPRE is W 24 um at L 0.5 um, drawn as three W 8 um devices in the nfet
+row. On the core with the servo pairs of 24 (before 25) the mita bench
+read a loop gain of 117.5 at fast (rout 1.087 Gohm), and the wake bench 129.6 us at tt to
+191.5 us at slow, with slow_lowrc at 162.8 us against 259.2 us. At tt
+and fast, 0.55 V, 0 C it read 145.5 and 115.8 us, and the sleep current
+at fast stayed at 4.305 nA (``signoff sim``, nominal, mi_ta extracted).
+
+27.4 Attempts
+-------------
+
+The forms below were tried in copies of the extracted netlist with the
+MPRE lines swapped, all at L 0.5 um. The wake figure is the worst level
+of IN.
+
+============  ==============  ======================  =================
+MPRE          Loop gain,      Wake, slow_lowrc        Wake, tt, 0.55 V,
+              fast                                    0 C
+============  ==============  ======================  =================
+W 8 um        119.2           1398 us (2.06 mV)       1398 us (2.60 mV)
+W 16 um       119.4           162.2 us (1.58 mV)      150.5 us (1.48 mV)
+W 24 um       117.5           162.8 us (1.28 mV)      145.7 us (0.98 mV)
+============  ==============  ======================  =================
+
+The error in brackets is OUT's error at the first check, 398 us after
+wake. W 8 um is too weak at tt and ss when cold. W 16 um met every row
+but with less margin, so W 24 um was kept. A standard-Vt switch has no
+rail above VDDA at wake, and the schematic note records that it let z
+drift to VDDA.

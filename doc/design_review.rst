@@ -358,3 +358,23 @@ release.
      - serious
      - Drain dummies' gates on VSS, MPRE at W 32 um (design notes 24).
      - wake_cold_low_supply; make wake-crossings.
+   * - W3
+     - Mismatch sample 3 at tt had no operating point with OUT near IN
+       for IN 100 mV below REF, so OUT drifted after wake (5500 us).
+     - serious
+     - Well servo pairs widened eightfold (design notes 25).
+     - wake_mismatch; ac prints out_offset_mv.
+   * - S2
+     - selftest_mismatch sample 7 at tt gave no value, because the
+       transient started from a false solution of the extracted core.
+     - minor
+     - The self-test body checks the transient's starting state and
+       takes source stepping after a false one (design notes 26).
+     - selftest_mismatch, ten samples at tt.
+   * - W4
+     - MPRE at W 32 um and L 0.15 um lowered the TA's output resistance
+       at fast, and the loop gain there fell to 96.9.
+     - minor
+     - MPRE at W 24 um and L 0.5 um (design notes 27).
+     - mita prints loop_gain (own row ta_loop_gain); wake at the five
+       corners and wake_cold_low_supply.
