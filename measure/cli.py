@@ -11,8 +11,9 @@ import sys
 import numpy as np
 
 from .lowpass import pole_from_ac, upper_pole
-from .noise import (contributions, noise_totals, poly_body_noise, poly_head_ohm,
-                    read_raw, silent_poly)
+from .noise import (contributions, noise_totals, poly_body_noise, poly_body_ohm,
+                    poly_head_ohm, poly_lengths, read_raw, silent_poly,
+                    zero_bias_bodies)
 from .selftest import code_error_pct, pole_from_code
 from .settle import (high_intervals, max_excursion, settle_outside_gaps,
                      settle_time, window_mean)
@@ -161,7 +162,18 @@ def noise(args):
         raise ValueError("--op needs --head and --head-node")
     op = read_raw(args.op)
     head_ohm = poly_head_ohm(op, args.head, args.head_node)
-    bodies = poly_body_noise(devices, op, head_ohm, skip=(f"r.{args.head}",))
+    zero_bias = None
+    if args.netlist:
+        idle = [instance for instance in silent
+                if instance != f"r.{args.head}"
+                and poly_body_ohm(op, instance[len("r."):]) is None]
+        zero_bias = zero_bias_bodies(op, idle, f"r.{args.head}",
+                                     poly_lengths(args.netlist))
+        for instance in idle:
+            print(f"poly {instance} carries no current, body scaled by "
+                  f"length from {args.head}")
+    bodies = poly_body_noise(devices, op, head_ohm, skip=(f"r.{args.head}",),
+                             zero_bias=zero_bias)
     poly = float(np.sqrt(sum(value ** 2 for value in bodies.values())))
     whole = float(np.hypot(total, poly))
     print(f"poly bodies, from their heads ({head_ohm:.4g} ohm each)")
@@ -277,6 +289,9 @@ def _parser():
                          "with currents, to add the silent poly bodies")
     options.add_argument("--head", help="reference poly instance, as x1.x0")
     options.add_argument("--head-node", help="node on the reference's first end")
+    options.add_argument("--netlist", action="append",
+                         help="netlist with the poly cells' lengths, for a "
+                         "body without current (repeatable)")
 
     options = command("worst", pick_worst, "worst of a figure over logs")
     options.add_argument("logs", nargs="+", help="logs with 'name = value'")

@@ -170,13 +170,121 @@ def poly_head_ohm(op, instance, node):
     return (_op_value(op, node) - _op_value(op, f"{instance}.t1")) / current
 
 
-def poly_body_noise(devices, op, head_ohm, skip=()):
+def poly_lengths(paths):
+    """Model and length of every instance path in a flat set of netlists.
+
+    Subcircuit definitions and the top-level instances are read from the
+    files, and each instance path (xdut.xdd.xrf2) is resolved through them
+    to the model at its end and that instance's L.
+    """
+    subcircuits = {None: {}}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: no such netlist")
+        lines = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                if len(fields) < 2:
+                    raise ValueError(f"{path}: .subckt without a name")
+                current = fields[1].lower()
+                subcircuits[current] = {}
+            elif keyword == ".ends":
+                current = None
+            elif keyword.startswith("x"):
+                names = [field for field in fields[1:] if "=" not in field]
+                if not names:
+                    raise ValueError(f"{path}: instance {fields[0]} names no cell")
+                parameters = dict(field.lower().split("=", 1)
+                                  for field in fields[1:] if "=" in field)
+                subcircuits.setdefault(current, {})[keyword] = (
+                    names[-1].lower(), parameters)
+
+    def resolve(instance):
+        scope = None
+        parts = instance.lower().split(".")
+        for number, part in enumerate(parts):
+            if part not in subcircuits.get(scope, {}):
+                raise ValueError(f"instance {instance}: no {part} in "
+                                 f"{scope or 'the top level'}")
+            cell, parameters = subcircuits[scope][part]
+            if number == len(parts) - 1:
+                if "l" not in parameters:
+                    raise ValueError(f"instance {instance} has no L")
+                try:
+                    return cell, float(parameters["l"])
+                except ValueError:
+                    raise ValueError(f"instance {instance}: L "
+                                     f"{parameters['l']} is not a plain number") from None
+            scope = cell
+        raise ValueError(f"instance {instance}: empty path")
+
+    return resolve
+
+
+def poly_body_ohm(op, path):
+    """Body resistance of a kit poly from the operating point, or None
+    when the body carries no current.
+
+    A drop below 1 uV is within the solver's voltage tolerance, so such a
+    body counts as carrying none.
+    """
+    current = _op_value(op, f"i(@b.{path}.brbody[i])")
+    drop = _op_value(op, f"{path}.t1") - _op_value(op, f"{path}.t2")
+    if abs(current) < 1e-15 or abs(drop) < 1e-6:
+        return None
+    return drop / current
+
+
+def zero_bias_bodies(op, instances, reference, resolve):
+    """Body resistance of each poly instance from a reference body of the
+    same model, scaled by length.
+
+    Instances and the reference are written as in the noise data
+    (r.xdut.xdd.xrf2.x0), and resolve maps the path of the kit cell
+    (xdut.xdd.xrf2) to its model and L.
+    """
+    def cell_path(instance):
+        path = instance[len("r."):] if instance.startswith("r.") else instance
+        if "." not in path:
+            raise ValueError(f"{instance} is not inside a kit poly cell")
+        return path.rsplit(".", 1)[0]
+
+    reference_ohm = poly_body_ohm(op, reference[len("r."):]
+                                  if reference.startswith("r.") else reference)
+    if reference_ohm is None or not reference_ohm > 0:
+        raise ValueError(f"reference poly {reference} gives no body resistance")
+    reference_model, reference_length = resolve(cell_path(reference))
+    if not reference_length > 0:
+        raise ValueError(f"reference poly {reference} has no length")
+    bodies = {}
+    for instance in instances:
+        model, length = resolve(cell_path(instance))
+        if model != reference_model:
+            raise ValueError(f"poly {instance} is {model}, the reference "
+                             f"{reference_model}")
+        bodies[instance] = reference_ohm * length / reference_length
+    return bodies
+
+
+def poly_body_noise(devices, op, head_ohm, skip=(), zero_bias=None):
     """Integrated noise of each silent poly body, in Vrms, by instance.
 
     The head and the body carry one current, so a noise voltage in series
     with either reaches the output the same way. The body's noise power is
     its head's scaled by the ratio of their resistances, taken from the
-    operating point.
+    operating point. A body without current has no resistance there, so
+    zero_bias (instance to ohm) must give it.
     """
     if not head_ohm > 0:
         raise ValueError("head resistance is not positive")
@@ -184,13 +292,12 @@ def poly_body_noise(devices, op, head_ohm, skip=()):
     for instance in silent_poly(devices):
         if instance in skip:
             continue
-        path = instance[len("r."):]
-        current = _op_value(op, f"i(@b.{path}.brbody[i])")
-        drop = _op_value(op, f"{path}.t1") - _op_value(op, f"{path}.t2")
-        if abs(current) < 1e-15:
-            raise ValueError(f"poly {instance} carries no current, so its "
-                             f"body resistance is unknown")
-        body_ohm = drop / current
+        body_ohm = poly_body_ohm(op, instance[len("r."):])
+        if body_ohm is None:
+            if zero_bias is None or instance not in zero_bias:
+                raise ValueError(f"poly {instance} carries no current, so "
+                                 f"its body resistance is unknown")
+            body_ohm = zero_bias[instance]
         if not body_ohm > 0:
             raise ValueError(f"poly {instance} has a body of {body_ohm:g} ohm")
         bodies[instance] = devices[f"{instance}.rend1"] * math.sqrt(

@@ -4,14 +4,17 @@
 # ==========================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.noise import (contributions, noise_totals, poly_body_noise,
-                           poly_head_ohm, read_raw, silent_poly)
+                           poly_head_ohm, poly_lengths, read_raw, silent_poly,
+                           zero_bias_bodies)
 
 BOLTZMANN = 1.380649e-23
+CASES = Path(__file__).parent / "cases"
 
 
 def write_raw(path, vectors, flags="real"):
@@ -88,6 +91,80 @@ def test_body_without_current(simulated):
     op["i(@b.xp1.brbody[i])"] = np.zeros(1)
     with pytest.raises(ValueError, match="r.xp1 carries no current"):
         poly_body_noise(devices, op, 100.0, skip=("r.xh",))
+
+
+def test_body_without_current_from_zero_bias(simulated):
+    op = read_raw(simulated / "noise_op.raw")
+    _, devices = noise_totals(read_raw(simulated / "noise_poly.raw"))
+    bodies = poly_body_noise(devices, op, 100.0, skip=("r.xh",))
+    op["i(@b.xp3.brbody[i])"] = np.zeros(1)
+    scaled = poly_body_noise(devices, op, 100.0, skip=("r.xh",),
+                             zero_bias={"r.xp3": 4e6})
+    # four times the body of 1meg, so twice the noise voltage
+    assert scaled["r.xp3"] == pytest.approx(2 * bodies["r.xp3"], rel=1e-3)
+    assert scaled["r.xp1"] == bodies["r.xp1"]
+
+
+def test_body_with_a_drop_below_tolerance(simulated):
+    op = read_raw(simulated / "noise_op.raw")
+    _, devices = noise_totals(read_raw(simulated / "noise_poly.raw"))
+    op["xp3.t2"] = op["xp3.t1"] - 1e-7
+    with pytest.raises(ValueError, match="r.xp3 carries no current"):
+        poly_body_noise(devices, op, 100.0, skip=("r.xh",))
+
+
+# ---------------------------------------------------------------- poly lengths
+
+LENGTHS = CASES / "poly_lengths.cir"
+
+
+def test_lengths_through_the_hierarchy():
+    resolve = poly_lengths([LENGTHS])
+    assert resolve("xdut.xtop") == ("sky130_fd_pr__res_xhigh_po_0p35", 30.0)
+    assert resolve("xdut.xbot") == ("sky130_fd_pr__res_xhigh_po_0p35", 10.0)
+    assert resolve("xhead") == ("sky130_fd_pr__res_xhigh_po_0p35", 10.0)
+
+
+@pytest.mark.parametrize("path, message", [
+    ("xdut.xnone", "no xnone in divider"),
+    ("xnone.xtop", "no xnone in the top level"),
+    ("xdut", "has no L"),
+    ("xdut.xodd", "not a plain number"),
+])
+def test_lengths_that_cannot_be_read(path, message):
+    with pytest.raises(ValueError, match=message):
+        poly_lengths([LENGTHS])(path)
+
+
+def test_lengths_need_their_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        poly_lengths([tmp_path / "none.cir"])
+
+
+def scaled_op(reference_ohm):
+    return {"i(@b.xhead.x0.brbody[i])": np.array([0.1 / reference_ohm]),
+            "xhead.x0.t1": np.array([0.1]), "xhead.x0.t2": np.array([0.0])}
+
+
+def test_zero_bias_scaled_by_length():
+    resolve = poly_lengths([LENGTHS])
+    bodies = zero_bias_bodies(scaled_op(2e5), ["r.xdut.xtop.x0",
+                                               "r.xdut.xbot.x0"],
+                              "r.xhead.x0", resolve)
+    assert bodies["r.xdut.xtop.x0"] == pytest.approx(6e5)
+    assert bodies["r.xdut.xbot.x0"] == pytest.approx(2e5)
+
+
+def test_zero_bias_needs_the_same_model():
+    with pytest.raises(ValueError, match="res_high_po_0p35"):
+        zero_bias_bodies(scaled_op(2e5), ["r.xdut.xwide.x0"], "r.xhead.x0",
+                         poly_lengths([LENGTHS]))
+
+
+def test_zero_bias_needs_a_reference_current():
+    with pytest.raises(ValueError, match="no body resistance"):
+        zero_bias_bodies(scaled_op(float("inf")), ["r.xdut.xtop.x0"],
+                         "r.xhead.x0", poly_lengths([LENGTHS]))
 
 
 def test_body_needs_its_operating_point(simulated):
