@@ -4862,3 +4862,21 @@ wake. W 8 um is too weak at tt and ss when cold. W 16 um met every row
 but with less margin, so W 24 um was kept. A standard-Vt switch has no
 rail above VDDA at wake, and the schematic note records that it let z
 drift to VDDA.
+
+28. Noise measure with a poly body at zero bias
+===============================================
+
+The CI run of commit bfd3abe gave no value for the noise row. The
+measure adds the noise of each silent poly body from its head, with
+the body's resistance read from the operating point as its drop over
+its current. With the servo of 25, OUT sits on REF at tt within
+0.01 mV, so the DDCC's servo tap RF1 and RF2 (between OUT and REF)
+carries almost no current, and the measure stopped on RF2. A body
+whose current is below 1 fA, or whose drop is below 1 uV (the solver's
+voltage tolerance), now takes the reference poly's body resistance
+scaled by its drawn length, which the measure reads from the run's
+netlists. The reference and the scaled body must be the same kit
+model. On the noise data of that CI run the scaled RF1 body read
+0.302 uVrms against 0.3029 uVrms from its own drop over its current,
+and the noise bench at tt read 455.1 uVrms (``signoff sim``, commit
+b4811e5).

@@ -35,44 +35,45 @@ on the spare input is timed by an on-chip comparator and a counter in the
 The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml` on commit f9fa55b, bench by bench as
-named. The transconductor core mi_ta is extracted from its drawn layout,
+`signoff run signoff/drowsefe.toml` on commit bfd3abe, bench by bench as
+named, except the noise row. That run's noise measure gave no value
+(design notes 28), and the noise figure comes from `signoff sim` of the
+noise bench on commit b4811e5. The transconductor core mi_ta is extracted from its drawn layout,
 and every other block is a schematic netlist with junction areas,
 estimated wire loads and well diodes. ISET sinks 50 nA, and the pole
 scales with this current. Rows marked pending stand in
-`signoff/pending`. Mismatch sample 3 of the wake row has no DC
-operating point with OUT near IN when IN is 100 mV below REF, so OUT
-drifts off after wake (design notes 24.6).
+`signoff/pending`.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 216.8 and 224.9 Hz | 183.6 Hz at slow, 0.55 V | ac |
-| THD, 200 mVpp at 50 Hz | at most 1 % | 0.18 % | 0.60 % at fast | thd |
-| THD, 10 mismatch samples at tt | at most 1 % | 0.14 to 0.29 % | | thd |
-| Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 456.9 uVrms | | noise |
-| Wake after a 10 ms sleep, IN held at REF and at REF +- 100 mV | at most 300 us | 129.6 us | 259.2 us at slow_lowrc | wake |
-| Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 122.4 to 144.8 us in nine samples, 5500 us in sample 3 (pending) | | wake |
-| Sleep current at fast | at most 5 nA | | 4.31 nA | sleep |
-| Power | at most 1.5 uW | 0.700 uW | | power |
-| Self-test code against the AC pole, from a discharged TAP | within 10 % | 0.36 % | 5.94 % at slow_lowrc | selftest |
-| Passband gain at 20 Hz | within 0.3 dB | +0.042 dB | +0.100 dB at fast | ac |
+| Pole, 0.55 and 0.65 V | 162.5 to 337.5 Hz | 218.1 and 225.2 Hz | 187.3 Hz at slow, 0.55 V | ac |
+| THD, 200 mVpp at 50 Hz | at most 1 % | 0.19 % | 0.63 % at fast | thd |
+| THD, 10 mismatch samples at tt | at most 1 % | 0.17 to 0.22 % | | thd |
+| Input noise, 0.5 Hz to 1 kHz, poly bodies included | at most 500 uVrms | 455.1 uVrms | | noise |
+| Wake after a 10 ms sleep, IN held at REF and at REF +- 100 mV | at most 300 us | 129.6 us | 191.9 us at slow | wake |
+| Wake, 10 mismatch samples at tt, the same three IN levels | at most 300 us | 122.6 to 144.4 us | | wake |
+| Sleep current at fast | at most 5 nA | | 4.33 nA | sleep |
+| Power | at most 1.5 uW | 0.701 uW | | power |
+| Self-test code against the AC pole, from a discharged TAP | within 10 % | 0.66 % | 5.30 % at slow | selftest |
+| Passband gain at 20 Hz | within 0.3 dB | +0.045 dB | +0.123 dB at fast | ac |
 | High-pass corner | at most 0.5 Hz | below 1 mHz | below 1 mHz | ac |
-| Step, 3 ms after 100 mV | 97 to 103 % | 99.38 % | | step |
+| Step, 3 ms after 100 mV | 97 to 103 % | 99.47 % | | step |
 | DDCC phase margin | at least 45 deg | 80.1 deg | 69.9 deg at slow_lowrc | stability |
-| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.018 dB | 0.083 dB at fast | ac |
-| Start-up from 0 V with a 100 us ramp, VDDA current within 10 % of its operating point | at most 1000 us | 385.1 us | 622.9 us at slow | startup |
+| Peaking, 1 mHz to 10 kHz | at most 1 dB | 0.019 dB | 0.094 dB at fast | ac |
+| Start-up from 0 V with a 100 us ramp, VDDA current within 10 % of its operating point | at most 1000 us | 385.1 us | 621.3 us at slow | startup |
 | Model pole against the transistors | within 5 % | not built | | none |
 
 The start-up row times the VDDA current alone. OUT is not yet on its
-operating point then: at 1 ms it is still outside 50 mV of REF in 12 of
-50 samples, and the own row startup_out_ref below is unmet.
+operating point then: at 1 ms it is still outside 50 mV of REF in 4 of
+50 samples, all at tt, and the own row startup_out_ref below is unmet.
 
 The wake row is also judged at 0.55 V and 0 C with typical and fast
 devices (own row wake_cold_low_supply below). The table below gives the
 wake bench at the crossings of 0.55 and 0.65 V with 0 and 70 C, each
 corner with its locked passives, worst of the three IN levels
 (`signoff sim` with the conditions of `make wake-crossings`, commit
-37b2082, mi_ta extracted).
+37b2082, mi_ta extracted). These crossings were not run again after the
+well servo and MPRE changes of design notes 25 and 27.
 
 | Corner | 0.55 V, 0 C | 0.65 V, 0 C | 0.55 V, 70 C | 0.65 V, 70 C |
 |---|---|---|---|---|
@@ -94,8 +95,8 @@ corners (tap_store_us of the selftest bench; 364 us with 10 kohm).
 The drawn core mi_ta is judged on its own in `signoff/mi_ta.toml`, which
 ends SIGNOFF PASS in the same CI run: zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, an LVS match, and the channel's
-pole with mi_ta extracted from 183.6 Hz (slow, 0.55 V) to 255.4 Hz
-(fast, 0.65 V), 216.8 and 224.9 Hz at tt. The cell is 27922 um2.
+pole with mi_ta extracted from 187.3 Hz (slow, 0.55 V) to 255.6 Hz
+(fast, 0.65 V), 218.1 and 225.2 Hz at tt. The cell is 29444 um2.
 
 ![mi_ta layout](doc/figures/mi_ta_layout.png)
 
@@ -104,22 +105,24 @@ figures. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.253 to +0.358 mV | adc_sample |
-| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.61 to 4.12 us | adc_sample |
-| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -71.7 to +92.8 mV, 12 of 50 outside, met at slow_lowrc only (pending) | startup |
-| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -244.8 us at fast to 102.2 us at slow | wake_input |
-| wake_cold_low_supply, wake at 0.55 V and 0 C with typical and fast devices | at most 300 us | 145.8 us at tt, 115.9 us at fast | wake |
-| selftest_ref_10k, self-test with REF through 10 kohm | within 10 % | 0.39 % at tt to 5.99 % at slow | selftest_ref_10k |
-| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 5.47 % | selftest |
-| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.13 to 4.09 % in nine samples, no value in sample 7 (pending) | selftest |
+| adc_sample_error_mv, held sample against OUT, IN held | within 1 mV | -0.265 to +0.360 mV | adc_sample |
+| adc_recovery_tau, OUT after the sampler's kick | at most 12 us | 0.62 to 4.17 us | adc_sample |
+| startup_out_ref, OUT - REF at 1 ms from 0 V, 10 samples a corner | within 50 mV | -97.2 to +48.1 mV, 4 of 50 outside, all at tt (pending) | startup |
+| wake_input_excess, follow time after a 50 mV move in sleep less tau ln 25 | at most 300 us | -268.1 us at fast to 47.1 us at slow | wake_input |
+| wake_cold_low_supply, wake at 0.55 V and 0 C with typical and fast devices | at most 300 us | 145.9 us at tt, 116.0 us at fast | wake |
+| selftest_ref_10k, self-test with REF through 10 kohm | within 10 % | 0.09 % at tt to 5.06 % at slow_lowrc | selftest_ref_10k |
+| selftest_shifter_cross, self-test at slow with VDDT 1.98 V | within 10 % | 5.30 % | selftest |
+| selftest_mismatch (stretch), 10 samples at tt | within 10 % | 0.20 to 2.83 % | selftest |
 | ddcc_alpha, ddcc_positive_loop_gain (stretch) | 0.4 to 0.6, below 1 | 0.496 to 0.502, 0.466 to 0.483 | ddcc |
 | ddcc_servo_monotonic (stretch), servo output over +-250 mV | 1 | 1 at every corner | ddcc |
-| ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.27 % and 0.54 % at fast | mita, ddcc |
+| ta_thd, ddcc_thd (stretch), each amplifier alone | 2.5 %, 0.5 % | up to 2.30 % and 0.54 % at fast | mita, ddcc |
 
 OUT follows IN through the output park while the channel sleeps. The
-negative wake_input_excess at tt, fast and fast_highrc comes from OUT
-ending 0.6 to 1.2 mV above IN's new level, which brings it into the
-2 mV band early.
+negative wake_input_excess figures (tt, fast, slow_lowrc and
+fast_highrc) come from OUT ending above IN's new level, which brings it
+into the 2 mV band early. That offset read 0.6 to 1.2 mV at tt, fast and
+fast_highrc before the well servo change of design notes 25 and was not
+measured again.
 
 Rows that miss at any corner, records not yet made and parts not built
 yet are listed in `signoff/pending`, which CI prints at the end of every
