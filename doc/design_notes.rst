@@ -4863,6 +4863,27 @@ but with less margin, so W 24 um was kept. A standard-Vt switch has no
 rail above VDDA at wake, and the schematic note records that it let z
 drift to VDDA.
 
+27.5 Figures
+------------
+
+The table below gives the wake bench at the twelve crossings of 24.5
+with the servo of 25 and MPRE at L 0.5 um (``signoff sim`` with the
+corners and conditions of ``make wake-crossings``, commit 0720f63,
+nominal, mi_ta extracted), worst of the three levels of IN.
+
+======  ============  ============  ============  ============
+Corner  0.55 V, 0 C   0.65 V, 0 C   0.55 V, 70 C  0.65 V, 70 C
+======  ============  ============  ============  ============
+tt      145.9 us      145.1 us      120.6 us      224.5 us
+slow    191.9 us      72.9 us       140.8 us      161.9 us
+fast    116.0 us      127.3 us      249.9 us      118.0 us
+======  ============  ============  ============  ============
+
+The clean-clone CI run of commit 0720f63 read the wake row at 129.6 us
+at tt to 191.9 us at slow (163.3 us at slow_lowrc), wake_mismatch at
+122.6 to 144.4 us in all ten samples, and ta_loop_gain at 114.7 (tt),
+92.9 (slow), 120.2 (fast), 75.6 (slow_lowrc) and 96.6 (fast_highrc).
+
 28. Noise measure with a poly body at zero bias
 ===============================================
 

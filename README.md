@@ -35,10 +35,8 @@ on the spare input is timed by an on-chip comparator and a counter in the
 The table below gives every binding row of the specification with its
 limit, the figure at the typical corner (tt, 0.6 V, 27 C) and the worst
 of the five locked corners. Every figure comes from the CI run of
-`signoff run signoff/drowsefe.toml` on commit bfd3abe, bench by bench as
-named, except the noise row. That run's noise measure gave no value
-(design notes 28), and the noise figure comes from `signoff sim` of the
-noise bench on commit b4811e5. The transconductor core mi_ta is extracted from its drawn layout,
+`signoff run signoff/drowsefe.toml` on commit 0720f63, bench by bench as
+named. The transconductor core mi_ta is extracted from its drawn layout,
 and every other block is a schematic netlist with junction areas,
 estimated wire loads and well diodes. ISET sinks 50 nA, and the pole
 scales with this current. Rows marked pending stand in
@@ -72,14 +70,13 @@ devices (own row wake_cold_low_supply below). The table below gives the
 wake bench at the crossings of 0.55 and 0.65 V with 0 and 70 C, each
 corner with its locked passives, worst of the three IN levels
 (`signoff sim` with the conditions of `make wake-crossings`, commit
-37b2082, mi_ta extracted). These crossings were not run again after the
-well servo and MPRE changes of design notes 25 and 27.
+0720f63, mi_ta extracted).
 
 | Corner | 0.55 V, 0 C | 0.65 V, 0 C | 0.55 V, 70 C | 0.65 V, 70 C |
 |---|---|---|---|---|
-| tt | 145.8 us | 145.1 us | 120.7 us | 248.4 us |
-| slow | 192.3 us | 73.0 us | 140.8 us | 161.9 us |
-| fast | 115.9 us | 127.5 us | 261.1 us | 155.1 us |
+| tt | 145.9 us | 145.1 us | 120.6 us | 224.5 us |
+| slow | 191.9 us | 72.9 us | 140.8 us | 161.9 us |
+| fast | 116.0 us | 127.3 us | 249.9 us | 118.0 us |
 
 A tester turns TCODE into the pole as 1/(2 pi (TCODE - 1.5) T), with
 T = 10 us for the 100 kHz tester clock on TCK; the 1.5 counts are the
